@@ -1,0 +1,73 @@
+source [file join [file dirname [info script]] .. lib osc.tcl]
+
+proc kick_time {arguments} {
+    set kick ""
+    while {[llength $arguments]} {
+        set arguments [lassign $arguments option]
+        switch -- $option {
+            --kick {
+                if {![llength $arguments]} {
+                    osc::fail "--kick needs a value in seconds"
+                }
+                set arguments [lassign $arguments kick]
+            }
+            default {
+                osc::fail "unknown argument \"$option\" (usage: startup.tcl --kick SECONDS)"
+            }
+        }
+    }
+    if {$kick eq ""} {
+        osc::fail "the kick instant is required (usage: startup.tcl --kick SECONDS)"
+    }
+    if {![regexp $osc::number_pattern $kick] || ![osc::finite $kick] || $kick < 0} {
+        osc::fail "--kick \"$kick\" is not a time in seconds"
+    }
+    return $kick
+}
+
+osc::main {
+    set kick [kick_time $argv]
+
+    # DIFFERENTIAL KICK
+    osc::attempt startup_dm.dat {
+        set table [osc::load startup_dm.dat]
+        set time [osc::column $table time]
+        set vd [osc::column $table vd]
+        if {$kick >= [lindex $time end]} {
+            osc::fail "kick at $kick s is after the end of the record"
+        }
+        set window [osc::settled $time $vd]
+        set amplitude [dict get $window amplitude]
+        osc::figure t90_ns [expr {[osc::t90 $time $vd $kick $amplitude] * 1e9}]
+        osc::figure amp_v [expr {$amplitude / 2}]
+    }
+
+    # COMMON-MODE KICK
+    # The differential mode later starts up from numerical noise and its second
+    # harmonic shows in vc, so the fit stops where the vd envelope reaches 5 mV.
+    osc::attempt startup_cm.dat {
+        set table [osc::load startup_cm.dat]
+        set time [osc::column $table time]
+        set vc [osc::column $table vc]
+        try {
+            set window_end [osc::envelope_reach $time [osc::column $table vd] $kick 5e-3]
+        } trap {OSC UNREACHED} {} {
+            set window_end [lindex $time end]
+        }
+        set rate [osc::growth_rate $time $vc $kick $window_end]
+        osc::figure cm_growth_per_us [expr {$rate * 1e-6}]
+        osc::figure cm_window_ns [expr {($window_end - $kick) * 1e9}]
+    }
+
+    # ONE-SIDED KICK
+    osc::attempt startup_one.dat {
+        set table [osc::load startup_one.dat]
+        set time [osc::column $table time]
+        set vd [osc::column $table vd]
+        set linear_end [osc::envelope_reach $time $vd $kick 0.1]
+        set rate [osc::growth_rate $time [osc::column $table vc] $kick $linear_end]
+        osc::figure one_cm_growth_per_us [expr {$rate * 1e-6}]
+        osc::settled $time $vd
+        osc::figure one_settled 1
+    }
+}

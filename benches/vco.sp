@@ -1,0 +1,54 @@
+kowhai-tank frequency, pushing and power
+.include ../cells/kowhai_vco.spice
+.include fixture.spice
+.param band=1 vtune=0.8 supply=0
+.param vsup={supply==0 ? vdd : (supply==1 ? vdd_low : vdd_high)}
+.param bit0={band-2*floor(band/2)} bit1={floor(band/2)}
+
+* START KICK
+* 0.2 pC across the tank puts it near its final amplitude within a few cycles
+Ikick xdut.d_n xdut.d_p pulse(0 2m 0.1n 20p 20p 100p)
+
+.control
+set wr_singlescale
+set wr_vecnames
+save xdut.d_p xdut.d_n vdd#branch viref#branch
+
+* EVERY BAND AT NOMINAL SUPPLY
+let best = -1
+let error = 1e12
+foreach b 0 1 2 3
+  alterparam band = $b
+  reset
+  tran 2p 40n 0 2p
+  let vd = v(xdut.d_p) - v(xdut.d_n)
+  let ivdd = -i(vdd)
+  let iref = i(viref)
+  wrdata vco_b{$b}.dat vd ivdd iref
+  meas tran ta when vd=0 rise=30
+  meas tran tb when vd=0 rise=80
+  let fb = 50 / (tb - ta)
+  if abs(fb - 2.5e9) < error
+    let error = abs(fb - 2.5e9)
+    let best = $b
+  end
+  destroy all
+end
+
+* NEAREST BAND AT BOTH SUPPLY ENDS
+* the pick is a rough one from 50 cycles; the post script checks it
+echo $&best > vco_push_band.txt
+alterparam band = $&best
+alterparam supply = 1
+reset
+tran 2p 40n 0 2p
+let vd = v(xdut.d_p) - v(xdut.d_n)
+wrdata vco_push_low.dat vd
+destroy all
+alterparam supply = 2
+reset
+tran 2p 40n 0 2p
+let vd = v(xdut.d_p) - v(xdut.d_n)
+wrdata vco_push_high.dat vd
+.endc
+.end

@@ -1,0 +1,49 @@
+.subckt tank d_p d_n vtune b0 b1 vdd vss
+* FIXED CAPACITANCE
+* 0.40 pF a side to vss, not across the tank, so the common mode resonates with
+* the differential mode and not near its second harmonic
+XCFP d_p vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XCFN d_n vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+
+* VARACTORS
+* gate on the tank, channel and well on vtune; 36 um2 of gate a side gives about
+* 250 MHz of tuning in each band, L = 0.5 um for the capacitance ratio
+XV1 vtune d_p vtune vtune sky130_fd_pr__pfet_01v8 w=72 l=0.5 nf=12 ad=10.44 as=12.18 pd=75.48 ps=88.06
+XV2 vtune d_n vtune vtune sky130_fd_pr__pfet_01v8 w=72 l=0.5 nf=12 ad=10.44 as=12.18 pd=75.48 ps=88.06
+
+* BIT 0
+* 0.1 pF a side in series with the switch, about 120 MHz a step
+XC0P d_p a0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XC0N d_n c0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* 12 um: Ron near 40 Ohm, switched-capacitor Q above 30
+XS0 a0 on0 c0 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+* Off, the switch nodes sit near 1.0 V, so the gate-drain oxide sees about 1.0 V
+* plus the node's share of the swing. A bias of vdd would put 2.2 V on it.
+XR0A a0 m0 vss sky130_fd_pr__res_high_po w=0.35 l=43
+XR0C c0 m0 vss sky130_fd_pr__res_high_po w=0.35 l=43
+XR0T off0 m0 vss sky130_fd_pr__res_high_po w=0.35 l=48
+XR0B m0 vss vss sky130_fd_pr__res_high_po w=0.35 l=59
+
+* BIT 1
+* twice bit 0, built from the same MIM unit
+XC1P d_p a1 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XC1Q d_p a1 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XC1N d_n c1 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XC1M d_n c1 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XS1 a1 on1 c1 vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
+XR1A a1 m1 vss sky130_fd_pr__res_high_po w=0.35 l=43
+XR1C c1 m1 vss sky130_fd_pr__res_high_po w=0.35 l=43
+XR1T off1 m1 vss sky130_fd_pr__res_high_po w=0.35 l=48
+XR1B m1 vss vss sky130_fd_pr__res_high_po w=0.35 l=59
+
+* BIT INVERTERS
+* off drives the bias divider, on drives the switch gate
+XI0N off0 b0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI0P off0 b0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XJ0N on0 off0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XJ0P on0 off0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XI1N off1 b1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI1P off1 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XJ1N on1 off1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XJ1P on1 off1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends tank

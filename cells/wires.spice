@@ -1,0 +1,52 @@
+* Estimated wire loads. A block's own load is removed from kowhai_vco once the
+* block is drawn and extracted. wire_route is the routing between blocks and
+* stays when every block is drawn, since no block's extraction holds it.
+
+* BLOCK WIRING
+.subckt wire_pair d_p d_n g_p g_n s vss
+Cdp d_p vss 6f
+Cdn d_n vss 6f
+Cgp g_p vss 6f
+Cgn g_n vss 6f
+Cs s vss 8f
+.ends wire_pair
+
+.subckt wire_tail s ibuf vss
+Cs s vss 10f
+Cb ibuf vss 3f
+.ends wire_tail
+
+.subckt wire_gate_bias ct vss
+Cct ct vss 3f
+.ends wire_gate_bias
+
+.subckt wire_tank d_p d_n vtune vss
+Cdp d_p vss 10f
+Cdn d_n vss 10f
+Cvt vtune vss 5f
+.ends wire_tank
+
+.subckt wire_buffer in_p in_n out_p out_n vss
+Cip in_p vss 4f
+Cin in_n vss 4f
+Cop out_p vss 8f
+Con out_n vss 8f
+.ends wire_buffer
+
+* ROUTING BETWEEN BLOCKS
+* Drain nets run from the pair to the tank, buffer and transformer (about 25 fF
+* and 1 Ohm a side), the gate nets from the transformer to the pair, and s from
+* the tail to the pair.
+.subckt wire_route pd_p pd_n d_p d_n g_p g_n ts s vss
+Rdp pd_p d_p 1
+Rdn pd_n d_n 1
+Cdp1 pd_p vss 10f
+Cdp2 d_p vss 15f
+Cdn1 pd_n vss 10f
+Cdn2 d_n vss 15f
+Cgp g_p vss 8f
+Cgn g_n vss 8f
+Rs ts s 2
+Cs1 ts vss 5f
+Cs2 s vss 5f
+.ends wire_route

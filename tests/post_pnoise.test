@@ -1,0 +1,115 @@
+set ::base [file join $::cases_folder pnoise]
+set ::pn [expr {10 * log10(6.4e-17 / (1.3 * 1.3) * pow(2.45e9 / (2 * 25.0 * 1e6), 2))}]
+set ::pn_tolerance 0.05
+
+proc expect_pnoise {result} {
+    expect_equal [figure $result peaks_1p5_4p5] 1 peaks_1p5_4p5
+    expect_figure $result f0_ghz 2.5 1e-3
+    expect_figure $result rdiff_ohm 400.0 5e-3
+    expect_figure $result ql 25.0 1e-2
+    expect_figure $result f_sec_ghz 4.8 5e-3
+    expect_figure $result leff_nh 1.15 5e-3
+    expect_figure $result sv 6.4e-17 1e-2
+    expect_figure $result vpk_diff_v 1.3 1e-2
+    expect_figure $result f_osc_ghz 2.45 1e-4
+    expect_within [figure $result pn_1mhz_dbc] $::pn $::pn_tolerance pn_1mhz_dbc
+}
+
+case "base folder" {
+    set result [run_post pnoise $::base]
+    expect_clean $result
+    expect_pnoise $result
+}
+
+case "carrier is the oscillation frequency, not f0" {
+    set with_f0 [expr {$::pn + 20 * log10(2.5 / 2.45)}]
+    expect_true {abs($with_f0 - $::pn) > $::pn_tolerance} "f0 and f_osc give distinguishable pn_1mhz_dbc"
+    set folder [copy_case pnoise]
+    cases::pnoise_folder $folder {400.0 2.5e9 25.0} 0 2.55e9
+    set result [run_post pnoise $folder]
+    expect_clean $result
+    expect_figure $result f0_ghz 2.5 1e-3
+    expect_figure $result f_osc_ghz 2.55 1e-4
+    expect_within [figure $result pn_1mhz_dbc] [expr {$::pn + 20 * log10(2.55 / 2.45)}] \
+        $::pn_tolerance pn_1mhz_dbc
+}
+
+case "complex impedance columns" {
+    set folder [copy_case pnoise]
+    cases::pnoise_folder $folder {400.0 2.5e9 25.0} 1
+    set channel [open [file join $folder pnoise_ac.dat] r]
+    set header [gets $channel]
+    close $channel
+    expect_equal [regexp -all -inline {\S+} $header] {frequency zd zd} header
+    set result [run_post pnoise $folder]
+    expect_clean $result
+    expect_pnoise $result
+}
+
+case "two peaks between 1.5 and 4.5 GHz" {
+    set folder [scratch]
+    cases::pnoise_folder $folder {300.0 2.0e9 20.0 300.0 3.5e9 20.0}
+    set result [run_post pnoise $folder]
+    expect_voided $result "*2 peaks*exactly 1*"
+    expect_equal [figure $result peaks_1p5_4p5] 2 peaks_1p5_4p5
+    expect_no_figure $result f0_ghz rdiff_ohm ql leff_nh sv pn_1mhz_dbc
+    expect_figure $result f_sec_ghz 4.8 5e-3
+    expect_figure $result vpk_diff_v 1.3 1e-2
+}
+
+case "no peak between 1.5 and 4.5 GHz" {
+    set folder [scratch]
+    cases::pnoise_folder $folder {400.0 5.2e9 25.0}
+    set result [run_post pnoise $folder]
+    expect_voided $result "*0 peaks*"
+    expect_equal [figure $result peaks_1p5_4p5] 0 peaks_1p5_4p5
+}
+
+case "peak above 4.5 GHz is not counted" {
+    set folder [scratch]
+    cases::pnoise_folder $folder {400.0 2.5e9 25.0 200.0 5.5e9 15.0}
+    set result [run_post pnoise $folder]
+    expect_clean $result
+    expect_equal [figure $result peaks_1p5_4p5] 1 peaks_1p5_4p5
+}
+
+case "missing noise file" {
+    set folder [copy_case pnoise]
+    file delete [file join $folder pnoise_noise.dat]
+    set result [run_post pnoise $folder]
+    expect_voided $result "*pnoise_noise.dat*no such file*"
+    expect_no_figure $result sv pn_1mhz_dbc
+    expect_figure $result ql 25.0 1e-2
+}
+
+case "secondary without a peak" {
+    set folder [copy_case pnoise]
+    set path [file join $folder pnoise_sec.dat]
+    set table [osc::read_table $path]
+    cases::write_table $path {frequency zs} [list [dict get $table frequency] \
+        [lmap f [dict get $table frequency] {expr {$f / 1e7}}]]
+    set result [run_post pnoise $folder]
+    expect_voided $result "*zs has no peak*"
+    expect_no_figure $result f_sec_ghz
+    expect_within [figure $result pn_1mhz_dbc] $::pn $::pn_tolerance pn_1mhz_dbc
+}
+
+case "onoise under its ngspice name is not taken" {
+    set folder [copy_case pnoise]
+    set path [file join $folder pnoise_noise.dat]
+    set table [osc::read_table $path]
+    cases::write_table $path {frequency onoise_spectrum} [dict values $table]
+    set result [run_post pnoise $folder]
+    expect_voided $result "*no column onoise *"
+    expect_no_figure $result sv pn_1mhz_dbc
+}
+
+case "transient that does not oscillate" {
+    set folder [copy_case pnoise]
+    rewrite_column [file join $folder pnoise_tran.dat] vd {expr {0.2 * $value}}
+    set result [run_post pnoise $folder]
+    expect_voided $result "*pnoise_tran.dat*not oscillating*no pn_1mhz_dbc without*"
+    expect_no_figure $result vpk_diff_v f_osc_ghz pn_1mhz_dbc
+    expect_figure $result sv 6.4e-17 1e-2
+    expect_figure $result ql 25.0 1e-2
+}

@@ -1,0 +1,104 @@
+set ::base [file join $::cases_folder vco]
+
+case "base folder" {
+    set result [run_post vco $::base]
+    expect_clean $result
+    foreach band {0 1 2 3} frequency {2.71 2.58 2.47 2.36} amplitude {0.65 0.60 0.55 0.50} current {6.1 5.6 5.3 5.0} {
+        expect_figure $result f_b${band}_ghz $frequency 1e-3
+        expect_figure $result amp_b${band}_v $amplitude 1e-2
+        expect_figure $result power_b${band}_mw [expr {$current * 1.8}] 3e-3
+    }
+    expect_figure $result f_ghz 2.47 1e-3
+    expect_figure $result power_mw [expr {6.1 * 1.8}] 3e-3
+    expect_figure $result f_push_low_ghz 2.4664 1e-4
+    expect_figure $result f_push_high_ghz 2.4736 1e-4
+    expect_figure $result pushing_mhz_per_v 20.0 5e-3
+    expect_figure $result pushing_signed_mhz_per_v 20.0 5e-3
+}
+
+case "nearest band above 2.5 GHz, worst power last, falling pushing" {
+    set folder [scratch]
+    cases::vco_folder $folder {2.64e9 2.53e9 2.42e9 2.31e9} {1.30 1.20 1.10 1.00} \
+        {5.0e-3 5.3e-3 5.6e-3 6.1e-3} 1 2.5336e9 2.5264e9
+    set result [run_post vco $folder]
+    expect_clean $result
+    expect_figure $result f_ghz 2.53 1e-3
+    expect_figure $result power_mw [expr {6.1 * 1.8}] 3e-3
+    expect_figure $result power_b0_mw [expr {5.0 * 1.8}] 3e-3
+    expect_figure $result pushing_mhz_per_v 20.0 5e-3
+    expect_figure $result pushing_signed_mhz_per_v -20.0 5e-3
+}
+
+case "power scales with SIGNOFF_VDD" {
+    set result [run_post vco $::base {} {SIGNOFF_VDD 1.62}]
+    expect_clean $result
+    expect_figure $result power_b3_mw [expr {5.0 * 1.62}] 3e-3
+}
+
+case "wrong band pick fails" {
+    set folder [copy_case vco]
+    cases::write_text [file join $folder vco_push_band.txt] "1\n"
+    set result [run_post vco $folder]
+    expect_voided $result "*picked band 1*band 2*nearer*"
+    expect_no_figure $result f_ghz
+    expect_figure $result f_b2_ghz 2.47 1e-3
+    expect_figure $result power_mw [expr {6.1 * 1.8}] 3e-3
+}
+
+case "garbled band pick fails" {
+    set folder [copy_case vco]
+    cases::write_text [file join $folder vco_push_band.txt] "band 2\n"
+    expect_voided [run_post vco $folder] "*not a band number*"
+    file delete [file join $folder vco_push_band.txt]
+    set result [run_post vco $folder]
+    expect_voided $result "*vco_push_band.txt*"
+    expect_no_figure $result f_ghz
+}
+
+case "missing band file" {
+    set folder [copy_case vco]
+    file delete [file join $folder vco_b2.dat]
+    set result [run_post vco $folder]
+    expect_voided $result "*vco_b2.dat*no such file*"
+    expect_no_figure $result f_b2_ghz amp_b2_v power_b2_mw f_ghz power_mw
+    expect_figure $result f_b0_ghz 2.71 1e-3
+    expect_figure $result f_b3_ghz 2.36 1e-3
+    expect_figure $result pushing_mhz_per_v 20.0 5e-3
+}
+
+case "missing push file" {
+    set folder [copy_case vco]
+    file delete [file join $folder vco_push_high.dat]
+    set result [run_post vco $folder]
+    expect_voided $result "*vco_push_high.dat*"
+    expect_no_figure $result f_push_high_ghz pushing_mhz_per_v pushing_signed_mhz_per_v
+    expect_figure $result f_push_low_ghz 2.4664 1e-4
+    expect_figure $result f_ghz 2.47 1e-3
+}
+
+case "supply current with the wrong sign fails" {
+    set folder [copy_case vco]
+    rewrite_column [file join $folder vco_b1.dat] ivdd {expr {-$value}}
+    set result [run_post vco $folder]
+    expect_voided $result "*vco_b1.dat*ivdd*positive*"
+    expect_no_figure $result power_b1_mw power_mw
+}
+
+case "band that does not oscillate" {
+    set folder [copy_case vco]
+    rewrite_column [file join $folder vco_b3.dat] vd {expr {0.3 * $value}}
+    set result [run_post vco $folder]
+    expect_voided $result "*vco_b3.dat*not oscillating*"
+    expect_no_figure $result f_b3_ghz f_ghz power_mw
+}
+
+case "settings are required" {
+    set result [run_post vco $::base {} {SIGNOFF_VDD unset}]
+    expect_voided $result "*SIGNOFF_VDD is not set*"
+    expect_equal [dict size [dict get $result figures]] 0 "figures"
+    set result [run_post vco $::base {} {SIGNOFF_VDD_HIGH 1.5}]
+    expect_voided $result "*SIGNOFF_VDD_HIGH*"
+    expect_no_figure $result pushing_mhz_per_v
+    expect_voided [run_post vco $::base {} {SIGNOFF_VDD nan}] "*not a number*"
+    expect_voided [run_post vco [file join $::cases_folder no_such_run]] "*not a folder*"
+}
