@@ -3,8 +3,16 @@
 .param ramp0=1
 Vdd vsup 0 pwl(0 {ramp0*vsup} 1u {vsup})
 Rdd vsup vdd 1
+
+* REFERENCE SINK
+* The 100 uA is drawn by an nfet_01v8 mirror on its own steady bench supply, as
+* a reference circuit would draw it. An ideal current source pulled iref to
+* -11.7 V while vdd was still down and left the tail gate at -0.8 V.
+Vrsup rsup 0 1.8
+Irset rsup rgate 100u
+XNRD rgate rgate 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNRS iref_src rgate 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Viref iref iref_src 0
-Iref iref_src 0 100u
 
 * CONTROLS
 Vt vtset 0 {vtune}

@@ -20,7 +20,7 @@ Vb0o o_b0 0 {bit0*vsup}
 Vb1o o_b1 0 {bit1*vsup}
 Copo o_out_p 0 50f
 Cono o_out_n 0 50f
-xtailo o_vdd o_iref o_ts o_b0 o_b1 o_ibuf 0 tail
+xtailo o_vdd o_iref o_ts o_b0 o_b1 o_ibuf o_ct 0 tail
 xpairo o_pd_p o_pd_n o_gb_p o_gb_n o_s pair
 xbiaso o_vdd 0 o_ct gate_bias
 xtanko o_d_p o_d_n o_vtune o_b0 o_b1 o_vdd 0 tank

@@ -35,12 +35,12 @@ let vds_p = v(xdut.s) - v(xdut.pd_p)
 let vds_n = v(xdut.s) - v(xdut.pd_n)
 
 * BANK SWITCH OXIDE
+* Gate to channel only. An on switch holds its channel at the source and drain,
+* and its gate-to-substrate voltage is the supply, as for any logic gate.
 let vsw_gd0 = v(xdut.xtank.on0) - v(xdut.xtank.a0)
 let vsw_gs0 = v(xdut.xtank.on0) - v(xdut.xtank.c0)
-let vsw_gb0 = v(xdut.xtank.on0)
 let vsw_gd1 = v(xdut.xtank.on1) - v(xdut.xtank.a1)
 let vsw_gs1 = v(xdut.xtank.on1) - v(xdut.xtank.c1)
-let vsw_gb1 = v(xdut.xtank.on1)
 
 * PAIR SATURATION MARGIN
 * in saturation while v(g) - v(d) + |Vth| stays above zero
@@ -48,6 +48,6 @@ let sat_p = v(xdut.g_p) - v(xdut.pd_p) + op1.vth
 let sat_n = v(xdut.g_n) - v(xdut.pd_n) + op1.vth
 
 wrdata swing.dat vd vout vox_pair_gs_p vox_pair_gs_n vox_pair_gd_p vox_pair_gd_n vox_var_p vox_var_n
-+ vds_p vds_n vsw_gd0 vsw_gs0 vsw_gb0 vsw_gd1 vsw_gs1 vsw_gb1 sat_p sat_n
++ vds_p vds_n vsw_gd0 vsw_gs0 vsw_gd1 vsw_gs1 sat_p sat_n
 .endc
 .end

@@ -2,7 +2,8 @@ kowhai-tank frequency, pushing and power
 .include ../cells/kowhai_vco.spice
 .include fixture.spice
 .param band=1 vtune=0.8 supply=0
-.param vsup={supply==0 ? vdd : (supply==1 ? vdd_low : vdd_high)}
+.param vnominal={vdd}
+.param vsup={supply==0 ? vnominal : (supply==1 ? vdd_low : vdd_high)}
 .param bit0={band-2*floor(band/2)} bit1={floor(band/2)}
 
 * START KICK

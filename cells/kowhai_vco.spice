@@ -3,7 +3,7 @@
 
 .subckt kowhai_vco vdd vss iref vtune b0 b1 out_p out_n
 * BLOCKS
-xtail vdd iref ts b0 b1 ibuf vss tail
+xtail vdd iref ts b0 b1 ibuf ct vss tail
 xpair pd_p pd_n g_p g_n s pair
 xbias vdd vss ct gate_bias
 xtank d_p d_n vtune b0 b1 vdd vss tank

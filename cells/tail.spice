@@ -1,12 +1,17 @@
-.subckt tail vdd iref s b0 b1 ibuf vss
+.subckt tail vdd iref s b0 b1 ibuf ct vss
 * Every mirror device is built from one finger of 8 um at L = 0.25 um, 50 uA at the
 * reference density. L = 0.25 um rather than 0.5 um keeps the base fingers to 144 um
 * at 0.2 V of overdrive, so s keeps its capacitance low and the tail stays out of
 * triode at 1.62 V and 0 C.
 
-* REFERENCE DIODE
-* two fingers take the 100 uA reference
-XMD iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.25 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+* REFERENCE LEG
+* Two mirror fingers take the 100 uA reference. Their drain is held near s by a
+* copy of one pair device at the pair's current density (40 um at 100 uA), with
+* its gate on ct, so the mirror sees the tail's 0.3 V and not a diode's 1.1 V
+* of source-drain voltage. As a plain diode it gave the tail 77% of its ratio
+* at 1.62 V and 0 C, and too little swing at vtune 1.4 V.
+XMD x iref vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.25 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XMR iref ct x x sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=5 ad=6.96 as=6.96 pd=49.74 ps=49.74
 
 * GATE FILTER
 * about 100 kOhm and 2 pF, a corner near 0.8 MHz that removes the diode's noise
@@ -16,10 +21,11 @@ XRF2 rf gt vss sky130_fd_pr__res_high_po w=0.35 l=54
 XCF gt vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * TAIL FINGERS
-* 18 fingers always on (band 0, highest band and highest R_diff), 3 more for b0
-* and 6 for b1, so band 3 gets 1.5 times band 0 and the amplitude stays near
-* 0.47 V a side as R_diff falls with frequency
-XMT s gt vdd vdd sky130_fd_pr__pfet_01v8 w=144 l=0.25 nf=18 ad=20.88 as=23.2 pd=149.2 ps=165.8
+* 16 fingers always on (band 0, highest band and highest R_diff), 3 more for b0
+* and 6 for b1, so band 3 gets 1.56 times band 0 and the amplitude stays near
+* 0.47 V a side as R_diff falls with frequency. 18 base fingers put 0.60 V on
+* each side at the fast corner and left the pair 0.06 V from triode.
+XMT s gt vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=0.25 nf=16 ad=18.56 as=20.88 pd=132.6 ps=149.2
 XMT0 s g0 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.25 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16
 XMT1 s g1 vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.25 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
 

@@ -19,10 +19,15 @@ XC0N d_n c0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XS0 a0 on0 c0 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
 * Off, the switch nodes sit near 1.0 V, so the gate-drain oxide sees about 1.0 V
 * plus the node's share of the swing. A bias of vdd would put 2.2 V on it.
+* On, the 268 kOhm pull-up holds them at 0.15 V, so the gate-source oxide stays
+* below vdd when the node's small swing dips under ground (2.03 V at 1.98 V).
+* Divider: 47 kOhm from off, 50 kOhm to vss, 268 kOhm from vdd.
 XR0A a0 m0 vss sky130_fd_pr__res_high_po w=0.35 l=43
 XR0C c0 m0 vss sky130_fd_pr__res_high_po w=0.35 l=43
-XR0T off0 m0 vss sky130_fd_pr__res_high_po w=0.35 l=48
-XR0B m0 vss vss sky130_fd_pr__res_high_po w=0.35 l=59
+XR0T off0 m0 vss sky130_fd_pr__res_high_po w=0.35 l=49.5
+XR0B m0 vss vss sky130_fd_pr__res_high_po w=0.35 l=52.7
+XR0U vdd u0 vss sky130_fd_pr__res_high_po w=0.35 l=143
+XR0V u0 m0 vss sky130_fd_pr__res_high_po w=0.35 l=143
 
 * BIT 1
 * twice bit 0, built from the same MIM unit
@@ -33,8 +38,10 @@ XC1M d_n c1 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XS1 a1 on1 c1 vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
 XR1A a1 m1 vss sky130_fd_pr__res_high_po w=0.35 l=43
 XR1C c1 m1 vss sky130_fd_pr__res_high_po w=0.35 l=43
-XR1T off1 m1 vss sky130_fd_pr__res_high_po w=0.35 l=48
-XR1B m1 vss vss sky130_fd_pr__res_high_po w=0.35 l=59
+XR1T off1 m1 vss sky130_fd_pr__res_high_po w=0.35 l=49.5
+XR1B m1 vss vss sky130_fd_pr__res_high_po w=0.35 l=52.7
+XR1U vdd u1 vss sky130_fd_pr__res_high_po w=0.35 l=143
+XR1V u1 m1 vss sky130_fd_pr__res_high_po w=0.35 l=143
 
 * BIT INVERTERS
 * off drives the bias divider, on drives the switch gate

@@ -10,7 +10,7 @@ case "base folder" {
     expect_figure $result amp_v 0.55 1e-2
     expect_figure $result cm_growth_per_us $::cm_rate 0.05
     expect_within [figure $result cm_window_ns] $::cm_window [expr {1 / 2.45}] cm_window_ns
-    expect_figure $result one_cm_growth_per_us 200.0 0.05
+    expect_figure $result one_cm_ratio [expr {0.002 * exp(1.2)}] 0.02
     expect_equal [figure $result one_settled] 1 one_settled
 }
 
@@ -52,7 +52,7 @@ case "missing common-mode file" {
     set result [run_post startup $folder {--kick 1e-9}]
     expect_voided $result "*startup_cm.dat*no such file*"
     expect_no_figure $result cm_growth_per_us cm_window_ns
-    expect_figure $result one_cm_growth_per_us 200.0 0.05
+    expect_figure $result one_cm_ratio [expr {0.002 * exp(1.2)}] 0.02
     expect_within [figure $result t90_ns] $::t90 [expr {1 / 2.45}] t90_ns
 }
 
@@ -74,4 +74,12 @@ case "differential start-up that never settles" {
     expect_voided $result "*startup_dm.dat*not oscillating*"
     expect_no_figure $result t90_ns amp_v
     expect_figure $result cm_growth_per_us $::cm_rate 0.05
+}
+
+case "one-sided kick into a common-mode oscillation" {
+    set folder [copy_case startup]
+    rewrite_column [file join $folder startup_one.dat] vc {expr {45.2 * $value}}
+    set result [run_post startup $folder {--kick 1e-9}]
+    expect_clean $result
+    expect_figure $result one_cm_ratio [expr {45.2 * 0.002 * exp(1.2)}] 0.02
 }

@@ -64,10 +64,13 @@ osc::main {
         set table [osc::load startup_one.dat]
         set time [osc::column $table time]
         set vd [osc::column $table vd]
-        set linear_end [osc::envelope_reach $time $vd $kick 0.1]
-        set rate [osc::growth_rate $time [osc::column $table vc] $kick $linear_end]
-        osc::figure one_cm_growth_per_us [expr {$rate * 1e-6}]
-        osc::settled $time $vd
+        set window [osc::settled $time $vd]
         osc::figure one_settled 1
+
+        # A growth rate is no use here: the second harmonic of the starting
+        # differential mode swamps the decaying common mode before 0.1 V.
+        set vc [lmap value [osc::column $table vc] {expr {abs($value)}}]
+        set peak [osc::window_max $time $vc [dict get $window t_first] [dict get $window t_last]]
+        osc::figure one_cm_ratio [expr {$peak / [dict get $window amplitude]}]
     }
 }

@@ -174,8 +174,8 @@ proc cases::startup_folder {folder kick} {
 
     common_mode_record [file join $folder startup_cm.dat] $kick 1.5e-9
 
-    # The common mode grows at 2e8 1/s until the differential envelope passes
-    # 0.1 V (5.27 ns after the kick) and is held flat after that.
+    # The common mode grows at 2e8 1/s for 6 ns and is held flat after that,
+    # 6.64 mV against a settled differential amplitude of 1.0 V.
     set times [kicked_times $kick 2.5e9 [expr {$kick + 50e-9}]]
     set vd [kicked_sine $times $kick 2.5e9 1.0 0.01 2.2e-9]
     set vc [lmap t $times {
