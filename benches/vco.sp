@@ -37,19 +37,23 @@ foreach b 0 1 2 3
 end
 
 * NEAREST BAND AT BOTH SUPPLY ENDS
-* the pick is a rough one from 50 cycles; the post script checks it
+* The pick is a rough one from 50 cycles, and the post script checks it. The
+* buffer's stage current is kept, since its change with the supply costs pushing.
 echo $&best > vco_push_band.txt
+save xdut.d_p xdut.d_n @m.xdut.xbuf.xmp.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbuf.xmn.msky130_fd_pr__nfet_01v8[id]
 alterparam band = $&best
 alterparam supply = 1
 reset
 tran 2p 40n 0 2p
 let vd = v(xdut.d_p) - v(xdut.d_n)
-wrdata vco_push_low.dat vd
+let ibuffer = @m.xdut.xbuf.xmp.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xbuf.xmn.msky130_fd_pr__nfet_01v8[id]
+wrdata vco_push_low.dat vd ibuffer
 destroy all
 alterparam supply = 2
 reset
 tran 2p 40n 0 2p
 let vd = v(xdut.d_p) - v(xdut.d_n)
-wrdata vco_push_high.dat vd
+let ibuffer = @m.xdut.xbuf.xmp.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xbuf.xmn.msky130_fd_pr__nfet_01v8[id]
+wrdata vco_push_high.dat vd ibuffer
 .endc
 .end

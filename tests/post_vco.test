@@ -14,6 +14,8 @@ case "base folder" {
     expect_figure $result f_push_high_ghz 2.4736 1e-4
     expect_figure $result pushing_mhz_per_v 20.0 5e-3
     expect_figure $result pushing_signed_mhz_per_v 20.0 5e-3
+    expect_figure $result buffer_low_ma 0.80 5e-3
+    expect_figure $result buffer_high_ma 0.84 5e-3
 }
 
 case "nearest band above 2.5 GHz, worst power last, falling pushing" {

@@ -23,9 +23,13 @@ proc measure_band {band vdd} {
     return $window
 }
 
-proc settled_frequency {name} {
+proc measure_push {name} {
     set table [osc::load $name]
-    dict get [osc::settled [osc::column $table time] [osc::column $table vd]] frequency
+    set time [osc::column $table time]
+    set window [osc::settled $time [osc::column $table vd]]
+    dict set window buffer [osc::window_mean $time [osc::column $table ibuffer] \
+        [dict get $window t_first] [dict get $window t_last]]
+    return $window
 }
 
 osc::main {
@@ -87,8 +91,10 @@ osc::main {
     set pushed [dict create]
     foreach end {low high} {
         osc::attempt vco_push_$end.dat {
-            dict set pushed $end [settled_frequency vco_push_$end.dat]
-            osc::figure f_push_${end}_ghz [expr {[dict get $pushed $end] / 1e9}]
+            set window [measure_push vco_push_$end.dat]
+            dict set pushed $end [dict get $window frequency]
+            osc::figure f_push_${end}_ghz [expr {[dict get $window frequency] / 1e9}]
+            osc::figure buffer_${end}_ma [expr {[dict get $window buffer] * 1e3}]
         }
     }
     if {[dict size $pushed] == 2} {

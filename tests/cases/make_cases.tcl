@@ -145,10 +145,13 @@ proc cases::vco_folder {folder frequencies amplitudes currents pick push_low pus
         write_table [file join $folder vco_b$band.dat] {time vd ivdd iref} [list $times $vd $ivdd $reference]
     }
     set amplitude [lindex $amplitudes $pick]
-    foreach end {low high} frequency [list $push_low $push_high] {
+    # buffer stage current 0.80 mA at the low supply and 0.84 mA at the high one,
+    # with a start-up transient outside the settled window
+    foreach end {low high} frequency [list $push_low $push_high] buffer {0.80e-3 0.84e-3} {
         set times [cycle_times $frequency 0.0 [expr {66 / $frequency}]]
         set vd [ramped_sine $times $frequency $amplitude 0.6 0.8e-9]
-        write_table [file join $folder vco_push_$end.dat] {time vd} [list $times $vd]
+        set ibuffer [lmap t $times {expr {$buffer * (1 + 0.5 * exp(-$t / 0.5e-9))}}]
+        write_table [file join $folder vco_push_$end.dat] {time vd ibuffer} [list $times $vd $ibuffer]
     }
     write_text [file join $folder vco_push_band.txt] "$pick\n"
 }
