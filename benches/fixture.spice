@@ -10,8 +10,9 @@ Rdd vsup vdd 1
 * -11.7 V while vdd was still down and left the tail gate at -0.8 V.
 Vrsup rsup 0 1.8
 Irset rsup rgate 100u
-XNRD rgate rgate 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XNRS iref_src rgate 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 20 um keeps it in saturation down to the 0.43 V that iref reaches at 1.62 V and 0 C.
+XNRD rgate rgate 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+XNRS iref_src rgate 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 Viref iref iref_src 0
 
 * CONTROLS

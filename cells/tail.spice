@@ -11,14 +11,27 @@
 * of source-drain voltage. As a plain diode it gave the tail 77% of its ratio
 * at 1.62 V and 0 C, and too little swing at vtune 1.4 V.
 XMD x iref vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.25 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-XMR iref ct x x sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=5 ad=6.96 as=6.96 pd=49.74 ps=49.74
+XMR iref cr x x sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=5 ad=6.96 as=6.96 pd=49.74 ps=49.74
+* ct carries 0.1 V of ripple at twice the oscillation frequency, which the
+* replica's gate put on the iref pin; 50 kOhm and 0.5 pF keep it there
+XRR ct cr vss sky130_fd_pr__res_high_po w=0.35 l=52.7
+XCR cr vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * GATE FILTER
-* about 100 kOhm and 2 pF, a corner near 0.8 MHz that removes the diode's noise
-* from the 1 MHz offset
-XRF1 iref rf vss sky130_fd_pr__res_high_po w=0.35 l=54
-XRF2 rf gt vss sky130_fd_pr__res_high_po w=0.35 l=54
-XCF gt vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* 25 kOhm and 7.8 pF, a corner near 0.8 MHz. At a fixed time constant the
+* filter's own thermal noise at 1 MHz falls as the square root of R, so R is
+* small and C large. gt carries 18.5 nV/rtHz at 1 MHz (26 nV/rtHz with 100 kOhm
+* and 2 pF), about -124 dBc/Hz through the tail's 49 MHz/V. The capacitor is
+* eight 22 um units, below the generator's 30 um limit.
+XRF gt iref vss sky130_fd_pr__res_high_po w=0.35 l=25.9
+XCF1 gt vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCF2 gt vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCF3 gt vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCF4 gt vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCF5 gt vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCF6 gt vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCF7 gt vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCF8 gt vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * TAIL FINGERS
 * 16 fingers always on (band 0, highest band and highest R_diff), 3 more for b0

@@ -40,3 +40,13 @@ The margin is now 0.13 V and the switch oxide 1.86 V at the fast corner.
 After the cut in tail current, the slow corner (ss, 1.62 V, 0 C) gave 0.29 V a side at vtune 1.4 V in bands 1 to 3. This is under the 0.3 V a side that the frequency and amplitude measures require, so those runs were void. The reference diode ran at a source-drain voltage of 1.16 V and the tail at 0.29 V, so the mirror gave the tail only 77% of its ratio.
 
 Fix: the reference leg holds the mirror's drain near s through a copy of one pair device, at the pair's current density with its gate on ct. The slow corner now gives 0.40 V a side at vtune 1.4 V, and the spread over the three corners narrowed from 0.29–0.60 V to 0.40–0.57 V.
+
+## Tail gate dragged below ground at power-up
+
+The first ramp bench drew the 100 uA reference with an ideal current source. While vdd was still near 0 V the source pulled iref to -11.7 V, and the tail gate filter charged to -0.8 V. The tail was then driven far past its mirror current when the supply arrived. The ramp run ended at 1.4 V a side, a state that no settled bias gives. That row passed, though it measured nothing real.
+
+Fix: the benches draw the reference through an nfet_01v8 mirror on its own steady supply, which cannot pull iref below ground. The ramp run goes on for 1 us after the ramp, five time constants of the gate filter. It now ends at 0.51 V a side at typical, the same as a kicked run in that band.
+
+## Gate filter capacitor over the generator's limit
+
+The tail gate filter was one 32 by 32 um cap_mim_m3_1. The kit's Magic generator draws at most 30 um a side and clamps larger values, which would have cost 12% of the capacitance at layout. The filter is now eight 22 um units. At the same time R went from 100 kOhm to 25 kOhm and C from 2 pF to 7.8 pF, at the same time constant, because the resistor's own noise on gt set about -121 dBc/Hz at 1 MHz.
