@@ -44,6 +44,7 @@ XR1U vdd u1 vss sky130_fd_pr__res_high_po w=0.35 l=143
 XR1V u1 m1 vss sky130_fd_pr__res_high_po w=0.35 l=143
 
 * BIT INVERTERS
+* minimum size, since they drive only gates and switch once a band change
 * off drives the bias divider, on drives the switch gate
 XI0N off0 b0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XI0P off0 b0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -2,8 +2,10 @@
 * Only the halves on one side couple (k = 0.6). Halves of one winding are left
 * uncoupled, which is the worst case for the common-mode loop.
 *
-* Primary half 4.3 nH: with the gate-loaded secondary it gives L_eff near 5 nH
-* and puts band 0 to band 3 on 2.2 to 2.8 GHz with about 0.75 pF a side.
+* Primary half 4.3 nH: with the gate-loaded secondary it gives L_eff of 4.6 to
+* 4.7 nH a side and puts band 0 to band 3 on 2.2 to 2.8 GHz with 0.7 to 1.1 pF
+* a side. Against 3.5 nH it moved the bands down by 9% without more fixed
+* capacitance, which would have narrowed the tuning range.
 * Secondary half 2.45 nH: n = k sqrt(Ls/Lp) / (1 - (1 - k^2) x) is about 0.5,
 * and with the pair's 0.26 pF of gate load per half the secondary resonates
 * near 6 GHz (Ls C_g = 6.4e-22 s^2, below the 1.25e-21 that 4.5 GHz allows).
