@@ -42,3 +42,27 @@ case "capacitance parser reads a known body" {
     expect_within [capacitance_on "C1 a vss 10f\nC2 vss a 2.5f\nC3 b vss 7f" a] 12.5 1e-9 "C on a"
     expect_within [capacitance_on "C1 a vss 10f" b] 0.0 1e-9 "C on b"
 }
+
+# The phase-noise bench breaks the loop in its own copy of the core.
+case "open-loop copy in the pnoise bench holds every block of the top" {
+    lassign [subckt_body [file join $::project cells kowhai_vco.spice] kowhai_vco] ports body
+    set top {}
+    foreach line [split $body \n] {
+        if {[regexp -nocase {^x\S*\s.*\s(\S+)\s*$} $line -> name]} {
+            dict incr top $name
+        }
+    }
+    set channel [open [file join $::project benches pnoise.sp] r]
+    set copy {}
+    foreach line [split [read $channel] \n] {
+        if {[regexp -nocase {^x\S*\s+o_\S.*\s(\S+)\s*$} $line -> name]} {
+            dict incr copy $name
+        }
+    }
+    close $channel
+    expect_true [expr {[dict size $top] >= 11}] "kowhai_vco has its [dict size $top] kinds of instance"
+    dict for {name count} $top {
+        set found [expr {[dict exists $copy $name] ? [dict get $copy $name] : 0}]
+        expect_true [expr {$found >= $count}] "pnoise open loop has $found of $name, the top $count"
+    }
+}
