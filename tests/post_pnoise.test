@@ -1,6 +1,17 @@
 set ::base [file join $::cases_folder pnoise]
-set ::pn [expr {10 * log10(6.4e-17 / (1.3 * 1.3) * pow(2.45e9 / (2 * 25.0 * 1e6), 2))}]
+set ::leeson [expr {6.4e-17 / (1.3 * 1.3) * pow(2.45e9 / (2 * 25.0 * 1e6), 2)}]
+set ::pn_leeson [expr {10 * log10($::leeson)}]
 set ::pn_tolerance 0.05
+
+# Bias-node terms of the base folder: (K vn)^2 / (2 fm^2), the reference
+# input's K scaled by the filter's 0.05 at 1 MHz
+proc term {sensitivity density} {
+    expr {pow($sensitivity * $density, 2) / 2e12}
+}
+set ::term_gt [term 600e6 3e-9]
+set ::term_ref [term [expr {500e6 * 0.05}] 23e-9]
+set ::term_ct [term 30e6 25e-9]
+set ::pn [expr {10 * log10($::leeson + $::term_gt + $::term_ref + $::term_ct)}]
 
 proc expect_pnoise {result} {
     expect_equal [figure $result peaks_1p5_4p5] 1 peaks_1p5_4p5
@@ -12,6 +23,17 @@ proc expect_pnoise {result} {
     expect_figure $result sv 6.4e-17 1e-2
     expect_figure $result vpk_diff_v 1.3 1e-2
     expect_figure $result f_osc_ghz 2.45 1e-4
+    expect_within [figure $result pn_leeson_dbc] $::pn_leeson $::pn_tolerance pn_leeson_dbc
+    expect_figure $result filter_1mhz 0.05 1e-6
+    expect_figure $result k_gt_mhz_per_v -600.0 5e-3
+    expect_figure $result k_ref_mhz_per_v -500.0 5e-3
+    expect_figure $result k_ct_mhz_per_v -30.0 5e-3
+    expect_figure $result vn_gt_nv 3.0 1e-6
+    expect_figure $result vn_ref_nv 23.0 1e-6
+    expect_figure $result vn_ct_nv 25.0 1e-6
+    expect_within [figure $result pn_gt_dbc] [expr {10 * log10($::term_gt)}] $::pn_tolerance pn_gt_dbc
+    expect_within [figure $result pn_ref_dbc] [expr {10 * log10($::term_ref)}] $::pn_tolerance pn_ref_dbc
+    expect_within [figure $result pn_ct_dbc] [expr {10 * log10($::term_ct)}] $::pn_tolerance pn_ct_dbc
     expect_within [figure $result pn_1mhz_dbc] $::pn $::pn_tolerance pn_1mhz_dbc
 }
 
@@ -22,16 +44,16 @@ case "base folder" {
 }
 
 case "carrier is the oscillation frequency, not f0" {
-    set with_f0 [expr {$::pn + 20 * log10(2.5 / 2.45)}]
-    expect_true {abs($with_f0 - $::pn) > $::pn_tolerance} "f0 and f_osc give distinguishable pn_1mhz_dbc"
+    set with_f0 [expr {$::pn_leeson + 20 * log10(2.5 / 2.45)}]
+    expect_true {abs($with_f0 - $::pn_leeson) > $::pn_tolerance} "f0 and f_osc give distinguishable pn_leeson_dbc"
     set folder [copy_case pnoise]
     cases::pnoise_folder $folder {400.0 2.5e9 25.0} 0 2.55e9
     set result [run_post pnoise $folder]
     expect_clean $result
     expect_figure $result f0_ghz 2.5 1e-3
     expect_figure $result f_osc_ghz 2.55 1e-4
-    expect_within [figure $result pn_1mhz_dbc] [expr {$::pn + 20 * log10(2.55 / 2.45)}] \
-        $::pn_tolerance pn_1mhz_dbc
+    expect_within [figure $result pn_leeson_dbc] [expr {$::pn_leeson + 20 * log10(2.55 / 2.45)}] \
+        $::pn_tolerance pn_leeson_dbc
 }
 
 case "complex impedance columns" {
@@ -104,12 +126,82 @@ case "onoise under its ngspice name is not taken" {
     expect_no_figure $result sv pn_1mhz_dbc
 }
 
-case "transient that does not oscillate" {
+case "nominal transient that does not oscillate" {
     set folder [copy_case pnoise]
-    rewrite_column [file join $folder pnoise_tran.dat] vd {expr {0.2 * $value}}
+    rewrite_column [file join $folder pnoise_tran_nominal.dat] vd {expr {0.2 * $value}}
     set result [run_post pnoise $folder]
-    expect_voided $result "*pnoise_tran.dat*not oscillating*no pn_1mhz_dbc without*"
-    expect_no_figure $result vpk_diff_v f_osc_ghz pn_1mhz_dbc
+    expect_voided $result "*pnoise_tran_nominal.dat*not oscillating*no pn_leeson_dbc without*no pn_1mhz_dbc without*"
+    expect_no_figure $result vpk_diff_v f_osc_ghz pn_leeson_dbc k_gt_mhz_per_v k_ref_mhz_per_v k_ct_mhz_per_v pn_1mhz_dbc
     expect_figure $result sv 6.4e-17 1e-2
     expect_figure $result ql 25.0 1e-2
+}
+
+case "step run that does not oscillate" {
+    set folder [copy_case pnoise]
+    rewrite_column [file join $folder pnoise_tran_ct.dat] vd {expr {0.2 * $value}}
+    set result [run_post pnoise $folder]
+    expect_voided $result "*pnoise_tran_ct.dat*not oscillating*no pn_1mhz_dbc without*"
+    expect_no_figure $result k_ct_mhz_per_v pn_ct_dbc pn_1mhz_dbc
+    expect_figure $result k_gt_mhz_per_v -600.0 5e-3
+    expect_within [figure $result pn_leeson_dbc] $::pn_leeson $::pn_tolerance pn_leeson_dbc
+}
+
+case "twice the tail gate step halves its sensitivity" {
+    set folder [copy_case pnoise]
+    rewrite_column [file join $folder pnoise_tran_ref.dat] v_gt {expr {$value - 0.01}}
+    set result [run_post pnoise $folder]
+    expect_clean $result
+    expect_figure $result k_gt_mhz_per_v -300.0 5e-3
+    expect_within [figure $result pn_gt_dbc] [expr {10 * log10($::term_gt / 4)}] $::pn_tolerance pn_gt_dbc
+    expect_figure $result k_ref_mhz_per_v -500.0 5e-3
+}
+
+case "a step of the other sign gives the other sign" {
+    set folder [copy_case pnoise]
+    rewrite_column [file join $folder pnoise_tran_ct.dat] v_ct {expr {$value + 0.02}}
+    set result [run_post pnoise $folder]
+    expect_clean $result
+    expect_figure $result k_ct_mhz_per_v 30.0 5e-3
+    expect_within [figure $result pn_ct_dbc] [expr {10 * log10($::term_ct)}] $::pn_tolerance pn_ct_dbc
+}
+
+case "a step that does not move its node" {
+    set folder [copy_case pnoise]
+    rewrite_column [file join $folder pnoise_tran_ct.dat] v_ct {expr {$value + 0.0098}}
+    set result [run_post pnoise $folder]
+    expect_voided $result "*ct step moved the node by*outside 1 to 50 mV*no pn_1mhz_dbc without*"
+    expect_no_figure $result k_ct_mhz_per_v pn_ct_dbc pn_1mhz_dbc
+    expect_figure $result k_gt_mhz_per_v -600.0 5e-3
+}
+
+case "reference term follows the filter transfer" {
+    set folder [copy_case pnoise]
+    rewrite_column [file join $folder pnoise_filter.dat] filter {expr {$value == 0.05 ? 0.1 : $value}}
+    set result [run_post pnoise $folder]
+    expect_clean $result
+    expect_figure $result filter_1mhz 0.1 1e-6
+    expect_within [figure $result pn_ref_dbc] [expr {10 * log10(4 * $::term_ref)}] $::pn_tolerance pn_ref_dbc
+    expect_within [figure $result pn_gt_dbc] [expr {10 * log10($::term_gt)}] $::pn_tolerance pn_gt_dbc
+}
+
+case "missing filter transfer" {
+    set folder [copy_case pnoise]
+    file delete [file join $folder pnoise_filter.dat]
+    set result [run_post pnoise $folder]
+    expect_voided $result "*pnoise_filter.dat*no such file*no pn_ref_dbc without filter_1mhz*no pn_1mhz_dbc without*"
+    expect_no_figure $result filter_1mhz pn_ref_dbc pn_1mhz_dbc
+    expect_within [figure $result pn_gt_dbc] [expr {10 * log10($::term_gt)}] $::pn_tolerance pn_gt_dbc
+}
+
+case "garbled bias-node noise" {
+    set folder [copy_case pnoise]
+    set path [file join $folder pnoise_vn_gt.dat]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    cases::write_text $path [string map {3.00000000e-09 3.0000x000e-09} $text]
+    set result [run_post pnoise $folder]
+    expect_voided $result "*pnoise_vn_gt.dat*is not a number*no pn_1mhz_dbc without*"
+    expect_no_figure $result vn_gt_nv pn_gt_dbc pn_1mhz_dbc
+    expect_figure $result vn_ct_nv 25.0 1e-6
 }

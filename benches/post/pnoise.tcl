@@ -1,5 +1,44 @@
 source [file join [file dirname [info script]] .. lib osc.tcl]
 
+set offset 1e6
+
+# One closed-loop run: its settled window and the bias-node voltages over it
+proc step_run {name} {
+    set table [osc::load pnoise_tran_$name.dat]
+    set time [osc::column $table time]
+    set window [osc::settled $time [osc::column $table vd]]
+    dict set window table $table
+    return $window
+}
+
+# Frequency and node voltage of both runs are taken over the span that both
+# have settled in, so a slow drift common to both cancels.
+proc sensitivity {nominal stepped node} {
+    set start [expr {max([dict get $nominal t_first], [dict get $stepped t_first])}]
+    set values {}
+    foreach run [list $nominal $stepped] {
+        set table [dict get $run table]
+        set time [osc::column $table time]
+        set crossings [lmap crossing [dict get $run crossings] {
+            if {$crossing < $start} continue
+            set crossing
+        }]
+        if {[llength $crossings] < 30} {
+            osc::fail "only [llength $crossings] cycles after [format %.4g $start] s for the $node step, need 30"
+        }
+        set frequency [expr {([llength $crossings] - 1) / ([lindex $crossings end] - [lindex $crossings 0])}]
+        set voltage [osc::window_mean $time [osc::column $table v_$node] \
+            [lindex $crossings 0] [lindex $crossings end]]
+        lappend values $frequency $voltage
+    }
+    lassign $values f_nominal v_nominal f_stepped v_stepped
+    set step [expr {$v_stepped - $v_nominal}]
+    if {abs($step) < 1e-3 || abs($step) > 50e-3} {
+        osc::fail [format "the $node step moved the node by %.4g mV, outside 1 to 50 mV" [expr {$step * 1e3}]]
+    }
+    expr {($f_stepped - $f_nominal) / $step}
+}
+
 osc::main {
     # TANK
     osc::attempt pnoise_ac.dat {
@@ -61,11 +100,10 @@ osc::main {
     }
 
     # OSCILLATION
-    osc::attempt pnoise_tran.dat {
-        set table [osc::load pnoise_tran.dat]
-        set window [osc::settled [osc::column $table time] [osc::column $table vd]]
-        set vpk [dict get $window amplitude]
-        set f_osc [dict get $window frequency]
+    osc::attempt pnoise_tran_nominal.dat {
+        set nominal [step_run nominal]
+        set vpk [dict get $nominal amplitude]
+        set f_osc [dict get $nominal frequency]
         osc::figure vpk_diff_v $vpk
         osc::figure f_osc_ghz [expr {$f_osc / 1e9}]
     }
@@ -73,11 +111,66 @@ osc::main {
     # LEESON
     # The carrier is the closed-loop frequency, while sv and ql stay at the
     # open-loop peak f0.
-    if {[info exists sv] && [info exists vpk] && [info exists ql] && [info exists f_osc]} {
+    set terms {}
+    if {[info exists sv] && [info exists vpk] && [info exists ql]} {
         osc::attempt "" {
-            osc::figure pn_1mhz_dbc [expr {10 * log10($sv / ($vpk * $vpk) * pow($f_osc / (2 * $ql * 1e6), 2))}]
+            set leeson [expr {$sv / ($vpk * $vpk) * pow($f_osc / (2 * $ql * $offset), 2)}]
+            osc::figure pn_leeson_dbc [expr {10 * log10($leeson)}]
+            lappend terms $leeson
         }
     } else {
-        osc::void "no pn_1mhz_dbc without ql, sv, vpk_diff_v and f_osc_ghz"
+        osc::void "no pn_leeson_dbc without ql, sv, vpk_diff_v and f_osc_ghz"
+    }
+
+    # TAIL GATE FILTER
+    osc::attempt pnoise_filter.dat {
+        set table [osc::load pnoise_filter.dat]
+        set frequency [osc::scale $table]
+        set transfer [osc::column $table filter]
+        set dc [osc::value_at $frequency $transfer [lindex $frequency 0]]
+        if {!($dc > 0)} {
+            osc::fail "filter transfer at [lindex $frequency 0] Hz is $dc"
+        }
+        set filter [expr {[osc::value_at $frequency $transfer $offset] / $dc}]
+        osc::figure filter_1mhz $filter
+    }
+
+    # BIAS NODES
+    # A node's noise density at the offset frequency modulates the carrier
+    # through the node's sensitivity K, so L = (K vn)^2 / (2 fm^2). The step
+    # runs give K at DC. The step on iref moves the tail gate too, so that run
+    # gives both sensitivities. The reference input reaches the core only
+    # through the tail gate filter, so its K is scaled by the filter's transfer
+    # at the offset, and its term repeats part of the tail gate's.
+    foreach {node run} {gt ref ref ref ct ct} {
+        osc::attempt pnoise_tran_$run.dat {
+            if {![info exists nominal]} {
+                osc::fail "no k_${node}_mhz_per_v without the nominal run"
+            }
+            set sensitivity [sensitivity $nominal [step_run $run] $node]
+            osc::figure k_${node}_mhz_per_v [expr {$sensitivity / 1e6}]
+            set table [osc::load pnoise_vn_$node.dat]
+            set density [osc::value_at [osc::scale $table] [osc::column $table vn] $offset]
+            osc::figure vn_${node}_nv [expr {$density * 1e9}]
+            if {$node eq "ref"} {
+                if {![info exists filter]} {
+                    osc::fail "no pn_ref_dbc without filter_1mhz"
+                }
+                set sensitivity [expr {$sensitivity * $filter}]
+            }
+            set term [expr {pow($sensitivity * $density, 2) / (2 * $offset * $offset)}]
+            if {!($term > 0)} {
+                osc::fail "the $node term is $term, not a positive noise power"
+            }
+            osc::figure pn_${node}_dbc [expr {10 * log10($term)}]
+            lappend terms $term
+        }
+    }
+
+    # SUM
+    if {[llength $terms] == 4} {
+        osc::figure pn_1mhz_dbc [expr {10 * log10([tcl::mathop::+ {*}$terms])}]
+    } else {
+        osc::void "no pn_1mhz_dbc without the Leeson term and all three bias-node terms"
     }
 }
