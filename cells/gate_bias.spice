@@ -1,12 +1,14 @@
 .subckt gate_bias vdd vss ct
 * DIVIDER
-* 102 kOhm over 20 kOhm sets 0.16 vdd and draws 15 uA. Above 0.15 vdd for the
-* pair's triode margin at the fast corner, at 0.03 V of tail headroom at 1.62 V.
+* 102 kOhm over 21.5 kOhm sets 0.17 vdd and draws 15 uA. The wider pair has a
+* larger gate swing, and 0.16 vdd left it 0.10 V from triode at the fast
+* corner, band 3 and vtune 0.2 V. Each step of 0.01 vdd costs the tail 0.016 V
+* of headroom at 1.62 V.
 XR1 vdd r1 vss sky130_fd_pr__res_high_po w=0.35 l=27
 XR2 r1 r2 vss sky130_fd_pr__res_high_po w=0.35 l=27
 XR3 r2 r3 vss sky130_fd_pr__res_high_po w=0.35 l=27
 XR4 r3 m vss sky130_fd_pr__res_high_po w=0.35 l=27
-XR5 m vss vss sky130_fd_pr__res_high_po w=0.35 l=20.5
+XR5 m vss vss sky130_fd_pr__res_high_po w=0.35 l=22
 
 * FILTER
 XC1 m vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22

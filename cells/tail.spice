@@ -1,6 +1,6 @@
 .subckt tail vdd iref s b0 b1 ibuf ct vss
 * Every mirror device is built from one finger of 8 um at L = 0.25 um, 50 uA at the
-* reference density. L = 0.25 um rather than 0.5 um keeps the base fingers to 144 um
+* reference density. L = 0.25 um rather than 0.5 um keeps the base fingers to 120 um
 * at 0.2 V of overdrive, so s keeps its capacitance low and the tail stays out of
 * triode at 1.62 V and 0 C.
 
@@ -18,29 +18,45 @@ XRR ct cr vss sky130_fd_pr__res_high_po w=0.35 l=52.7
 XCR cr vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * GATE FILTER
-* 25 kOhm and 7.8 pF, a corner near 0.8 MHz. At a fixed time constant the
-* filter's own thermal noise at 1 MHz falls as the square root of R, so R is
-* small and C large. gt carries 18.5 nV/rtHz at 1 MHz (26 nV/rtHz with 100 kOhm
-* and 2 pF), about -124 dBc/Hz through the tail's 49 MHz/V. The capacitor is
-* eight 22 um units, below the generator's 30 um limit.
-XRF gt iref vss sky130_fd_pr__res_high_po w=0.35 l=25.9
-XCF1 gt vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XCF2 gt vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XCF3 gt vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XCF4 gt vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XCF5 gt vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XCF6 gt vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XCF7 gt vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XCF8 gt vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* 100 kOhm and 29 pF, a corner near 55 kHz. Low-frequency noise on gt moves
+* the tail current, and through the amplitude the varactors' mean capacitance,
+* by up to 600 MHz/V at the tuning ends. Above the corner the resistor's own
+* noise on gt falls as 1/(C sqrt(R)), so C is as large as the area allows and
+* R sets the rest. gt carries 2.5 nV/rtHz at 1 MHz at typical, against
+* 18.5 nV/rtHz with 25 kOhm and 7.8 pF. The filter then settles in about
+* 15 us after power-up or a band change.
+* Four straight 25 kOhm bodies in series, and sixteen 30 um capacitor units,
+* the generator's largest.
+XRF1 iref f1 vss sky130_fd_pr__res_high_po w=0.35 l=25.9
+XRF2 f1 f2 vss sky130_fd_pr__res_high_po w=0.35 l=25.9
+XRF3 f2 f3 vss sky130_fd_pr__res_high_po w=0.35 l=25.9
+XRF4 f3 gt vss sky130_fd_pr__res_high_po w=0.35 l=25.9
+XCF1 gt vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF2 gt vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF3 gt vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF4 gt vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF5 gt vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF6 gt vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF7 gt vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF8 gt vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF9 gt vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF10 gt vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF11 gt vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF12 gt vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF13 gt vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF14 gt vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF15 gt vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF16 gt vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * TAIL FINGERS
-* 16 fingers always on (band 0, highest band and highest R_diff), 3 more for b0
-* and 6 for b1, so band 3 gets 1.56 times band 0 and the amplitude stays near
-* 0.47 V a side as R_diff falls with frequency. 18 base fingers put 0.60 V on
-* each side at the fast corner and left the pair 0.06 V from triode.
-XMT s gt vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=0.25 nf=16 ad=18.56 as=20.88 pd=132.6 ps=149.2
-XMT0 s g0 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.25 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16
-XMT1 s g1 vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.25 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
+* 15 fingers always on (band 0, highest band and highest R_diff), 2 more for b0
+* and 4 for b1, so band 3 gets 1.4 times band 0. With the wider bank switches
+* R_diff falls less with frequency than it did, and this spread puts every band
+* at 0.51 to 0.57 V a side at fast process, 1.98 V and 0 C, vtune 1.4 V, where
+* the varactor oxide binds.
+XMT s gt vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.25 nf=15 ad=18.56 as=18.56 pd=132.6 ps=132.6
+XMT0 s g0 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.25 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XMT1 s g1 vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.25 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 
 * BUFFER BIAS LEG
 * one finger, 50 uA into the buffer's diode

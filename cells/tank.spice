@@ -1,9 +1,10 @@
 .subckt tank d_p d_n vtune b0 b1 vdd vss
 * FIXED CAPACITANCE
-* 0.40 pF a side to vss, not across the tank, so the common mode resonates with
-* the differential mode and not near its second harmonic
-XCFP d_p vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-XCFN d_n vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+* 0.30 pF a side to vss, not across the tank, so the common mode resonates with
+* the differential mode and not near its second harmonic. The wider pair took
+* the rest of the fixed capacitance.
+XCFP d_p vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XCFN d_n vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * VARACTORS
 * gate on the tank, channel and well on vtune; 36 um2 of gate a side gives about
@@ -15,8 +16,10 @@ XV2 vtune d_n vtune vtune sky130_fd_pr__pfet_01v8 w=72 l=0.5 nf=12 ad=10.44 as=1
 * 0.1 pF a side in series with the switch, about 120 MHz a step
 XC0P d_p a0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XC0N d_n c0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-* 12 um: Ron near 40 Ohm, switched-capacitor Q above 30
-XS0 a0 on0 c0 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+* 30 um: Ron near 16 Ohm. At 12 um the on-resistance, which doubles from fast
+* and cold to slow and hot, set most of the amplitude spread in the bands that
+* use the bank.
+XS0 a0 on0 c0 vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=33.48 ps=44.64
 * Off, the switch nodes sit near 1.0 V, so the gate-drain oxide sees about 1.0 V
 * plus the node's share of the swing. A bias of vdd would put 2.2 V on it.
 * On, the 268 kOhm pull-up holds them at 0.15 V, so the gate-source oxide stays
@@ -35,7 +38,7 @@ XC1P d_p a1 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XC1Q d_p a1 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XC1N d_n c1 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XC1M d_n c1 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XS1 a1 on1 c1 vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
+XS1 a1 on1 c1 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=66.96 ps=78.12
 XR1A a1 m1 vss sky130_fd_pr__res_high_po w=0.35 l=43
 XR1C c1 m1 vss sky130_fd_pr__res_high_po w=0.35 l=43
 XR1T off1 m1 vss sky130_fd_pr__res_high_po w=0.35 l=49.5

@@ -9,6 +9,9 @@ Cdn d_n vss 6f
 Cgp g_p vss 6f
 Cgn g_n vss 6f
 Cs s vss 8f
+* n-well to substrate, which extraction adds at 0.12 fF/um2: about 330 um2 of
+* well for each 20-finger device
+Cwell s vss 80f
 .ends wire_pair
 
 .subckt wire_tail s ibuf vss
