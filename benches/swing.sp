@@ -8,17 +8,27 @@ kowhai-tank buffer swing and device stress
 * 10 mV differential, so the start-up overshoot is in the peaks
 Ikdm xdut.d_n xdut.d_p pulse(0 35u 1n 20p 20p 100p)
 
+* PAIR THRESHOLD REPLICA
+* A bench copy of one pair device, held at the pair's DC bias by copies of its
+* node voltages, gives |Vth|, since device probes do not survive extraction.
+* Its own mismatch draw moves |Vth| by under 1 mV at this area.
+Ers rep_s 0 xdut.s 0 1
+Erg rep_g 0 xdut.ct 0 1
+Erd rep_d 0 xdut.pd_p 0 1
+XREP rep_d rep_g rep_s rep_s sky130_fd_pr__pfet_01v8 w=320 l=0.25 nf=20 ad=46.4 as=51.04 pd=325.8 ps=358.4
+
 .control
 set wr_singlescale
 set wr_vecnames
 save xdut.d_p xdut.d_n xdut.pd_p xdut.pd_n xdut.g_p xdut.g_n xdut.s vtune out_p out_n
 + xdut.xtank.a0 xdut.xtank.c0 xdut.xtank.on0 xdut.xtank.a1 xdut.xtank.c1 xdut.xtank.on1
++ xdut.xbuf.gp xdut.xbuf.gn xdut.ibuf
 
 * PAIR THRESHOLD AT THE OPERATING POINT
 op
-let vth = abs(@m.xdut.xpair.xm1.msky130_fd_pr__pfet_01v8[vth])
+let vth = abs(@m.xrep.msky130_fd_pr__pfet_01v8[vth])
 
-tran 2p 100n 0 2p
+tran 2p 70n 0 2p
 let vd = v(xdut.d_p) - v(xdut.d_n)
 let vout = v(out_p) - v(out_n)
 
@@ -42,12 +52,20 @@ let vsw_gs0 = v(xdut.xtank.on0) - v(xdut.xtank.c0)
 let vsw_gd1 = v(xdut.xtank.on1) - v(xdut.xtank.a1)
 let vsw_gs1 = v(xdut.xtank.on1) - v(xdut.xtank.c1)
 
+* BUFFER OXIDE
+* Sources are on vss. The bias diode's gate sits on its drain.
+let vbuf_gd_p = v(out_n) - v(xdut.xbuf.gp)
+let vbuf_gd_n = v(out_p) - v(xdut.xbuf.gn)
+let vbuf_gs_p = v(xdut.xbuf.gp)
+let vbuf_gs_n = v(xdut.xbuf.gn)
+let vbuf_diode = v(xdut.ibuf)
+
 * PAIR SATURATION MARGIN
 * in saturation while v(g) - v(d) + |Vth| stays above zero
 let sat_p = v(xdut.g_p) - v(xdut.pd_p) + op1.vth
 let sat_n = v(xdut.g_n) - v(xdut.pd_n) + op1.vth
 
 wrdata swing.dat vd vout vox_pair_gs_p vox_pair_gs_n vox_pair_gd_p vox_pair_gd_n vox_var_p vox_var_n
-+ vds_p vds_n vsw_gd0 vsw_gs0 vsw_gd1 vsw_gs1 sat_p sat_n
++ vds_p vds_n vsw_gd0 vsw_gs0 vsw_gd1 vsw_gs1 vbuf_gd_p vbuf_gd_n vbuf_gs_p vbuf_gs_n vbuf_diode sat_p sat_n
 .endc
 .end

@@ -38,22 +38,23 @@ end
 
 * NEAREST BAND AT BOTH SUPPLY ENDS
 * The pick is a rough one from 50 cycles, and the post script checks it. The
-* buffer's stage current is kept, since its change with the supply costs pushing.
+* buffer's load drop is kept, since its stage current's change with the supply
+* costs pushing.
 echo $&best > vco_push_band.txt
-save xdut.d_p xdut.d_n @m.xdut.xbuf.xmp.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbuf.xmn.msky130_fd_pr__nfet_01v8[id]
+save xdut.d_p xdut.d_n vdd out_p out_n
 alterparam band = $&best
 alterparam supply = 1
 reset
 tran 2p 40n 0 2p
 let vd = v(xdut.d_p) - v(xdut.d_n)
-let ibuffer = @m.xdut.xbuf.xmp.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xbuf.xmn.msky130_fd_pr__nfet_01v8[id]
-wrdata vco_push_low.dat vd ibuffer
+let vdrop = v(vdd) - (v(out_p) + v(out_n)) / 2
+wrdata vco_push_low.dat vd vdrop
 destroy all
 alterparam supply = 2
 reset
 tran 2p 40n 0 2p
 let vd = v(xdut.d_p) - v(xdut.d_n)
-let ibuffer = @m.xdut.xbuf.xmp.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xbuf.xmn.msky130_fd_pr__nfet_01v8[id]
-wrdata vco_push_high.dat vd ibuffer
+let vdrop = v(vdd) - (v(out_p) + v(out_n)) / 2
+wrdata vco_push_high.dat vd vdrop
 .endc
 .end

@@ -11,11 +11,31 @@ XR4 r3 m vss sky130_fd_pr__res_high_po w=0.35 l=27
 XR5 m vss vss sky130_fd_pr__res_high_po w=0.35 l=22
 
 * FILTER
-XC1 m vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* 29 pF puts the divider's corner near 0.3 MHz. ct's low-frequency noise moves
+* the frequency by about 60 MHz/V, and with 1 pF the divider's 17 nV/rtHz
+* reached ct unfiltered.
+XC1 m vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC2 m vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC3 m vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC4 m vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC5 m vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC6 m vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC7 m vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC8 m vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC9 m vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC10 m vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC11 m vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC12 m vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC13 m vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC14 m vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC15 m vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC16 m vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * CENTRE-TAP FEED
-* The filter capacitor must not sit on ct. Seen through 20 kOhm, ct has no
-* low-impedance path at RF, so a common-mode swing on the secondary moves ct
-* and not the gates. With 1 pF on ct the common mode oscillated at 4.8 GHz.
-XRI m ct vss sky130_fd_pr__res_high_po w=0.35 l=21
+* The filter capacitor must not sit on ct. Seen through 4 kOhm, ct still has
+* no low-impedance path at RF, against the 75 Ohm of the gates' common mode at
+* 2.5 GHz, so a common-mode swing on the secondary moves ct and not the gates.
+* With 1 pF on ct the common mode oscillated at 4.8 GHz. 20 kOhm here put
+* 18 nV/rtHz of its own on ct.
+XRI m ct vss sky130_fd_pr__res_high_po w=0.35 l=4.2
 .ends gate_bias

@@ -8,6 +8,7 @@ case "base folder" {
     expect_figure $result vox_peak_v 2.05 1e-6
     expect_figure $result vds_peak_v 1.8 1e-6
     expect_figure $result switch_oxide_peak_v 1.1 1e-6
+    expect_figure $result buffer_oxide_peak_v 1.45 1e-6
     expect_figure $result pair_sat_margin_v 0.09 1e-3
 }
 
@@ -15,15 +16,15 @@ case "missing column group" {
     set folder [scratch]
     cases::swing_folder $folder {vox_ vds_ sat_}
     set result [run_post swing $folder]
-    expect_voided $result "*no vsw_* columns*"
-    expect_no_figure $result switch_oxide_peak_v
+    expect_voided $result "*no vsw_* columns*no vbuf_* columns*"
+    expect_no_figure $result switch_oxide_peak_v buffer_oxide_peak_v
     expect_figure $result vox_peak_v 2.05 1e-6
     expect_figure $result pair_sat_margin_v 0.09 1e-3
 }
 
 case "missing saturation group" {
     set folder [scratch]
-    cases::swing_folder $folder {vox_ vds_ vsw_}
+    cases::swing_folder $folder {vox_ vds_ vsw_ vbuf_}
     set result [run_post swing $folder]
     expect_voided $result "*no sat_* columns*"
     expect_no_figure $result pair_sat_margin_v

@@ -14,8 +14,9 @@ case "base folder" {
     expect_figure $result f_push_high_ghz 2.4736 1e-4
     expect_figure $result pushing_mhz_per_v 20.0 5e-3
     expect_figure $result pushing_signed_mhz_per_v 20.0 5e-3
-    expect_figure $result buffer_low_ma 0.80 5e-3
-    expect_figure $result buffer_high_ma 0.84 5e-3
+    expect_figure $result buffer_drop_low_v 0.40 5e-3
+    expect_figure $result buffer_drop_high_v 0.42 5e-3
+    expect_figure $result amp_min_v 0.50 1e-2
 }
 
 case "nearest band above 2.5 GHz, worst power last, falling pushing" {
@@ -62,7 +63,7 @@ case "missing band file" {
     file delete [file join $folder vco_b2.dat]
     set result [run_post vco $folder]
     expect_voided $result "*vco_b2.dat*no such file*"
-    expect_no_figure $result f_b2_ghz amp_b2_v power_b2_mw f_ghz power_mw
+    expect_no_figure $result f_b2_ghz amp_b2_v power_b2_mw f_ghz power_mw amp_min_v
     expect_figure $result f_b0_ghz 2.71 1e-3
     expect_figure $result f_b3_ghz 2.36 1e-3
     expect_figure $result pushing_mhz_per_v 20.0 5e-3
@@ -92,6 +93,44 @@ case "band that does not oscillate" {
     set result [run_post vco $folder]
     expect_voided $result "*vco_b3.dat*not oscillating*"
     expect_no_figure $result f_b3_ghz f_ghz power_mw
+    expect_figure $result amp_b3_v 0.15 1e-2
+    expect_figure $result amp_min_v 0.15 1e-2
+}
+
+case "dead core still prints its amplitude" {
+    set folder [copy_case vco]
+    foreach band {0 1 2 3} {
+        rewrite_column [file join $folder vco_b$band.dat] vd {expr {1e-4 * $value}}
+    }
+    set result [run_post vco $folder]
+    expect_voided $result "*not oscillating*"
+    expect_no_figure $result f_ghz power_mw
+    expect_figure $result amp_b0_v 6.5e-5 1e-2
+    expect_figure $result amp_min_v 5.0e-5 1e-2
+}
+
+case "least amplitude in either order" {
+    foreach order {{1.30 1.20 1.10 1.00} {1.00 1.10 1.20 1.30}} {
+        set folder [scratch]
+        cases::vco_folder $folder {2.71e9 2.58e9 2.47e9 2.36e9} $order \
+            {6.1e-3 5.6e-3 5.3e-3 5.0e-3} 2 2.4664e9 2.4736e9
+        set result [run_post vco $folder]
+        expect_clean $result
+        expect_figure $result amp_min_v 0.50 1e-2
+    }
+}
+
+case "amplitude of a record shorter than its window" {
+    set folder [copy_case vco]
+    set path [file join $folder vco_b1.dat]
+    set table [osc::read_table $path]
+    set times [lrange [dict get $table time] 0 5]
+    cases::write_table $path {time vd ivdd iref} [list $times \
+        [lrange [dict get $table vd] 0 5] [lrange [dict get $table ivdd] 0 5] [lrange [dict get $table iref] 0 5]]
+    set result [run_post vco $folder]
+    expect_voided $result "*vco_b1.dat*end_amplitude*outside the data*"
+    expect_no_figure $result amp_b1_v amp_min_v f_b1_ghz
+    expect_figure $result amp_b0_v 0.65 1e-2
 }
 
 case "settings are required" {

@@ -49,3 +49,16 @@ case "spans of cycles" {
     set spans [osc::spans {0 1 2 3 4 5 6} {0 5 -1 2 9 -4 1} {0.5 3 6}]
     expect_equal $spans {{-1 5} {-4 9}} "spans"
 }
+
+case "end amplitude reads only the end of the record" {
+    set t [cases::cycle_times 2.5e9 0.0 1e-8]
+    set y [lmap time $t value [cases::sine $t 2.5e9 1.0] {expr {$time < 5e-9 ? $value : 0.01 * $value}}]
+    expect_near [osc::end_amplitude $t $y 4e-9] 0.01 1e-6 "end amplitude"
+    expect_near [osc::end_amplitude $t $y 9.8e-9] 1.0 1e-6 "whole record"
+}
+
+case "end amplitude needs a positive span inside the data" {
+    expect_error "*not positive*" {osc::end_amplitude $::ramp_t $::ramp_t 0}
+    expect_error "*outside the data*" {osc::end_amplitude $::ramp_t $::ramp_t 2.0}
+    expect_within [osc::end_amplitude $::ramp_t $::ramp_t 0.5] 0.25 1e-12 "ramp"
+}

@@ -382,6 +382,20 @@ proc osc::settled {t v args} {
         crossings $run
 }
 
+# Half the peak-to-peak span over the last span seconds of the record, whether
+# or not the signal oscillates, so that a dead circuit reads near zero.
+proc osc::end_amplitude {t v span} {
+    check_pair $t $v end_amplitude
+    set t1 [lindex $t end]
+    set t0 [expr {$t1 - $span}]
+    if {!($span > 0)} {
+        fail "end_amplitude: span $span is not positive"
+    }
+    check_window $t $t0 $t1 end_amplitude
+    set values [window_values $t $v $t0 $t1]
+    expr {0.5 * ([tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values])}
+}
+
 # ENVELOPE
 
 proc osc::half_peaks {t v} {

@@ -30,7 +30,7 @@ osc::main {
     }
 
     # DEVICE STRESS
-    foreach {figure prefix} {vox_peak_v vox_ vds_peak_v vds_ switch_oxide_peak_v vsw_} {
+    foreach {figure prefix} {vox_peak_v vox_ vds_peak_v vds_ switch_oxide_peak_v vsw_ buffer_oxide_peak_v vbuf_} {
         osc::attempt swing.dat {
             osc::figure $figure [group_peak $table $prefix]
         }

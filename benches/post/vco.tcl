@@ -1,7 +1,6 @@
 source [file join [file dirname [info script]] .. lib osc.tcl]
 
-proc measure_band {band vdd} {
-    set table [osc::load vco_b$band.dat]
+proc measure_band {table vdd} {
     set time [osc::column $table time]
     set window [osc::settled $time [osc::column $table vd]]
     set t_first [dict get $window t_first]
@@ -23,11 +22,13 @@ proc measure_band {band vdd} {
     return $window
 }
 
+# The buffer's load drop (vdd less the output common mode) stands for its
+# stage current, since device probes do not survive extraction.
 proc measure_push {name} {
     set table [osc::load $name]
     set time [osc::column $table time]
     set window [osc::settled $time [osc::column $table vd]]
-    dict set window buffer [osc::window_mean $time [osc::column $table ibuffer] \
+    dict set window drop [osc::window_mean $time [osc::column $table vdrop] \
         [dict get $window t_first] [dict get $window t_last]]
     return $window
 }
@@ -37,14 +38,25 @@ osc::main {
     set bands [dict create]
 
     # BANDS
+    # The amplitude is printed for a dead core too, from the last 4 ns (ten
+    # cycles) whatever the waveform. Frequency and power need a settled window.
+    set amplitudes [dict create]
     foreach band {0 1 2 3} {
         osc::attempt vco_b$band.dat {
-            set window [measure_band $band $vdd]
+            set table [osc::load vco_b$band.dat]
+            set amplitude [expr {[osc::end_amplitude [osc::column $table time] [osc::column $table vd] 4e-9] / 2}]
+            dict set amplitudes $band $amplitude
+            osc::figure amp_b${band}_v $amplitude
+            set window [measure_band $table $vdd]
             dict set bands $band $window
             osc::figure f_b${band}_ghz [expr {[dict get $window frequency] / 1e9}]
-            osc::figure amp_b${band}_v [expr {[dict get $window amplitude] / 2}]
             osc::figure power_b${band}_mw [expr {[dict get $window power] * 1e3}]
         }
+    }
+    if {[dict size $amplitudes] == 4} {
+        osc::figure amp_min_v [tcl::mathfunc::min {*}[dict values $amplitudes]]
+    } else {
+        osc::void "no amp_min_v without the amplitude of all four bands"
     }
 
     # NEAREST BAND AND WORST POWER
@@ -94,7 +106,7 @@ osc::main {
             set window [measure_push vco_push_$end.dat]
             dict set pushed $end [dict get $window frequency]
             osc::figure f_push_${end}_ghz [expr {[dict get $window frequency] / 1e9}]
-            osc::figure buffer_${end}_ma [expr {[dict get $window buffer] * 1e3}]
+            osc::figure buffer_drop_${end}_v [dict get $window drop]
         }
     }
     if {[dict size $pushed] == 2} {

@@ -145,13 +145,13 @@ proc cases::vco_folder {folder frequencies amplitudes currents pick push_low pus
         write_table [file join $folder vco_b$band.dat] {time vd ivdd iref} [list $times $vd $ivdd $reference]
     }
     set amplitude [lindex $amplitudes $pick]
-    # buffer stage current 0.80 mA at the low supply and 0.84 mA at the high one,
+    # buffer load drop 0.40 V at the low supply and 0.42 V at the high one,
     # with a start-up transient outside the settled window
-    foreach end {low high} frequency [list $push_low $push_high] buffer {0.80e-3 0.84e-3} {
+    foreach end {low high} frequency [list $push_low $push_high] drop {0.40 0.42} {
         set times [cycle_times $frequency 0.0 [expr {66 / $frequency}]]
         set vd [ramped_sine $times $frequency $amplitude 0.6 0.8e-9]
-        set ibuffer [lmap t $times {expr {$buffer * (1 + 0.5 * exp(-$t / 0.5e-9))}}]
-        write_table [file join $folder vco_push_$end.dat] {time vd ibuffer} [list $times $vd $ibuffer]
+        set vdrop [lmap t $times {expr {$drop * (1 + 0.5 * exp(-$t / 0.5e-9))}}]
+        write_table [file join $folder vco_push_$end.dat] {time vd vdrop} [list $times $vd $vdrop]
     }
     write_text [file join $folder vco_push_band.txt] "$pick\n"
 }
@@ -257,6 +257,12 @@ proc cases::swing_folder {folder groups} {
         lappend columns [lmap t $times {expr {0.5 * sin(2 * $pi * $frequency * $t)}}]
         lappend columns [lmap t $times {expr {-1.1 * cos(2 * $pi * $frequency * $t)}}]
     }
+    if {"vbuf_" in $groups} {
+        # 1.3 V peak on the first column, 1.45 V negative on the second
+        lappend names vbuf_gd vbuf_gs
+        lappend columns [lmap t $times {expr {0.6 + 0.7 * sin(2 * $pi * $frequency * $t)}}]
+        lappend columns [lmap t $times {expr {-0.6 - 0.85 * cos(2 * $pi * $frequency * $t)}}]
+    }
     if {"sat_" in $groups} {
         lappend names sat_m1 sat_m2
         lappend columns [lmap t $times v $vd {expr {0.15 + 0.04 * $v - 0.4 * exp(-$t / 0.5e-9)}}]
@@ -347,7 +353,7 @@ proc cases::build {root} {
     }
     startup_folder [file join $root startup] 1e-9
     ramp_folder [file join $root ramp] 2.47e9 1.24
-    swing_folder [file join $root swing] {vox_ vds_ vsw_ sat_}
+    swing_folder [file join $root swing] {vox_ vds_ vsw_ vbuf_ sat_}
     pnoise_folder [file join $root pnoise]
     format_folder [file join $root format]
 }
