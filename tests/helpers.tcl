@@ -171,3 +171,15 @@ proc expect_voided {result {pattern *}} {
         error "stderr \"[string trim [dict get $result stderr]]\" does not match \"$pattern\""
     }
 }
+
+# Exit status 0 with a report on stderr: a measurement left out for a reason
+# that the post script accepts, such as a dead core.
+proc expect_noted {result pattern} {
+    if {[dict get $result status] != 0} {
+        error "exit status [dict get $result status]: [string trim [dict get $result stderr]]"
+    }
+    expect_quiet $result
+    if {![string match -nocase $pattern [dict get $result stderr]]} {
+        error "stderr \"[string trim [dict get $result stderr]]\" does not match \"$pattern\""
+    }
+}

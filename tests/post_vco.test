@@ -73,7 +73,7 @@ case "missing push file" {
     set folder [copy_case vco]
     file delete [file join $folder vco_push_high.dat]
     set result [run_post vco $folder]
-    expect_voided $result "*vco_push_high.dat*"
+    expect_voided $result "*vco_push_high.dat*no pushing_mhz_per_v without both supply ends*"
     expect_no_figure $result f_push_high_ghz pushing_mhz_per_v pushing_signed_mhz_per_v
     expect_figure $result f_push_low_ghz 2.4664 1e-4
     expect_figure $result f_ghz 2.47 1e-3
@@ -91,7 +91,7 @@ case "band that does not oscillate" {
     set folder [copy_case vco]
     rewrite_column [file join $folder vco_b3.dat] vd {expr {0.3 * $value}}
     set result [run_post vco $folder]
-    expect_voided $result "*vco_b3.dat*not oscillating*"
+    expect_noted $result "*vco_b3.dat*not oscillating*no f_ghz or power_mw*vco_b3.dat not oscillating*"
     expect_no_figure $result f_b3_ghz f_ghz power_mw
     expect_figure $result amp_b3_v 0.15 1e-2
     expect_figure $result amp_min_v 0.15 1e-2
@@ -102,9 +102,12 @@ case "dead core still prints its amplitude" {
     foreach band {0 1 2 3} {
         rewrite_column [file join $folder vco_b$band.dat] vd {expr {1e-4 * $value}}
     }
+    foreach end {low high} {
+        rewrite_column [file join $folder vco_push_$end.dat] vd {expr {1e-4 * $value}}
+    }
     set result [run_post vco $folder]
-    expect_voided $result "*not oscillating*"
-    expect_no_figure $result f_ghz power_mw
+    expect_noted $result "*vco_b0.dat*not oscillating*no pushing_mhz_per_v without both supply ends*"
+    expect_no_figure $result f_ghz power_mw pushing_mhz_per_v f_b0_ghz
     expect_figure $result amp_b0_v 6.5e-5 1e-2
     expect_figure $result amp_min_v 5.0e-5 1e-2
 }

@@ -1,4 +1,5 @@
 namespace eval osc {
+    variable dead {}
     variable number_pattern {^[-+]?(?:[0-9]+(?:\.[0-9]*)?|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
 }
 
@@ -328,11 +329,11 @@ proc osc::settled {t v args} {
     set amplitudes [dict get $cycle_data amplitudes]
     set n [llength $amplitudes]
     if {!$n} {
-        fail "not oscillating: no full cycle ([llength $crossings] rising zero crossings)"
+        fail "not oscillating: no full cycle ([llength $crossings] rising zero crossings)" DEAD
     }
     set largest [tcl::mathfunc::max {*}$amplitudes]
     if {$largest < $min_amplitude} {
-        fail [format "not oscillating: largest cycle amplitude %.4g V is below %.4g V" $largest $min_amplitude]
+        fail [format "not oscillating: largest cycle amplitude %.4g V is below %.4g V" $largest $min_amplitude] DEAD
     }
 
     set good {}
@@ -625,16 +626,35 @@ proc osc::report_error {message options} {
 }
 
 # Runs one measurement: the figures it prints stay printed, and a failure is
-# reported and counted so that later independent measurements still run.
-proc osc::attempt {label body} {
+# reported and counted so that later independent measurements still run. With
+# dead_ok, a record that does not oscillate is reported and listed in dead but
+# not counted, so that the figures printed for a dead circuit stand.
+proc osc::attempt {label body {dead_ok 0}} {
+    variable dead
     if {[catch {uplevel 1 $body} message options]} {
         if {$label ne "" && [string first $label $message] < 0} {
             set message "$label: $message"
         }
-        report_error $message $options
+        if {$dead_ok && [dict get $options -errorcode] eq {OSC DEAD}} {
+            complain "$message; its oscillation figures are left out"
+            lappend dead $label
+        } else {
+            report_error $message $options
+        }
         return 0
     }
     return 1
+}
+
+# A figure that depends on others: a void, or only a report where a record it
+# needs did not oscillate.
+proc osc::missing {message} {
+    variable dead
+    if {[llength $dead]} {
+        complain "$message ([join $dead {, }] not oscillating)"
+    } else {
+        void $message
+    }
 }
 
 proc osc::main {body} {

@@ -51,7 +51,7 @@ osc::main {
             dict set bands $band $window
             osc::figure f_b${band}_ghz [expr {[dict get $window frequency] / 1e9}]
             osc::figure power_b${band}_mw [expr {[dict get $window power] * 1e3}]
-        }
+        } 1
     }
     if {[dict size $amplitudes] == 4} {
         osc::figure amp_min_v [tcl::mathfunc::min {*}[dict values $amplitudes]]
@@ -91,7 +91,7 @@ osc::main {
         set worst [tcl::mathfunc::max {*}[lmap window [dict values $bands] {dict get $window power}]]
         osc::figure power_mw [expr {$worst * 1e3}]
     } else {
-        osc::void "no f_ghz or power_mw without all four bands"
+        osc::missing "no f_ghz or power_mw without all four bands"
     }
 
     # PUSHING
@@ -107,11 +107,13 @@ osc::main {
             dict set pushed $end [dict get $window frequency]
             osc::figure f_push_${end}_ghz [expr {[dict get $window frequency] / 1e9}]
             osc::figure buffer_drop_${end}_v [dict get $window drop]
-        }
+        } 1
     }
     if {[dict size $pushed] == 2} {
         set slope [expr {([dict get $pushed high] - [dict get $pushed low]) / ($vdd_high - $vdd_low) / 1e6}]
         osc::figure pushing_mhz_per_v [expr {abs($slope)}]
         osc::figure pushing_signed_mhz_per_v $slope
+    } else {
+        osc::missing "no pushing_mhz_per_v without both supply ends"
     }
 }
