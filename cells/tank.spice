@@ -8,18 +8,19 @@ XCFN d_n vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * VARACTORS
 * gate on the tank, channel and well on vtune; 36 um2 of gate a side gives about
-* 250 MHz of tuning in each band, L = 0.5 um for the capacitance ratio
-XV1 vtune d_p vtune vtune sky130_fd_pr__pfet_01v8 w=72 l=0.5 nf=12 ad=10.44 as=12.18 pd=75.48 ps=88.06
-XV2 vtune d_n vtune vtune sky130_fd_pr__pfet_01v8 w=72 l=0.5 nf=12 ad=10.44 as=12.18 pd=75.48 ps=88.06
+* 250 MHz of tuning in each band, L = 0.5 um for the capacitance ratio, 12 um
+* fingers to keep the extracted device count low
+XV1 vtune d_p vtune vtune sky130_fd_pr__pfet_01v8 w=72 l=0.5 nf=6 ad=10.44 as=13.92 pd=75.48 ps=100.6
+XV2 vtune d_n vtune vtune sky130_fd_pr__pfet_01v8 w=72 l=0.5 nf=6 ad=10.44 as=13.92 pd=75.48 ps=100.6
 
 * BIT 0
 * 0.1 pF a side in series with the switch, about 120 MHz a step
 XC0P d_p a0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XC0N d_n c0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-* 30 um: Ron near 16 Ohm. At 12 um the on-resistance, which doubles from fast
+* 30 um in 10 um fingers: Ron near 16 Ohm. At 12 um the on-resistance, which doubles from fast
 * and cold to slow and hot, set most of the amplitude spread in the bands that
 * use the bank.
-XS0 a0 on0 c0 vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=33.48 ps=44.64
+XS0 a0 on0 c0 vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
 * Off, the switch nodes sit near 1.0 V, so the gate-drain oxide sees about 1.0 V
 * plus the node's share of the swing. A bias of vdd would put 2.2 V on it.
 * On, the 268 kOhm pull-up holds them at 0.15 V, so the gate-source oxide stays
@@ -38,7 +39,7 @@ XC1P d_p a1 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XC1Q d_p a1 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XC1N d_n c1 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XC1M d_n c1 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XS1 a1 on1 c1 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=66.96 ps=78.12
+XS1 a1 on1 c1 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
 XR1A a1 m1 vss sky130_fd_pr__res_high_po w=0.35 l=43
 XR1C c1 m1 vss sky130_fd_pr__res_high_po w=0.35 l=43
 XR1T off1 m1 vss sky130_fd_pr__res_high_po w=0.35 l=49.5
