@@ -1,9 +1,11 @@
 CONFIG := signoff/kowhai_tank.toml
 SIGNOFF ?= signoff
+PDK_ROOT ?= /opt/pdk
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all vco test signoff pending sweep-crossings clean
+.PHONY: all vco test layout signoff pending clean
 
-all: test signoff
+all: test layout signoff
 
 # VCO at the typical corner: frequency, amplitude and power of every band,
 # buffer swing in band 1 at vtune 0.8 V
@@ -14,8 +16,20 @@ test:
 	tclsh tests/run.tcl
 	$(SIGNOFF) validate $(CONFIG)
 
+# Drawn blocks, from scratch each time: the generators name their cells by a
+# hash of the parameters, so a stale cell would be reloaded
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	for script in layout/*.tcl; do \
+		(cd build/layout && $(MAGIC) ../../$$script </dev/null) || exit 1; \
+	done
+
 signoff:
-	$(SIGNOFF) run $(CONFIG)
+	for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue;; esac; \
+		$(SIGNOFF) run $$config || exit 1; \
+	done
 
 pending:
 	@cat signoff/pending
