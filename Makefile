@@ -22,6 +22,7 @@ layout:
 	rm -rf build/layout
 	mkdir -p build/layout
 	for script in layout/*.tcl; do \
+		[ -e "$$script" ] || continue; \
 		(cd build/layout && $(MAGIC) ../../$$script </dev/null) || exit 1; \
 	done
 
