@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all vco test layout signoff pending clean
+.PHONY: all vco test layout signoff crossings pending clean
 
 all: test layout signoff
 
@@ -30,6 +30,19 @@ signoff:
 	for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue;; esac; \
 		$(SIGNOFF) run $$config || exit 1; \
+	done
+
+# The crossings of the specification's ranges off the three corners, run once
+# and recorded, not judged in CI
+CROSSINGS := slow_cold_high fast_hot_low slow_passives_low fast_passives_high
+crossings:
+	for corner in $(CROSSINGS); do \
+		$(SIGNOFF) sim sweeps/crossings.toml swing --corner $$corner --at band=0,3 --at vtune=0.2,1.4 \
+			--samples 0 --out build/crossings/$$corner/swing || exit 1; \
+		$(SIGNOFF) sim sweeps/crossings.toml tune vco --corner $$corner --samples 0 \
+			--out build/crossings/$$corner/tune || exit 1; \
+		$(SIGNOFF) sim sweeps/crossings.toml startup cmkick --corner $$corner --at band=3 --at vtune=1.4 \
+			--samples 0 --out build/crossings/$$corner/kick || exit 1; \
 	done
 
 pending:

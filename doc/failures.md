@@ -50,3 +50,39 @@ Fix: the benches draw the reference through an nfet_01v8 mirror on its own stead
 ## Gate filter capacitor over the generator's limit
 
 The tail gate filter was one 32 by 32 um cap_mim_m3_1. The kit's Magic generator draws at most 30 um a side and clamps larger values, which would have cost 12% of the capacitance at layout. The filter is now eight 22 um units. At the same time R went from 100 kOhm to 25 kOhm and C from 2 pF to 7.8 pF, at the same time constant, because the resistor's own noise on gt set about -121 dBc/Hz at 1 MHz.
+
+## Tail gate noise at the tuning ends
+
+Once the phase-noise estimate counted the bias nodes, the first cut read -99.9 dBc/Hz at typical, band 0, vtune 1.4 V, against -108. The tail gate carried 18.5 nV/rtHz at 1 MHz, mostly from the bench reference sink and the 25 kOhm filter resistor. Through the tail current and the amplitude, the varactors' mean capacitance moves the frequency by about +330 MHz/V of tail gate voltage at vtune 0.2 V and -600 MHz/V at 1.4 V. At mid tuning the two effects cancel, which is why the old estimate at 0.8 V alone missed it.
+
+Fix: the filter went to 100 kOhm and 29 pF (sixteen 30 um MIM units), a corner near 55 kHz. The tail gate now carries 2.5 nV/rtHz at 1 MHz at typical. The filter takes about 15 us to settle after power-up, so the ramp bench runs for 24 us.
+
+## Centre-tap noise
+
+With the wider pair, the centre tap moved the frequency by 50 to 70 MHz/V, and its 25 nV/rtHz (the 20 kOhm feed and the divider) gave a term of -117 dBc/Hz at the fast corner, as large as the Leeson term.
+
+Fix: ct is fed through 4 kOhm from a divider node filtered by 29 pF. ct still sees no low-impedance path at RF. Its noise fell to 10 nV/rtHz, and the term to -125 dBc/Hz or less.
+
+## Amplitude spread over temperature and process
+
+At the same band and vtune the amplitude spread 2:1, from 0.28 V a side at slow process, 1.62 V and 100 C (band 3, vtune 1.4 V) to 0.58 V at fast process, 1.98 V and 0 C, where the varactor oxide reached 1.95 V. The open-loop bench showed two causes. The bank switches' on-resistance doubles from fast and cold to slow and hot, which took band 3's R_diff from 1028 to 823 Ohm. The pair's loop gain fell to about 1.2 at slow process and 100 C, so the amplitude there was set by the loop gain and not by the tail current.
+
+The amplitude_slow_hot row (at least 0.40 V a side) is not met yet. Three attempts, each recorded with the swing bench at slow process, 1.62 V and 100 C, vtune 1.4 V, with the fast-and-cold oxide held under 1.95 V:
+
+1. Pair from 192 to 320 um (the secondary resonance falls to 4.8 GHz, above the 4.5 GHz floor), bank switches two and a half times wider, tail fingers re-balanced to 15, 17, 19 and 21 and the fixed tank capacitance cut to re-centre the bands. Least amplitude 0.368 V (band 3), from 0.28 V.
+2. The buffer resized for 1 Vpp at its worst point, which takes less resistive loss from the tank. Least amplitude 0.374 V (band 3), 0.398 V in band 0.
+3. The extracted netlists, whose pair devices are simulated one device a finger (see below). The result is recorded in README.md with the extracted sign-off run.
+
+A wider pair is limited by the secondary resonance, and more tail current by the oxide at fast process and 0 C, so the window that is left is about 1.5 to 1. The fast corner with high passives at 1.98 V and 100 C gives 0.387 V for the same reason (doc/crossings.md).
+
+## Pair near triode after the widening
+
+The 320 um pair raised the gate swing, and at the fast corner, band 3, vtune 0.2 V the pair's margin to triode fell to 0.0996 V against 0.1 V. Fix: the centre tap moved from 0.16 to 0.17 vdd, and the margin is 0.115 V there.
+
+## A dead core gave no figure
+
+The planted tail fault (tail fingers at a tenth of their width) stopped the core, and vco printed no figure. signoff counts such a run as a crash, which is no catch. Fix: vco prints every band's amplitude from the end of its record whatever the waveform, and a band that does not oscillate is reported without voiding the run. The amplitude row (at least 0.40 V a side) now fails on the fault with a figure near 0 V.
+
+## The buffer drew more than it needed
+
+The buffer drew 1.9 mA of the core's 2.8 mA at typical for 2.5 to 3.3 Vpp against the 600 mVpp it must give, and its sizing comment disagreed with its operating point. Fix: six 2 um fingers at L = 0.3 um with 2.4 kOhm loads and a seven-finger diode. It gives 1.0 Vpp at its worst point (slow process, 1.62 V, 100 C) and draws 0.65 mA at typical.
