@@ -41,7 +41,6 @@ xwpairo o_pd_p o_pd_n o_g_p o_g_n o_s 0 wire_pair
 xwtailo o_ts o_ibuf 0 wire_tail
 xwbiaso o_ct 0 wire_gate_bias
 xwtanko o_d_p o_d_n o_vtune 0 wire_tank
-xwbufo o_d_p o_d_n o_out_p o_out_n 0 wire_buffer
 
 * LOOP BREAK
 Ectb o_ctb 0 o_ct 0 1

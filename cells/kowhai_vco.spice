@@ -19,5 +19,4 @@ xwpair pd_p pd_n g_p g_n s vss wire_pair
 xwtail ts ibuf vss wire_tail
 xwbias ct vss wire_gate_bias
 xwtank d_p d_n vtune vss wire_tank
-xwbuf d_p d_n out_p out_n vss wire_buffer
 .ends kowhai_vco

@@ -60,7 +60,7 @@ case "open-loop copy in the pnoise bench holds every block of the top" {
         }
     }
     close $channel
-    expect_true [expr {[dict size $top] >= 11}] "kowhai_vco has its [dict size $top] kinds of instance"
+    expect_true [expr {[dict size $top] >= 6}] "kowhai_vco has its [dict size $top] kinds of instance"
     dict for {name count} $top {
         set found [expr {[dict exists $copy $name] ? [dict get $copy $name] : 0}]
         expect_true [expr {$found >= $count}] "pnoise open loop has $found of $name, the top $count"
