@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all vco test layout signoff crossings pending clean
+.PHONY: all vco test layout layout-png signoff crossings pending clean
 
 all: test layout signoff
 
@@ -24,6 +24,16 @@ layout:
 	for script in layout/*.tcl; do \
 		[ -e "$$script" ] || continue; \
 		(cd build/layout && $(MAGIC) ../../$$script </dev/null) || exit 1; \
+	done
+
+# Plots of the drawn blocks for the documents, doc/layout_BLOCK.png
+layout-png: layout
+	for script in layout/*.tcl; do \
+		[ -e "$$script" ] || continue; \
+		block=$$(basename $$script .tcl); \
+		(cd build/layout && BLOCK=$$block $(MAGIC) ../../scripts/write_gds.tcl </dev/null) || exit 1; \
+		klayout -zz -r scripts/layout_png.py -rd gds=build/layout/$$block.gds \
+			-rd png=doc/layout_$$block.png -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp || exit 1; \
 	done
 
 signoff:
