@@ -35,11 +35,11 @@ proc stack {x y from to} {
     set last [lsearch $layers $to]
     foreach layer [lrange $layers $first $last] {
         if {[dict exists $cuts $layer]} {
-            set half [dict get $cuts $layer]
+            set size [dict get $cuts $layer]
         } else {
-            set half 0.2
+            set size 0.2
         }
-        rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+        rect $layer [expr {$x - $size}] [expr {$y - $size}] [expr {$x + $size}] [expr {$y + $size}]
     }
 }
 
@@ -203,27 +203,27 @@ stack 0 -117.35 m1 m3
 # BIT INVERTERS AND BIAS DIVIDERS
 # Bit 0 is on the left and bit 1 mirrored on the right. The coordinates
 # are those of the left half, and s mirrors them.
-proc half {bit s} {
+proc bit_half {bit s} {
     set mirror [expr {$s < 0}]
-    set yp -54.3
-    set yn -58.47
+    set y_pmos -54.3
+    set y_nmos -58.47
     set gap1 -56.8
     set gap2 -56.5
 
     # bit inverters
     foreach {inverter xc} {I -7.3 J -5.0} {
-        place X${inverter}${bit}P pfet_01v8 [expr {$s * $xc}] $yp $mirror centre w 2 l 0.15 nf 1 topc 0 viagr 100
-        place X${inverter}${bit}N nfet_01v8 [expr {$s * $xc}] $yn $mirror centre w 1 l 0.15 nf 1 botc 0 viagr 100
+        place X${inverter}${bit}P pfet_01v8 [expr {$s * $xc}] $y_pmos $mirror centre w 2 l 0.15 nf 1 topc 0 viagr 100
+        place X${inverter}${bit}N nfet_01v8 [expr {$s * $xc}] $y_nmos $mirror centre w 1 l 0.15 nf 1 botc 0 viagr 100
         foreach {layer x1 y1 x2 y2} [list \
-            m1 0.105 [expr {$yp - 0.3}] 0.905 [expr {$yp + 0.3}] \
-            m1 0.675 $yp 0.905 -51.8 \
-            m1 0.105 [expr {$yn - 0.2}] 0.905 [expr {$yn + 0.2}] \
-            m1 0.675 -60.3 0.905 $yn \
-            m1 -0.35 [expr {$yp - 0.55}] -0.09 [expr {$yp + 0.55}] \
-            via1 -0.35 [expr {$yp - 0.5}] -0.09 [expr {$yp + 0.5}] \
-            m1 -0.35 [expr {$yn - 0.35}] -0.09 [expr {$yn + 0.35}] \
-            via1 -0.35 [expr {$yn - 0.3}] -0.09 [expr {$yn + 0.3}] \
-            m1 -0.145 [expr {$yn + 0.66}] 0.145 [expr {$yp - 1.205}] \
+            m1 0.105 [expr {$y_pmos - 0.3}] 0.905 [expr {$y_pmos + 0.3}] \
+            m1 0.675 $y_pmos 0.905 -51.8 \
+            m1 0.105 [expr {$y_nmos - 0.2}] 0.905 [expr {$y_nmos + 0.2}] \
+            m1 0.675 -60.3 0.905 $y_nmos \
+            m1 -0.35 [expr {$y_pmos - 0.55}] -0.09 [expr {$y_pmos + 0.55}] \
+            via1 -0.35 [expr {$y_pmos - 0.5}] -0.09 [expr {$y_pmos + 0.5}] \
+            m1 -0.35 [expr {$y_nmos - 0.35}] -0.09 [expr {$y_nmos + 0.35}] \
+            via1 -0.35 [expr {$y_nmos - 0.3}] -0.09 [expr {$y_nmos + 0.3}] \
+            m1 -0.145 [expr {$y_nmos + 0.66}] 0.145 [expr {$y_pmos - 1.205}] \
         ] {
             rect $layer [expr {$s * ($xc + $x1)}] $y1 [expr {$s * ($xc + $x2)}] $y2
         }
@@ -275,8 +275,8 @@ proc half {bit s} {
     stack [expr {$s * -4.8}] -63.3 m1 m3
 }
 
-half 0 1
-half 1 -1
+bit_half 0 1
+bit_half 1 -1
 
 # bit 0 midpoint on metal1
 rect m3 -5.0 -114.6 -4.6 -63.1
