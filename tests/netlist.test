@@ -52,7 +52,7 @@ case "open-loop copy in the pnoise bench holds every block of the top" {
             dict incr top $name
         }
     }
-    set channel [open [file join $::project benches pnoise.sp] r]
+    set channel [open [file join $::project benches pnoise_open.sp] r]
     set copy {}
     foreach line [split [read $channel] \n] {
         if {[regexp -nocase {^x\S*\s+o_\S.*\s(\S+)\s*$} $line -> name]} {

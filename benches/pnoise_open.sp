@@ -1,21 +1,7 @@
-kowhai-tank phase-noise estimate
+kowhai-tank open loop: tank impedance, secondary resonance and tank noise
 .include ../cells/kowhai_vco.spice
-.include fixture.spice
-.param band=1 vtune=0.8 vsup={vdd}
+.param vsup={vdd}
 .param bit0={band-2*floor(band/2)} bit1={floor(band/2)}
-.param step_ct=0 step_ref=0
-
-* CLOSED LOOP KICK
-Ikick xdut.d_n xdut.d_p pulse(0 2m 0.1n 20p 20p 100p)
-
-* BIAS-NODE STEPS
-* Each current moves its node by about 10 mV at typical. No DC current flows
-* in the tail gate filter, so the step on iref moves the tail gate by the same
-* amount, and one run gives both sensitivities. Iacref carries the filter
-* transfer from the reference input to the tail gate.
-Istct xdut.ct 0 dc {step_ct}
-Istref iref 0 dc {step_ref}
-Iacref iref 0 dc 0 ac 1
 
 * OPEN LOOP
 * The core of kowhai_vco with the pair's gates held at the centre-tap bias and
@@ -66,6 +52,7 @@ xwpairl 0 0 l_g_p l_g_n o_srep 0 wire_pair
 Ileff l_d_n l_d_p dc 0 ac 1
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
@@ -82,64 +69,10 @@ ac lin 1101 1g 12g
 let zs = mag(v(s_g_p) - v(s_g_n))
 wrdata pnoise_sec.dat zs
 
-* TAIL GATE FILTER
-ac dec 1 1 1meg
-let filter = mag(v(xdut.xtail.gt)) / mag(v(iref))
-wrdata pnoise_filter.dat filter
-
 * TANK NOISE
 noise v(o_d_p, o_d_n) vgp lin 1001 1g 6g
 setplot previous
 let onoise = onoise_spectrum
 wrdata pnoise_noise.dat onoise
-destroy all
-
-* BIAS-NODE NOISE
-noise v(xdut.xtail.gt) iacref lin 3 0.99meg 1.01meg
-setplot previous
-let vn = onoise_spectrum
-wrdata pnoise_vn_gt.dat vn
-destroy all
-noise v(xdut.ct) iacref lin 3 0.99meg 1.01meg
-setplot previous
-let vn = onoise_spectrum
-wrdata pnoise_vn_ct.dat vn
-destroy all
-noise v(iref) iacref lin 3 0.99meg 1.01meg
-setplot previous
-let vn = onoise_spectrum
-wrdata pnoise_vn_ref.dat vn
-destroy all
-
-* AMPLITUDE AND BIAS-NODE STEPS
-* The same time step in every run, so that the frequency differences hold
-save xdut.d_p xdut.d_n xdut.xtail.gt xdut.ct iref
-tran 2p 34n 0 2p
-let vd = v(xdut.d_p) - v(xdut.d_n)
-let v_gt = v(xdut.xtail.gt)
-let v_ct = v(xdut.ct)
-let v_ref = v(iref)
-wrdata pnoise_tran_nominal.dat vd v_gt v_ct v_ref
-destroy all
-
-alterparam step_ref = 10u
-reset
-tran 2p 34n 0 2p
-let vd = v(xdut.d_p) - v(xdut.d_n)
-let v_gt = v(xdut.xtail.gt)
-let v_ct = v(xdut.ct)
-let v_ref = v(iref)
-wrdata pnoise_tran_ref.dat vd v_gt v_ct v_ref
-destroy all
-
-alterparam step_ref = 0
-alterparam step_ct = 0.27u
-reset
-tran 2p 34n 0 2p
-let vd = v(xdut.d_p) - v(xdut.d_n)
-let v_gt = v(xdut.xtail.gt)
-let v_ct = v(xdut.ct)
-let v_ref = v(iref)
-wrdata pnoise_tran_ct.dat vd v_gt v_ct v_ref
 .endc
 .end
