@@ -8,8 +8,8 @@ Vdd vdd 0 {vdd}
 * A pfet_01v8 mirror of the tail's buffer finger sources the 50 uA, so ibuf sits
 * on a real output conductance and not an ideal source.
 Iref gref 0 50u
-XMR gref gref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMB ibuf gref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMR gref gref vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMB ibuf gref vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * TANK DRIVE
 * The drains idle at 0 V, and 300 Ohm a side stands for the loaded tank.

@@ -22,8 +22,8 @@ xbiaso o_vdd 0 o_ct gate_bias
 xtanko o_d_p o_d_n o_vtune o_b0 o_b1 o_vdd 0 tank
 xbufo o_d_p o_d_n o_out_p o_out_n o_ibuf o_vdd 0 buffer
 xtro o_d_p o_d_n o_g_p o_g_n o_ct 0 transformer
-xrouteo o_pd_p o_pd_n o_d_p o_d_n o_g_p o_g_n o_ts o_s 0 wire_route
-xwpairo o_pd_p o_pd_n o_g_p o_g_n o_s 0 wire_pair
+xrouteo o_pd_p o_pd_n o_d_p o_d_n o_g_p o_g_n o_pg_p o_pg_n o_ts o_s 0 wire_route
+xwpairo o_pd_p o_pd_n o_pg_p o_pg_n o_s 0 wire_pair
 xwtailo o_ts o_ibuf 0 wire_tail
 xwbiaso o_ct 0 wire_gate_bias
 xwtanko o_d_p o_d_n o_vtune 0 wire_tank
@@ -33,7 +33,7 @@ Ectb o_ctb 0 o_ct 0 1
 Vgp o_gb_p o_ctb dc 0 ac 0
 Vgn o_gb_n o_ctb dc 0 ac 0
 Esrep o_srep 0 o_s 0 1
-xrepo 0 0 o_g_p o_g_n o_srep pair
+xrepo 0 0 o_pg_p o_pg_n o_srep pair
 Idrive o_d_n o_d_p dc 0 ac 1
 
 * SECONDARY ALONE

@@ -15,7 +15,7 @@ Ikdm xdut.d_n xdut.d_p pulse(0 35u 1n 20p 20p 100p)
 Ers rep_s 0 xdut.s 0 1
 Erg rep_g 0 xdut.ct 0 1
 Erd rep_d 0 xdut.pd_p 0 1
-XREP rep_d rep_g rep_s rep_s sky130_fd_pr__pfet_01v8 w=320 l=0.25 nf=10 ad=46.4 as=55.68 pd=331.6 ps=398.4
+XREP rep_d rep_g rep_s rep_s sky130_fd_pr__pfet_01v8 w=8 l=0.26 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=40 mult=40
 
 .control
 set wr_singlescale

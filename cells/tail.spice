@@ -1,8 +1,9 @@
 .subckt tail vdd iref s b0 b1 ibuf ct vss
-* Every mirror device is built from one finger of 8 um at L = 0.25 um, 50 uA at the
-* reference density. L = 0.25 um rather than 0.5 um keeps the base fingers to 120 um
-* at 0.2 V of overdrive, so s keeps its capacitance low and the tail stays out of
-* triode at 1.62 V and 0 C.
+* Every mirror device is built from one finger of 16 um at L = 0.5 um, 50 uA at
+* the reference density and 0.2 V of overdrive. Against 8 um at 0.25 um the
+* four times larger area halves the mirror's mismatch, which moved the amplitude
+* by 4% (1 sigma) and put the varactor oxide near 1.99 V in one sample of 40 at
+* fast process, 1.98 V and 0 C. It doubles the tail's capacitance on s.
 
 * REFERENCE LEG
 * Two mirror fingers take the 100 uA reference. Their drain is held near s by a
@@ -10,7 +11,7 @@
 * its gate on ct, so the mirror sees the tail's 0.3 V and not a diode's 1.1 V
 * of source-drain voltage. As a plain diode it gave the tail 77% of its ratio
 * at 1.62 V and 0 C, and too little swing at vtune 1.4 V.
-XMD x iref vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.25 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XMD x iref vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
 XMR iref cr x x sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=5 ad=6.96 as=6.96 pd=49.74 ps=49.74
 * ct carries 0.1 V of ripple at twice the oscillation frequency, which the
 * replica's gate put on the iref pin; 50 kOhm and 0.5 pF keep it there
@@ -49,18 +50,18 @@ XCF15 gt vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCF16 gt vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * TAIL FINGERS
-* 15 fingers always on (band 0, highest band and highest R_diff), 2 more for b0
-* and 4 for b1, so band 3 gets 1.4 times band 0. With the wider bank switches
-* R_diff falls less with frequency than it did, and this spread puts every band
-* at 0.51 to 0.57 V a side at fast process, 1.98 V and 0 C, vtune 1.4 V, where
-* the varactor oxide binds.
-XMT s gt vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.25 nf=15 ad=18.56 as=18.56 pd=132.6 ps=132.6
-XMT0 s g0 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.25 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-XMT1 s g1 vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.25 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+* 18 fingers always on (band 0, highest band and highest R_diff), 1 more for b0
+* and 3 for b1, so band 3 gets 1.22 times band 0. With the wide bank switches
+* R_diff falls little with frequency, and this spread puts every band at 0.55
+* to 0.57 V a side at fast process, 1.98 V and 0 C, vtune 1.4 V, where the
+* varactor oxide binds.
+XMT s gt vdd vdd sky130_fd_pr__pfet_01v8 w=288 l=0.5 nf=18 ad=41.76 as=46.4 pd=297.2 ps=330.3
+XMT0 s g0 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMT1 s g1 vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=3 ad=9.28 as=9.28 pd=65.16 ps=65.16
 
 * BUFFER BIAS LEG
 * one finger, 50 uA into the buffer's diode
-XMB ibuf gt vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMB ibuf gt vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * FINGER SWITCHES
 * A transmission gate passes gt to a band finger, and a pull-up parks the finger's

@@ -1,26 +1,28 @@
 .subckt tank d_p d_n vtune b0 b1 vdd vss
 * FIXED CAPACITANCE
-* 0.30 pF a side to vss, not across the tank, so the common mode resonates with
-* the differential mode and not near its second harmonic. The wider pair took
-* the rest of the fixed capacitance.
-XCFP d_p vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XCFN d_n vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* 0.13 pF a side to vss, not across the tank, so the common mode resonates with
+* the differential mode and not near its second harmonic. The wider pair and
+* the drawn blocks' wiring took the rest of the fixed capacitance.
+XCFP d_p vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XCFN d_n vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * VARACTORS
 * gate on the tank, channel and well on vtune; 36 um2 of gate a side gives about
-* 250 MHz of tuning in each band, L = 0.5 um for the capacitance ratio, 12 um
-* fingers to keep the extracted device count low
-XV1 vtune d_p vtune vtune sky130_fd_pr__pfet_01v8 w=72 l=0.5 nf=6 ad=10.44 as=13.92 pd=75.48 ps=100.6
-XV2 vtune d_n vtune vtune sky130_fd_pr__pfet_01v8 w=72 l=0.5 nf=6 ad=10.44 as=13.92 pd=75.48 ps=100.6
+* 250 MHz of tuning in each band, L = 0.5 um for the capacitance ratio
+* Eighteen 4 um fingers a side, contacted at both ends: their poly and contacts
+* put an estimated 6 Ohm in series a side (Q near 35), which no simulation
+* sees. 12 um fingers gave 29 Ohm. m and mult as for the pair.
+XV1 vtune d_p vtune vtune sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=18 mult=18
+XV2 vtune d_n vtune vtune sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=18 mult=18
 
 * BIT 0
 * 0.1 pF a side in series with the switch, about 120 MHz a step
 XC0P d_p a0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XC0N d_n c0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-* 30 um in 10 um fingers: Ron near 16 Ohm. At 12 um the on-resistance, which doubles from fast
-* and cold to slow and hot, set most of the amplitude spread in the bands that
-* use the bank.
-XS0 a0 on0 c0 vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
+* 50 um in 10 um fingers: Ron near 10 Ohm. At 12 um the on-resistance, which
+* doubles from fast and cold to slow and hot, set most of the amplitude spread
+* in the bands that use the bank.
+XS0 a0 on0 c0 vss sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74
 * Off, the switch nodes sit near 1.0 V, so the gate-drain oxide sees about 1.0 V
 * plus the node's share of the swing. A bias of vdd would put 2.2 V on it.
 * On, the 268 kOhm pull-up holds them at 0.15 V, so the gate-source oxide stays
@@ -39,7 +41,7 @@ XC1P d_p a1 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XC1Q d_p a1 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XC1N d_n c1 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XC1M d_n c1 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XS1 a1 on1 c1 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+XS1 a1 on1 c1 vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
 XR1A a1 m1 vss sky130_fd_pr__res_high_po w=0.35 l=43
 XR1C c1 m1 vss sky130_fd_pr__res_high_po w=0.35 l=43
 XR1T off1 m1 vss sky130_fd_pr__res_high_po w=0.35 l=49.5

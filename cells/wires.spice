@@ -3,9 +3,11 @@
 * stays when every block is drawn, since no block's extraction holds it.
 
 * BLOCK WIRING
+* The pair's and tank's drain loads are what the first drawn pair and tank
+* extracted, about 70 and 80 fF a side.
 .subckt wire_pair d_p d_n g_p g_n s vss
-Cdp d_p vss 6f
-Cdn d_n vss 6f
+Cdp d_p vss 70f
+Cdn d_n vss 70f
 Cgp g_p vss 6f
 Cgn g_n vss 6f
 Cs s vss 8f
@@ -24,8 +26,8 @@ Cct ct vss 3f
 .ends wire_gate_bias
 
 .subckt wire_tank d_p d_n vtune vss
-Cdp d_p vss 10f
-Cdn d_n vss 10f
+Cdp d_p vss 80f
+Cdn d_n vss 80f
 Cvt vtune vss 5f
 .ends wire_tank
 
@@ -40,9 +42,15 @@ Con out_n vss 8f
 * Drain nets run from the pair to the tank, buffer and transformer (about 25 fF
 * and 1 Ohm a side), the gate nets from the transformer to the pair, and s from
 * the tail to the pair.
-.subckt wire_route pd_p pd_n d_p d_n g_p g_n ts s vss
+* The pair's gate poly sits here too, since neither the model nor a
+* capacitance-only extraction holds it: forty 8 um fingers a side, contacted
+* at both ends, each about 124 Ohm of distributed poly (48.2 Ohm/sq) and 76 Ohm
+* of contacts, 5 Ohm in all.
+.subckt wire_route pd_p pd_n d_p d_n g_p g_n pg_p pg_n ts s vss
 Rdp pd_p d_p 1
 Rdn pd_n d_n 1
+Rgp g_p pg_p 5
+Rgn g_n pg_n 5
 Cdp1 pd_p vss 10f
 Cdp2 d_p vss 15f
 Cdn1 pd_n vss 10f

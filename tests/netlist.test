@@ -24,7 +24,7 @@ proc capacitance_on {body net} {
 
 case "top instantiates the routing loads" {
     lassign [subckt_body [file join $::project cells kowhai_vco.spice] kowhai_vco] ports body
-    expect_true [regexp -line {^x\S*(\s+\S+){9}\s+wire_route\s*$} $body] "an instance of wire_route in kowhai_vco"
+    expect_true [regexp -line {^x\S*(\s+\S+){11}\s+wire_route\s*$} $body] "an instance of wire_route in kowhai_vco"
 }
 
 case "routing loads on drain, gate and s nets" {
