@@ -3,9 +3,9 @@ SIGNOFF ?= signoff
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all vco test layout layout-png signoff crossings pending clean
+.PHONY: all vco test layout extract layout-png signoff crossings pending clean
 
-all: test layout signoff
+all: test extract signoff
 
 # VCO at the typical corner: frequency, amplitude and power of every band,
 # buffer swing in band 1 at vtune 0.8 V
@@ -24,6 +24,17 @@ layout:
 	for script in layout/*.tcl; do \
 		[ -e "$$script" ] || continue; \
 		(cd build/layout && $(MAGIC) ../../$$script </dev/null) || exit 1; \
+	done
+
+# Extractions that the VCO's sign-off simulates: Magic's through signoff, one
+# device a finger, then the parallel fingers merged into one instance with m,
+# which simulates several times faster
+extract: layout
+	for script in layout/*.tcl; do \
+		[ -e "$$script" ] || continue; \
+		block=$$(basename $$script .tcl); \
+		$(SIGNOFF) extract signoff/$$block.toml $$block || exit 1; \
+		tclsh scripts/merge_fingers.tcl build/extracted/$$block.spice build/merged/$$block.spice || exit 1; \
 	done
 
 # Plots of the drawn blocks for the documents, doc/layout_BLOCK.png

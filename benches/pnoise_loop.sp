@@ -3,7 +3,7 @@ kowhai-tank closed loop: amplitude and bias-node terms of the phase noise
 .include fixture.spice
 .param vsup={vdd}
 .param bit0={band-2*floor(band/2)} bit1={floor(band/2)}
-.param step_ct=0 step_ref=0
+.param step_ct=0 step_ref=0 step_s=0
 
 * CLOSED LOOP KICK
 Ikick xdut.d_n xdut.d_p pulse(0 2m 0.1n 20p 20p 100p)
@@ -12,10 +12,14 @@ Ikick xdut.d_n xdut.d_p pulse(0 2m 0.1n 20p 20p 100p)
 * Each current moves its node by about 10 mV at typical. No DC current flows
 * in the tail gate filter, so the step on iref moves the tail gate by the same
 * amount, and one run gives both sensitivities. Iacref carries the filter
-* transfer from the reference input to the tail gate.
+* transfer from the reference input to the tail gate. The tail's own noise is
+* a current into s, so s takes a step of current, and Iacs refers s's noise
+* to a current.
 Istct xdut.ct 0 dc {step_ct}
 Istref iref 0 dc {step_ref}
+Ists 0 xdut.s dc {step_s}
 Iacref iref 0 dc 0 ac 1
+Iacs 0 xdut.s dc 0 ac 1
 
 .control
 set num_threads=1
@@ -45,15 +49,24 @@ let vn = onoise_spectrum
 wrdata pnoise_vn_ref.dat vn
 destroy all
 
+* TAIL NOISE AT S
+* Every device's share of s's noise, so that the tail's own can be summed
+noise v(xdut.s) iacs lin 3 0.99meg 1.01meg 1
+setplot previous
+wrdata pnoise_vn_s.dat all
+destroy all
+
 * AMPLITUDE AND BIAS-NODE STEPS
 * The same time step in every run, so that the frequency differences hold
-save xdut.d_p xdut.d_n xdut.xtail.gt xdut.ct iref
+save xdut.d_p xdut.d_n xdut.xtail.gt xdut.ct iref xdut.s
 tran 2p 34n 0 2p
 let vd = v(xdut.d_p) - v(xdut.d_n)
 let v_gt = v(xdut.xtail.gt)
 let v_ct = v(xdut.ct)
 let v_ref = v(iref)
-wrdata pnoise_tran_nominal.dat vd v_gt v_ct v_ref
+let v_s = v(xdut.s)
+let i_s = 0 * v_s
+wrdata pnoise_tran_nominal.dat vd v_gt v_ct v_ref v_s i_s
 destroy all
 
 alterparam step_ref = 10u
@@ -63,7 +76,8 @@ let vd = v(xdut.d_p) - v(xdut.d_n)
 let v_gt = v(xdut.xtail.gt)
 let v_ct = v(xdut.ct)
 let v_ref = v(iref)
-wrdata pnoise_tran_ref.dat vd v_gt v_ct v_ref
+let v_s = v(xdut.s)
+wrdata pnoise_tran_ref.dat vd v_gt v_ct v_ref v_s
 destroy all
 
 alterparam step_ref = 0
@@ -74,6 +88,20 @@ let vd = v(xdut.d_p) - v(xdut.d_n)
 let v_gt = v(xdut.xtail.gt)
 let v_ct = v(xdut.ct)
 let v_ref = v(iref)
-wrdata pnoise_tran_ct.dat vd v_gt v_ct v_ref
+let v_s = v(xdut.s)
+wrdata pnoise_tran_ct.dat vd v_gt v_ct v_ref v_s
+destroy all
+
+alterparam step_ct = 0
+alterparam step_s = 50u
+reset
+tran 2p 34n 0 2p
+let vd = v(xdut.d_p) - v(xdut.d_n)
+let v_gt = v(xdut.xtail.gt)
+let v_ct = v(xdut.ct)
+let v_ref = v(iref)
+let v_s = v(xdut.s)
+let i_s = 0 * v_s + 50u
+wrdata pnoise_tran_s.dat vd v_gt v_ct v_ref v_s i_s
 .endc
 .end

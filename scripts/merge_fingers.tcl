@@ -1,9 +1,11 @@
-# Merges the parallel fingers of an extracted block into multi-finger devices
+# Merges the parallel fingers of an extracted block
 #   tclsh scripts/merge_fingers.tcl build/extracted/pair.spice build/merged/pair.spice
-# Magic extracts one device a finger. Fingers of one model and length whose
-# gate and bulk nets agree and whose source and drain nets agree in either
-# order become one device with the summed width, junction areas and
-# perimeters, and nf, as the schematic writes them. Every other line is kept.
+# Magic extracts one device a finger, which simulates slowly. Fingers of one
+# model, width and length whose gate and bulk nets agree and whose source and
+# drain nets agree in either order become one instance with m and mult set to
+# their count and their mean junction areas and perimeters. m keeps each
+# finger's body-resistance network, which one device of nf fingers would not,
+# and mult scales the mismatch to the whole area. Every other line is kept.
 
 proc fail {message} {
     puts stderr "merge_fingers: $message"
@@ -42,16 +44,18 @@ foreach line $lines {
             fail "$input: no $key in \"$line\""
         }
     }
-    if {[dict exists $values nf] && [dict get $values nf] != 1} {
-        fail "$input: a device with nf already set: \"$line\""
+    foreach key {nf m mult} {
+        if {[dict exists $values $key] && [dict get $values $key] != 1} {
+            fail "$input: a device with $key already set: \"$line\""
+        }
     }
 
     # The first finger of a group fixes which net is the drain.
-    set key [list $model $gate $bulk [dict get $values l] [lsort [list $drain $source]]]
+    set key [list $model $gate $bulk [dict get $values w] [dict get $values l] [lsort [list $drain $source]]]
     if {![dict exists $groups $key]} {
         lappend order $key
         dict set groups $key [dict create name $name drain $drain source $source \
-            w 0.0 ad 0.0 as 0.0 pd 0.0 ps 0.0 nf 0]
+            ad 0.0 as 0.0 pd 0.0 ps 0.0 count 0]
     }
     set group [dict get $groups $key]
     if {$drain eq [dict get $group drain]} {
@@ -59,11 +63,10 @@ foreach line $lines {
     } else {
         set areas [list ad [dict get $values as] as [dict get $values ad] pd [dict get $values ps] ps [dict get $values pd]]
     }
-    dict set group w [expr {[dict get $group w] + [dict get $values w]}]
     foreach {field value} $areas {
         dict set group $field [expr {[dict get $group $field] + $value}]
     }
-    dict incr group nf
+    dict incr group count
     dict set groups $key $group
 }
 if {![llength $order]} {
@@ -73,12 +76,18 @@ if {![llength $order]} {
 # NETLIST
 set merged {}
 foreach key $order {
-    lassign $key model gate bulk length
+    lassign $key model gate bulk width length
     set group [dict get $groups $key]
-    lappend merged [format "%s %s %s %s %s %s w=%.6g l=%.6g nf=%d ad=%.6g as=%.6g pd=%.6g ps=%.6g" \
-        [dict get $group name] [dict get $group drain] $gate [dict get $group source] $bulk $model \
-        [dict get $group w] $length [dict get $group nf] \
-        [dict get $group ad] [dict get $group as] [dict get $group pd] [dict get $group ps]]
+    set count [dict get $group count]
+    set line [format "%s %s %s %s %s %s w=%.6g l=%.6g" [dict get $group name] [dict get $group drain] \
+        $gate [dict get $group source] $bulk $model $width $length]
+    foreach field {ad as pd ps} {
+        append line [format " %s=%.6g" $field [expr {[dict get $group $field] / $count}]]
+    }
+    if {$count > 1} {
+        append line " m=$count mult=$count"
+    }
+    lappend merged $line
 }
 set ends [lsearch -regexp $kept {^\.ends}]
 if {$ends < 0} {

@@ -11,7 +11,8 @@ proc term {sensitivity density} {
 set ::term_gt [term 600e6 3e-9]
 set ::term_ref [term [expr {500e6 * 0.05}] 23e-9]
 set ::term_ct [term 30e6 25e-9]
-set ::pn [expr {10 * log10($::leeson + $::term_gt + $::term_ref + $::term_ct)}]
+set ::term_tail [expr {pow(100e9 * 12.5e-12, 2) / 2e12}]
+set ::pn [expr {10 * log10($::leeson + $::term_gt + $::term_ref + $::term_ct + $::term_tail)}]
 
 proc expect_pnoise {result} {
     expect_equal [figure $result peaks_1p5_4p5] 1 peaks_1p5_4p5
@@ -34,6 +35,9 @@ proc expect_pnoise {result} {
     expect_within [figure $result pn_gt_dbc] [expr {10 * log10($::term_gt)}] $::pn_tolerance pn_gt_dbc
     expect_within [figure $result pn_ref_dbc] [expr {10 * log10($::term_ref)}] $::pn_tolerance pn_ref_dbc
     expect_within [figure $result pn_ct_dbc] [expr {10 * log10($::term_ct)}] $::pn_tolerance pn_ct_dbc
+    expect_figure $result k_tail_mhz_per_ma 100.0 5e-3
+    expect_figure $result in_tail_pa 12.5 1e-6
+    expect_within [figure $result pn_tail_dbc] [expr {10 * log10($::term_tail)}] $::pn_tolerance pn_tail_dbc
     expect_within [figure $result pn_1mhz_dbc] $::pn $::pn_tolerance pn_1mhz_dbc
 }
 
@@ -169,7 +173,7 @@ case "a step that does not move its node" {
     set folder [copy_case pnoise]
     rewrite_column [file join $folder pnoise_tran_ct.dat] v_ct {expr {$value + 0.0098}}
     set result [run_post pnoise $folder]
-    expect_voided $result "*ct step moved the node by*outside 1 to 50 mV*no pn_1mhz_dbc without*"
+    expect_voided $result "*v_ct step moved v_ct by*outside 1 to 50 mV*no pn_1mhz_dbc without*"
     expect_no_figure $result k_ct_mhz_per_v pn_ct_dbc pn_1mhz_dbc
     expect_figure $result k_gt_mhz_per_v -600.0 5e-3
 }
@@ -204,4 +208,40 @@ case "garbled bias-node noise" {
     expect_voided $result "*pnoise_vn_gt.dat*is not a number*no pn_1mhz_dbc without*"
     expect_no_figure $result vn_gt_nv pn_gt_dbc pn_1mhz_dbc
     expect_figure $result vn_ct_nv 25.0 1e-6
+}
+
+case "tail current sums only the tail's devices, referred by s's impedance" {
+    set folder [copy_case pnoise]
+    set path [file join $folder pnoise_vn_s.dat]
+    set table [osc::read_table $path 1]
+    set names [dict keys $table]
+    set columns [dict values $table]
+    # twice the impedance halves the current, a quarter of the term
+    set index [lsearch $names inoise_spectrum]
+    lset columns $index [lmap value [lindex $columns $index] {expr {$value / 2}}]
+    cases::write_table $path $names $columns
+    set result [run_post pnoise $folder]
+    expect_clean $result
+    expect_figure $result in_tail_pa 6.25 1e-6
+    expect_within [figure $result pn_tail_dbc] [expr {10 * log10($::term_tail / 4)}] $::pn_tolerance pn_tail_dbc
+}
+
+case "no tail device in the noise shares" {
+    set folder [copy_case pnoise]
+    set path [file join $folder pnoise_vn_s.dat]
+    set table [osc::read_table $path 1]
+    set names [lmap name [dict keys $table] {string map {xtail xbias} $name}]
+    cases::write_table $path $names [dict values $table]
+    set result [run_post pnoise $folder]
+    expect_voided $result "*no device of the tail*no pn_1mhz_dbc without*"
+    expect_no_figure $result in_tail_pa pn_tail_dbc pn_1mhz_dbc
+    expect_figure $result k_tail_mhz_per_ma 100.0 5e-3
+}
+
+case "a current step of the wrong size" {
+    set folder [copy_case pnoise]
+    rewrite_column [file join $folder pnoise_tran_s.dat] i_s {expr {0.0}}
+    set result [run_post pnoise $folder]
+    expect_voided $result "*i_s step moved i_s by 0 uA, outside 1 to 500 uA*"
+    expect_no_figure $result k_tail_mhz_per_ma pn_tail_dbc pn_1mhz_dbc
 }

@@ -60,3 +60,15 @@ case "time table has no complex pairs" {
     cases::write_text $path " time            vd              vd             \n 0.0  1.0  1.0 \n 1.0  2.0  2.0 \n"
     expect_error "*duplicate column vd*" {osc::read_table $path}
 }
+
+case "a scale written again is dropped only when asked and equal" {
+    set folder [scratch]
+    set path [file join $folder again.dat]
+    cases::write_text $path " frequency       vn              frequency       vx             \n 1.00000000e+06  2.00000000e-09  1.00000000e+06  3.00000000e-09 \n 2.00000000e+06  1.00000000e-09  2.00000000e+06  4.00000000e-09 \n"
+    expect_error "*duplicate column frequency*" {osc::read_table $path}
+    set table [osc::read_table $path 1]
+    expect_equal [dict keys $table] {frequency vn vx} "columns"
+    expect_within [lindex [osc::column $table vx] 1] 4e-9 0 "vx row 2"
+    cases::write_text $path [string map {"2.00000000e+06  4.0" "2.50000000e+06  4.0"} [read [open $path]]]
+    expect_error "*second frequency column differs*" {osc::read_table $path 1}
+}

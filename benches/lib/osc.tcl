@@ -25,8 +25,10 @@ proc osc::check_pair {x y what} {
 # TABLES
 
 # ngspice writes a complex vector as two adjacent columns under one name, so an
-# adjacent pair in a frequency table is stored as NAME:re and NAME:im.
-proc osc::read_table {path} {
+# adjacent pair in a frequency table is stored as NAME:re and NAME:im. With
+# repeated_scale, the scale may come once more (wrdata of all vectors writes
+# it again) and is dropped if it holds the same values.
+proc osc::read_table {path {repeated_scale 0}} {
     variable number_pattern
 
     if {![file exists $path]} {
@@ -63,8 +65,14 @@ proc osc::read_table {path} {
     set names [list $scale]
     set seen [dict create $scale 1]
     set is_frequency [string equal -nocase $scale frequency]
+    set again {}
     for {set i 1} {$i < [llength $header]} {incr i} {
         set name [lindex $header $i]
+        if {$repeated_scale && $name eq $scale && $again eq ""} {
+            set again $scale:again
+            lappend names $again
+            continue
+        }
         if {[dict exists $seen $name]} {
             fail "$path: duplicate column $name (set wr_singlescale before wrdata)"
         }
@@ -118,6 +126,14 @@ proc osc::read_table {path} {
     foreach name $names {
         dict set table $name $column($i)
         incr i
+    }
+    if {$again ne ""} {
+        foreach x [dict get $table $scale] y [dict get $table $again] {
+            if {$x != $y} {
+                fail "$path: the second $scale column differs from the first ($x and $y)"
+            }
+        }
+        dict unset table $again
     }
     return $table
 }
@@ -607,8 +623,8 @@ proc osc::run_folder {} {
     return $folder
 }
 
-proc osc::load {name} {
-    read_table [file join [run_folder] $name]
+proc osc::load {name {repeated_scale 0}} {
+    read_table [file join [run_folder] $name] $repeated_scale
 }
 
 proc osc::void {message} {

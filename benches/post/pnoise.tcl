@@ -11,9 +11,9 @@ proc step_run {name} {
     return $window
 }
 
-# Frequency and node voltage of both runs are taken over the span that both
-# have settled in, so a slow drift common to both cancels.
-proc sensitivity {nominal stepped node} {
+# Frequency and the stepped quantity's mean in both runs are taken over the
+# span that both have settled in, so a slow drift common to both cancels.
+proc sensitivity {nominal stepped column low high unit} {
     set start [expr {max([dict get $nominal t_first], [dict get $stepped t_first])}]
     set values {}
     foreach run [list $nominal $stepped] {
@@ -24,17 +24,19 @@ proc sensitivity {nominal stepped node} {
             set crossing
         }]
         if {[llength $crossings] < 30} {
-            osc::fail "only [llength $crossings] cycles after [format %.4g $start] s for the $node step, need 30"
+            osc::fail "only [llength $crossings] cycles after [format %.4g $start] s for the $column step, need 30"
         }
         set frequency [expr {([llength $crossings] - 1) / ([lindex $crossings end] - [lindex $crossings 0])}]
-        set voltage [osc::window_mean $time [osc::column $table v_$node] \
+        set value [osc::window_mean $time [osc::column $table $column] \
             [lindex $crossings 0] [lindex $crossings end]]
-        lappend values $frequency $voltage
+        lappend values $frequency $value
     }
-    lassign $values f_nominal v_nominal f_stepped v_stepped
-    set step [expr {$v_stepped - $v_nominal}]
-    if {abs($step) < 1e-3 || abs($step) > 50e-3} {
-        osc::fail [format "the $node step moved the node by %.4g mV, outside 1 to 50 mV" [expr {$step * 1e3}]]
+    lassign $values f_nominal x_nominal f_stepped x_stepped
+    set step [expr {$x_stepped - $x_nominal}]
+    if {abs($step) < $low || abs($step) > $high} {
+        set name [dict get {1e-3 mV 1e-6 uA} $unit]
+        osc::fail [format "the %s step moved %s by %.4g %s, outside %g to %g %s" $column $column \
+            [expr {$step / $unit}] $name [expr {$low / $unit}] [expr {$high / $unit}] $name]
     }
     expr {($f_stepped - $f_nominal) / $step}
 }
@@ -147,7 +149,7 @@ osc::main {
             if {![info exists nominal]} {
                 osc::fail "no k_${node}_mhz_per_v without the nominal run"
             }
-            set sensitivity [sensitivity $nominal [step_run $run] $node]
+            set sensitivity [sensitivity $nominal [step_run $run] v_$node 1e-3 50e-3 1e-3]
             osc::figure k_${node}_mhz_per_v [expr {$sensitivity / 1e6}]
             set table [osc::load pnoise_vn_$node.dat]
             set density [osc::value_at [osc::scale $table] [osc::column $table vn] $offset]
@@ -167,10 +169,44 @@ osc::main {
         }
     }
 
+    # TAIL CURRENT
+    # The tail fingers' own noise is a current into s. .noise gives each
+    # device's share of s's noise, referred to a current by s's impedance
+    # (output over input noise with the input on s); a step of current into s
+    # gives the sensitivity. The tail's other devices reach s through the
+    # tail gate and add a little of the tail gate's term again.
+    osc::attempt pnoise_tran_s.dat {
+        if {![info exists nominal]} {
+            osc::fail "no k_tail_mhz_per_ma without the nominal run"
+        }
+        set sensitivity [sensitivity $nominal [step_run s] i_s 1e-6 500e-6 1e-6]
+        osc::figure k_tail_mhz_per_ma [expr {$sensitivity / 1e9}]
+        set table [osc::load pnoise_vn_s.dat 1]
+        set frequency [osc::scale $table]
+        set impedance [expr {[osc::value_at $frequency [osc::column $table onoise_spectrum] $offset]
+            / [osc::value_at $frequency [osc::column $table inoise_spectrum] $offset]}]
+        set tail [lsearch -all -inline -regexp [dict keys $table] {^onoise\.m\.xdut\.xtail\.[^.]+\.msky130_fd_pr__[pn]fet_01v8$}]
+        if {![llength $tail]} {
+            osc::fail "pnoise_vn_s.dat has no device of the tail"
+        }
+        set power 0.0
+        foreach name $tail {
+            set power [expr {$power + pow([osc::value_at $frequency [osc::column $table $name] $offset], 2)}]
+        }
+        set current [expr {sqrt($power) / $impedance}]
+        osc::figure in_tail_pa [expr {$current * 1e12}]
+        set term [expr {pow($sensitivity * $current, 2) / (2 * $offset * $offset)}]
+        if {!($term > 0)} {
+            osc::fail "the tail term is $term, not a positive noise power"
+        }
+        osc::figure pn_tail_dbc [expr {10 * log10($term)}]
+        lappend terms $term
+    }
+
     # SUM
-    if {[llength $terms] == 4} {
+    if {[llength $terms] == 5} {
         osc::figure pn_1mhz_dbc [expr {10 * log10([tcl::mathop::+ {*}$terms])}]
     } else {
-        osc::void "no pn_1mhz_dbc without the Leeson term and all three bias-node terms"
+        osc::void "no pn_1mhz_dbc without the Leeson term, the three bias-node terms and the tail term"
     }
 }

@@ -307,16 +307,30 @@ proc cases::pnoise_folder {folder {resonators {400.0 2.5e9 25.0}} {complex 0} {o
             [list {0.99e6 1e6 1.01e6} [list [expr {1.01 * $density}] $density [expr {0.99 * $density}]]]
     }
 
-    # The reference step moves gt by -10 mV and iref by -12 mV for +6 MHz, and
-    # the centre-tap step moves ct by -10 mV for +0.3 MHz.
-    foreach {run shift gt ct ref} [list nominal 0.0 0.70 0.29 0.70 ref 6e6 0.69 0.29 0.688 ct 0.3e6 0.70 0.28 0.70] {
+    # The reference step moves gt by -10 mV and iref by -12 mV for +6 MHz, the
+    # centre-tap step moves ct by -10 mV for +0.3 MHz, and 50 uA into s gives
+    # +5 MHz.
+    foreach {run shift gt ct ref current} [list nominal 0.0 0.70 0.29 0.70 0.0 ref 6e6 0.69 0.29 0.688 0.0 \
+            ct 0.3e6 0.70 0.28 0.70 0.0 s 5e6 0.70 0.29 0.70 50e-6] {
         set frequency [expr {$oscillation + $shift}]
         set times [cycle_times $frequency 0.0 [expr {66 / $frequency}]]
         set ripple [lmap t $times {expr {1e-3 * sin(4 * $pi * $frequency * $t)}}]
-        write_table [file join $folder pnoise_tran_$run.dat] {time vd v_gt v_ct v_ref} [list $times \
+        write_table [file join $folder pnoise_tran_$run.dat] {time vd v_gt v_ct v_ref v_s i_s} [list $times \
             [ramped_sine $times $frequency 1.3 0.5 0.8e-9] \
-            [lmap r $ripple {expr {$gt + $r}}] [lmap r $ripple {expr {$ct + $r}}] [lmap r $ripple {expr {$ref + $r}}]]
+            [lmap r $ripple {expr {$gt + $r}}] [lmap r $ripple {expr {$ct + $r}}] [lmap r $ripple {expr {$ref + $r}}] \
+            [lmap r $ripple {expr {1.14 + 10 * $r}}] [lmap r $ripple {expr {$current}}]]
     }
+
+    # Noise at s with every device's share: 80 Ohm on s, 0.8 and 0.6 nV/rtHz
+    # from two tail devices (12.5 pA/rtHz), 10 nV/rtHz from elsewhere. ngspice
+    # writes the scale twice.
+    set sweep {0.99e6 1e6 1.01e6}
+    write_table [file join $folder pnoise_vn_s.dat] \
+        {frequency inoise_spectrum onoise_spectrum frequency onoise.m.xdut.xtail.xmt.msky130_fd_pr__pfet_01v8
+            onoise.m.xdut.xtail.xmt.msky130_fd_pr__pfet_01v8.id onoise.m.xdut.xtail.xmd.msky130_fd_pr__pfet_01v8
+            onoise.m.xdut.xpair.xm1.msky130_fd_pr__pfet_01v8 onoise_r.xdut.xtail.xrf1.rbody} \
+        [list $sweep {1.25e-10 1.25e-10 1.25e-10} {10e-9 10e-9 10e-9} $sweep {0.8e-9 0.8e-9 0.8e-9} \
+            {0.7e-9 0.7e-9 0.7e-9} {0.6e-9 0.6e-9 0.6e-9} {9e-9 9e-9 9e-9} {5e-9 5e-9 5e-9}]
 }
 
 # FORMAT CASES
