@@ -54,18 +54,14 @@ proc tap {x y0 y1} {
     rect via2 [expr {$x - 0.14}] [expr {$y0 + 0.045}] [expr {$x + 0.14}] [expr {$y1 - 0.045}]
 }
 
-# Gate pad of a finger at x to a horizontal m2 rail, on the top or bottom side.
-proc gate_stub {x side rail} {
+# Gate pad edge at (x, pad) to a horizontal m2 rail above or below it
+proc gate_stub {x pad rail} {
     lassign $rail r0 r1
-    if {$side eq "top"} {
-        rect metal1 [expr {$x - 0.145}] 4.205 [expr {$x + 0.145}] $r1
-    } else {
-        rect metal1 [expr {$x - 0.145}] $r0 [expr {$x + 0.145}] -4.205
-    }
+    rect metal1 [expr {$x - 0.145}] [expr {min($pad, $r0)}] [expr {$x + 0.145}] [expr {max($pad, $r1)}]
     rect via1 [expr {$x - 0.13}] [expr {$r0 + 0.03}] [expr {$x + 0.13}] [expr {$r1 - 0.03}]
 }
 
-set pitch 0.54
+set pitch 0.79
 set lane(0) {-3.95 -2.65}
 set lane(1) {-2.3 -1.0}
 set lane(2) {-0.65 0.65}
@@ -73,79 +69,74 @@ set lane(3) {1.0 2.3}
 set lane(4) {2.65 3.95}
 
 # MIRROR
-# 24 fingers of 8 um in one diffusion, with XMD (iref gate, drain x) on the
-# two fingers about the centre and the band fingers of XMT0 and XMT1 placed
-# symmetrically about it. XMB is a single finger and the tail fingers are odd
-# in number, so both diffusion ends are drains (s at the west, ibuf at the
-# east) and the dummies stand beside the strip on their own diffusion.
-device mirror sky130::sky130_fd_pr__pfet_01v8 0 0 w 8 l 0.25 nf 24 guard 1 viagl 100 viagr 100
-device dummy_west sky130::sky130_fd_pr__pfet_01v8 -7.89 0 w 8 l 0.25 nf 1 guard 1 viagl 100 viagr 100
-device dummy_east sky130::sky130_fd_pr__pfet_01v8 7.89 0 w 8 l 0.25 nf 1 guard 1 viagl 100 viagr 100
+# 24 fingers of 16 um in one diffusion, with XMD (iref gate, drain x) on the
+# two fingers about the centre and the 22 fingers on s placed symmetrically
+# about it, so both diffusion ends are drains on s. XMB's drain has no partner
+# finger on ibuf, so it stands on its own diffusion east of the strip, and
+# dummies stand beside the strip and XMB on their own diffusions.
+device mirror sky130::sky130_fd_pr__pfet_01v8 0 0 w 16 l 0.5 nf 24 guard 1 viagl 100 viagr 100 topc 1 botc 0
+device dummy_west sky130::sky130_fd_pr__pfet_01v8 -11.015 0 w 16 l 0.5 nf 1 guard 1 viagl 100 viagr 100 topc 1 botc 0
+device dummy_mid sky130::sky130_fd_pr__pfet_01v8 11.015 0 w 16 l 0.5 nf 1 guard 1 viagl 100 viagr 100 topc 1 botc 0
+device buffer_leg sky130::sky130_fd_pr__pfet_01v8 12.945 0 w 16 l 0.5 nf 1 guard 1 viagl 100 viagr 100 topc 1 botc 0
+device dummy_east sky130::sky130_fd_pr__pfet_01v8 14.875 0 w 16 l 0.5 nf 1 guard 1 viagl 100 viagr 100 topc 1 botc 0
 
-set gates {gt gt gt g1 gt g0 gt gt g1 gt gt iref iref gt gt g1 gt gt g0 gt g1 gt gt gt}
+# XMT0 and XMT1 have odd counts, so the band fingers are two mirrored pairs:
+# g1 on the outer pair, g0 and g1 on the pair beside XMD. Bands 0 and 3 are
+# common-centroid; in bands 1 and 2 the centroid is off by 1.5/19 and 1.5/21
+# of a pitch.
+set gates {gt gt gt gt g1 gt gt gt gt gt g0 iref iref g1 gt gt gt gt gt g1 gt gt gt gt}
 
-# vdd on lanes 0 and 4, s on 1 and 3, x and ibuf on 2
+# vdd on lanes 0 and 4, s on 1 and 3, x on 2
 for {set i 0} {$i <= 24} {incr i} {
     set x [expr {($i - 12) * $pitch}]
     if {$i % 2 == 1} {
         set lanes {0 4}
-    } elseif {$i == 12 || $i == 24} {
+    } elseif {$i == 12} {
         set lanes {2}
     } else {
         set lanes {1 3}
     }
     foreach k $lanes {tap $x {*}$lane($k)}
 }
-foreach x {-8.73 -8.16 -7.62 -7.05 7.05 7.62 8.16 8.73} {
+
+# ring sides and the single fingers' columns on vdd, XMB's drain on ibuf
+foreach x {-11.98 -11.41 -10.62 -10.05 10.05 10.62 11.41 11.98 12.55 13.91 14.48 15.27 15.84} {
     foreach k {0 4} {tap $x {*}$lane($k)}
 }
-foreach k {0 4} {rect metal3 -8.95 [lindex $lane($k) 0] 8.95 [lindex $lane($k) 1]}
-foreach k {1 3} {rect metal3 -6.7 [lindex $lane($k) 0] 6.7 [lindex $lane($k) 1]}
-rect metal3 -15.65 -0.65 0.4 0.65
-rect metal3 6.2 -0.65 51.0 0.65
+tap 13.34 {*}$lane(2)
+foreach k {0 4} {rect metal3 -12.2 [lindex $lane($k) 0] 16.06 [lindex $lane($k) 1]}
+foreach k {1 3} {rect metal3 -9.7 [lindex $lane($k) 0] 9.7 [lindex $lane($k) 1]}
+rect metal3 -18.65 -0.65 0.4 0.65
+rect metal3 13.06 -0.65 58.2 0.65
 
-# dummy gates on their own contacts
-foreach x {-7.89 7.89} {
-    rect metal1 [expr {$x - 0.385}] 3.9 [expr {$x + 0.385}] 4.435
-    rect metal1 [expr {$x - 0.385}] -4.435 [expr {$x + 0.385}] -3.9
+# dummy gates on their own sources
+foreach x {-11.015 11.015 14.875} {
+    rect metal1 [expr {$x - 0.51}] 7.6 [expr {$x + 0.51}] 8.255
 }
 
 # GATE RAILS
-# At L = 0.25 um the generator contacts odd fingers at the top and even
-# fingers at the bottom, so every gate net has a rail on each side, joined by
-# m1 beside the strip: iref and gt at the west, gt, g1 and g0 at the east.
-set rail(top,gt) {5.35 5.75}
-set rail(top,g1) {6.05 6.45}
-set rail(top,g0) {6.75 7.15}
-set rail(top,iref) {7.45 7.85}
-foreach net {gt g1 g0 iref} {
-    lassign $rail(top,$net) r0 r1
-    set rail(bottom,$net) [list [expr {-$r1}] [expr {-$r0}]]
-}
+# At L = 0.5 um the generator need not alternate gate contacts, so each
+# finger is contacted at the top alone (botc 0) and every gate net has one
+# rail above the strip. gt and iref leave to the west, gt, g1 and g0 to the
+# switch row in the east.
+set rail(gt) {9.05 9.45}
+set rail(g1) {9.75 10.15}
+set rail(g0) {10.45 10.85}
+set rail(iref) {11.15 11.55}
 for {set j 0} {$j < 24} {incr j} {
-    set side [expr {$j % 2 ? "top" : "bottom"}]
-    gate_stub [expr {($j - 11.5) * $pitch}] $side $rail($side,[lindex $gates $j])
+    gate_stub [expr {($j - 11.5) * $pitch}] 8.025 $rail([lindex $gates $j])
 }
-set join(west,gt) -9.6
-set join(west,iref) -10.4
-set join(east,gt) 9.6
-set join(east,g1) 10.3
-set join(east,g0) 11.0
-foreach {side net x0 x1} {
-    top gt -9.76 9.76  top g1 -4.79 10.46  top g0 -3.71 11.16  top iref -10.56 -0.07
-    bottom gt -9.76 9.76  bottom g1 -2.09 10.46  bottom g0 3.31 11.16  bottom iref -10.56 0.47
-} {
-    rect metal2 $x0 [lindex $rail($side,$net) 0] $x1 [lindex $rail($side,$net) 1]
+gate_stub 12.945 8.025 $rail(gt)
+foreach {net x0 x1} {gt -22.0 16.96  g1 -6.125 17.66  g0 -1.385 18.36  iref -13.55 0.595} {
+    rect metal2 $x0 [lindex $rail($net) 0] $x1 [lindex $rail($net) 1]
 }
-foreach key [array names join] {
-    lassign [split $key ,] side net
-    set x $join($key)
-    lassign $rail(top,$net) t0 t1
-    rect metal1 [expr {$x - 0.16}] [expr {-$t1}] [expr {$x + 0.16}] $t1
-    foreach r [list $rail(top,$net) $rail(bottom,$net)] {
-        lassign $r r0 r1
-        rect via1 [expr {$x - 0.13}] [expr {$r0 + 0.03}] [expr {$x + 0.13}] [expr {$r1 - 0.03}]
-    }
+
+# east ends down to the switch row's tracks
+foreach {net x y} {gt 16.8 2.4  g1 17.5 4.0  g0 18.2 3.2} {
+    lassign $rail($net) r0 r1
+    stack $x $y 1 3
+    rect metal1 [expr {$x - 0.16}] $y [expr {$x + 0.16}] $r1
+    rect via1 [expr {$x - 0.13}] [expr {$r0 + 0.03}] [expr {$x + 0.13}] [expr {$r1 - 0.03}]
 }
 
 # SUPPLY AND SOURCE STRIPS
@@ -164,73 +155,78 @@ foreach k {1 3} {
 
 # REPLICA
 # Drains on iref in lanes 1 and 3, source and well on x in lane 2.
-device replica sky130::sky130_fd_pr__pfet_01v8 -13.5 0 w 8 l 0.25 nf 5 guard 1 viagl 100 viagr 100
+device replica sky130::sky130_fd_pr__pfet_01v8 -16.5 0 w 8 l 0.25 nf 5 guard 1 viagl 100 viagr 100
 for {set i 0} {$i <= 5} {incr i} {
-    set x [expr {-13.5 + ($i - 2.5) * $pitch}]
+    set x [expr {-16.5 + ($i - 2.5) * 0.54}]
     if {$i % 2 == 0} {
         foreach k {1 3} {tap $x {*}$lane($k)}
     } else {
         tap $x {*}$lane(2)
     }
 }
-foreach x {-15.42 -11.58} {tap $x {*}$lane(2)}
-rect metal3 -15.1 -2.3 -10.15 -1.0
-rect metal3 -21.45 1.0 -10.15 2.3
-foreach y {-1.65 1.65} {stack -10.4 $y 1 3}
+foreach x {-18.42 -14.58} {tap $x {*}$lane(2)}
+rect metal3 -18.1 -2.3 -13.05 -1.0
+rect metal3 -24.45 1.0 -13.05 2.3
 
-# cr rails on both sides of the replica, joined west of it
-set rail(top,cr) {5.35 5.75}
-set rail(bottom,cr) {-5.75 -5.35}
+# iref lanes joined east of the replica, and up to the iref rail
+foreach y {-1.65 1.65} {stack -13.3 $y 1 3}
+rect metal1 -13.46 -1.65 -13.14 1.65
+rect metal3 -13.55 1.0 -13.05 11.6
+rect via2 -13.44 11.21 -13.16 11.49
+
+# cr rails on both sides of the replica, joined west of it; at L = 0.25 um the
+# generator contacts odd fingers at the top and even fingers at the bottom
 for {set j 0} {$j < 5} {incr j} {
-    set side [expr {$j % 2 ? "top" : "bottom"}]
-    gate_stub [expr {-13.5 + ($j - 2) * $pitch}] $side $rail($side,cr)
+    set x [expr {-16.5 + ($j - 2) * 0.54}]
+    if {$j % 2} {
+        gate_stub $x 4.205 {5.35 5.75}
+    } else {
+        gate_stub $x -4.205 {-5.75 -5.35}
+    }
 }
-rect metal2 -38.3 5.35 -12.76 5.75
-rect metal2 -16.46 -5.75 -12.22 -5.35
-rect metal1 -16.46 -5.75 -16.14 5.75
-foreach y {-5.55 5.55} {rect via1 -16.43 [expr {$y - 0.17}] -16.17 [expr {$y + 0.17}]}
+rect metal2 -41.3 5.35 -15.76 5.75
+rect metal2 -19.46 -5.75 -15.22 -5.35
+rect metal1 -19.46 -5.75 -19.14 5.75
+foreach y {-5.55 5.55} {rect via1 -19.43 [expr {$y - 0.17}] -19.17 [expr {$y + 0.17}]}
 
 # FILTER RESISTOR
 # Four straight 25 kOhm bodies joined in series on m1: bottoms of 1 and 2,
 # tops of 2 and 3, bottoms of 3 and 4. Body 1 takes iref and body 4 gives gt.
-device filter sky130::sky130_fd_pr__res_high_po_0p35 -20 -10 l 25.9 nx 4 guard 1 viagl 100 viagr 100
-rect metal1 -21.37 -25.0 -20.29 -22.895
-rect metal1 -19.71 -25.0 -18.63 -22.895
-rect metal1 -20.54 2.895 -19.46 5.0
-stack -21.245 4.4 1 3
-rect metal3 -21.45 1.0 -21.04 4.65
-stack -18.755 4.4 1 3
-rect metal3 -18.96 4.15 -18.55 8.6
+device filter sky130::sky130_fd_pr__res_high_po_0p35 -23 -10 l 25.9 nx 4 guard 1 viagl 100 viagr 100
+rect metal1 -24.37 -25.0 -23.29 -22.895
+rect metal1 -22.71 -25.0 -21.63 -22.895
+rect metal1 -23.54 2.895 -22.46 5.0
+stack -24.245 4.4 1 3
+rect metal3 -24.45 1.0 -24.04 4.65
+stack -21.755 4.4 1 3
+rect metal3 -21.96 4.15 -21.55 9.5
 
 # GATE NODE
-# gt gathers the filter output, the mirror rails and, through m5, the
-# capacitor array.
-rect metal3 -18.96 8.0 -9.35 8.6
-rect via2 -9.74 5.41 -9.46 5.69
-rect metal3 -9.8 5.3 -9.4 8.6
-rect via3 -9.76 8.14 -9.44 8.46
-rect metal4 -10.35 7.55 -8.85 9.05
-rect via4 -10.2 7.7 -9.0 8.9
-rect metal5 -10.4 7.5 -8.8 141.6
+# gt rises from body 4 to its rail and, through m5, to the capacitor array.
+rect via2 -21.895 9.11 -21.615 9.39
+rect via3 -21.915 7.59 -21.595 7.91
+rect metal4 -22.505 7.0 -21.005 8.5
+rect via4 -22.355 7.15 -21.155 8.35
+rect metal5 -22.555 6.95 -20.955 141.6
 
 # REPLICA FILTER
 # 50 kOhm from ct and 0.5 pF to vss
-device replica_res sky130::sky130_fd_pr__res_high_po_0p35 -25 -22 l 52.7 nx 1 guard 1 viagl 100 viagr 100
-rect metal1 -25.16 5.35 -24.84 5.75
-rect via1 -25.13 5.42 -24.87 5.68
-stack -25.0 -49.4 1 2
-rect metal2 -25.4 -49.9 -24.6 -48.9
-device replica_cap sky130::sky130_fd_pr__cap_mim_m3_1 -36 -4.2 w 16 l 16
-rect metal4 -38.5 3.5 -37.5 5.9
-rect via3 -38.16 5.39 -37.84 5.71
-rect metal3 -38.25 5.3 -37.75 5.8
-rect via2 -38.14 5.41 -37.86 5.69
+device replica_res sky130::sky130_fd_pr__res_high_po_0p35 -28 -22 l 52.7 nx 1 guard 1 viagl 100 viagr 100
+rect metal1 -28.16 5.35 -27.84 5.75
+rect via1 -28.13 5.42 -27.87 5.68
+stack -28.0 -49.4 1 2
+rect metal2 -28.4 -49.9 -27.6 -48.9
+device replica_cap sky130::sky130_fd_pr__cap_mim_m3_1 -39 -4.2 w 16 l 16
+rect metal4 -41.5 3.5 -40.5 5.9
+rect via3 -41.16 5.39 -40.84 5.71
+rect metal3 -41.25 5.3 -40.75 5.8
+rect via2 -41.14 5.41 -40.86 5.69
 
 # GROUND
 # One m3 line under the devices: rings of the resistors and the switch
 # n-devices, and the replica capacitor's bottom plate, which it runs into.
-rect metal3 -44.5 -10.6 47.2 -9.8
-foreach x {-25.74 -21.985} {stack $x -10.2 1 3}
+rect metal3 -47.5 -10.6 54.4 -9.8
+foreach x {-28.74 -24.985} {stack $x -10.2 1 3}
 
 # SWITCHES AND INVERTERS
 # One row of single-finger devices. The west contact (a) and east contact
@@ -266,7 +262,7 @@ set switches {
     inverter_p1 pfet 2 nb1 vdd b1
     inverter_n1 nfet 1 nb1 vss b1
 }
-set x 14.0
+set x 21.2
 foreach {name type width west east gate} $switches {
     device $name sky130::sky130_fd_pr__${type}_01v8 $x 0 w $width l 0.15 nf 1 guard 1 viagr 100
     set half [expr {$width / 2.0}]
@@ -294,20 +290,17 @@ foreach {name type width west east gate} $switches {
     set x [expr {$x + 3.5}]
 }
 foreach {net x0 x1} {
-    gt 9.35 35.5  g0 10.75 21.5  g1 10.05 38.7  nb0 24.0 28.2  nb1 41.5 45.7
-    vdd 17.5 49.3  vss 14.5 47.2
+    gt 16.55 42.7  g0 17.95 28.7  g1 17.25 45.9  nb0 31.2 35.4  nb1 48.7 52.9
+    vdd 24.7 56.5  vss 21.7 54.4
 } {
     rect metal3 $x0 [lindex $track($net) 0] $x1 [lindex $track($net) 1]
 }
-foreach {net x0 x1} {b0 13.8 51.0  b1 31.3 51.0  nb0 17.3 26.5  nb1 34.8 44.0} {
+foreach {net x0 x1} {b0 21.0 58.2  b1 38.5 58.2  nb0 24.5 33.7  nb1 42.0 51.2} {
     rect metal3 $x0 [lindex $track(gate,$net) 0] $x1 [lindex $track(gate,$net) 1]
 }
-stack 9.6 2.4 1 3
-stack 11.0 3.2 1 3
-stack 10.3 4.0 1 3
 
 # inverter outputs down to the pass gates
-foreach {net x} {nb0 26.25 nb1 43.75} {
+foreach {net x} {nb0 33.45 nb1 50.95} {
     lassign $track($net) t0 t1
     lassign $track(gate,$net) g0 g1
     rect metal2 [expr {$x - 0.14}] [expr {$g0 - 0.045}] [expr {$x + 0.14}] [expr {$t1 + 0.045}]
@@ -316,11 +309,11 @@ foreach {net x} {nb0 26.25 nb1 43.75} {
 }
 
 # vss track down to the ground line, vdd track up to the supply bus
-rect metal2 46.76 -10.6 47.04 7.4
-rect via2 46.76 7.06 47.04 7.34
-rect via2 46.76 -10.34 47.04 -10.06
-rect metal4 48.0 6.0 50.0 12.0
-rect via3 48.84 6.24 49.16 6.56
+rect metal2 53.96 -10.6 54.24 7.4
+rect via2 53.96 7.06 54.24 7.34
+rect via2 53.96 -10.34 54.24 -10.06
+rect metal4 55.2 6.0 57.2 12.0
+rect via3 56.04 6.24 56.36 6.56
 
 # GATE FILTER CAPACITORS
 # Sixteen 30 um units, top plates on gt, bottom plates on vdd. Each column of
@@ -337,18 +330,18 @@ rect metal4 -52.5 139.6 51.0 141.6
 foreach x {-50.32 -17.26 15.8 48.86} {
     rect metal4 [expr {$x - 2.0}] 138.1 [expr {$x + 2.0}] 140.0
 }
-rect via4 -10.2 140.0 -9.0 141.2
+rect via4 -22.355 140.0 -21.155 141.2
 
 # PORTS
 port_label vdd metal4 40.0 10.0 44.0 12.0 1
-port_label iref metal3 -17.9 1.0 -16.9 2.3 2
+port_label iref metal3 -20.9 1.0 -19.9 2.3 2
 port_label s metal4 -1.5 -14.0 1.5 -13.0 3
-port_label b0 metal3 50.0 -2.6 51.0 -2.2 4
-port_label b1 metal3 50.0 -3.4 51.0 -3.0 5
-port_label ibuf metal3 50.0 -0.65 51.0 0.65 6
-port_label ct metal2 -25.4 -49.9 -24.6 -48.9 7
-port_label vss metal3 -44.5 -10.6 -43.5 -9.8 8
-port_label gt metal3 -15.0 8.0 -14.0 8.6 0
+port_label b0 metal3 57.2 -2.6 58.2 -2.2 4
+port_label b1 metal3 57.2 -3.4 58.2 -3.0 5
+port_label ibuf metal3 57.2 -0.65 58.2 0.65 6
+port_label ct metal2 -28.4 -49.9 -27.6 -48.9 7
+port_label vss metal3 -47.5 -10.6 -46.5 -9.8 8
+port_label gt metal2 -20.0 9.05 -19.0 9.45 0
 
 select top cell
 writeall force
