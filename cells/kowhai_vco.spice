@@ -16,7 +16,6 @@ xroute pd_p pd_n d_p d_n g_p g_n pg_p pg_n ts s vss wire_route
 * BLOCK WIRING
 * an instance goes when its block is drawn
 xwpair pd_p pd_n pg_p pg_n s vss wire_pair
-xwtail ts ibuf vss wire_tail
 xwbias ct vss wire_gate_bias
 xwtank d_p d_n vtune vss wire_tank
 .ends kowhai_vco
