@@ -7,146 +7,154 @@ proc rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
+# A rectangle and its copy turned through 180 degrees about the origin
+proc pair_of {layer x0 y0 x1 y1} {
+    rect $layer $x0 $y0 $x1 $y1
+    rect $layer [expr {-$x1}] [expr {-$y1}] [expr {-$x0}] [expr {-$y0}]
+}
+
 proc port_label {name layer x0 y0 x1 y1 index} {
     box values ${x0}um ${y0}um ${x1}um ${y1}um
     label $name c $layer
     port make $index
 }
 
+# Diffusion contact column at x joined up to m2, or to m3 when `top` is 3,
+# over the band y0 to y1 only
+proc tap {x y0 y1 top} {
+    rect metal1 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] $y1
+    rect via1 [expr {$x - 0.13}] [expr {$y0 + 0.03}] [expr {$x + 0.13}] [expr {$y1 - 0.03}]
+    rect metal2 [expr {$x - 0.16}] $y0 [expr {$x + 0.16}] $y1
+    if {$top == 3} {
+        rect via2 [expr {$x - 0.14}] [expr {$y0 + 0.045}] [expr {$x + 0.14}] [expr {$y1 - 0.045}]
+    }
+}
+
 # DEVICE
-# One diffusion of 22 fingers of 32 um: a dummy at each end, then ten
-# two-finger units of M1 (A) and M2 (B) in the order A BB AA BB AA B. Each
-# unit shares its drain contact. The order mirrors A onto B, and its centroids
-# sit 0.4 finger pitch apart, the least that five units a device allow.
+# One diffusion of 82 fingers of 8 um, centred on the origin: a dummy at each
+# end and forty two-finger units, each sharing its drain contact. The first
+# half is ABBA five times and the second BAAB five times, so M1 (A) and M2 (B)
+# share their centroid, and turning the cell through 180 degrees maps one
+# onto the other. Everything below keeps that symmetry.
 box values 0 0 0 0
-magic::gencell sky130::sky130_fd_pr__pfet_01v8 core w 32 l 0.25 nf 22 guard 1 viagl 100 viagr 100
+magic::gencell sky130::sky130_fd_pr__pfet_01v8 core w 8 l 0.26 nf 82 guard 1 viagl 100 viagr 100
 set bbox [cellname list property [instance list celldef core] FIXED_BBOX]
 select cell core
 set extent [box values]
 move to [expr {([lindex $extent 0] + [lindex $bbox 0]) * 0.005}]um [expr {([lindex $extent 1] + [lindex $bbox 1]) * 0.005}]um
 select clear
 
-set pitch 0.54
-set units {A B B A A B B A A B}
-proc column {i} {return [expr {($i - 11) * $::pitch}]}
-proc finger {j} {return [expr {($j - 10.5) * $::pitch}]}
+set pitch 0.55
+set units [concat [lrepeat 5 A B B A] [lrepeat 5 B A A B]]
+proc column {i} {return [expr {($i - 41) * $::pitch}]}
+proc finger {j} {return [expr {($j - 40.5) * $::pitch}]}
 
-# Straps run across the fingers, from the bottom s, d_p, s, d_n, repeated.
-# An s strap between every two drain straps keeps d_p off d_n.
-set straps {}
-for {set k 0} {$k < 13} {incr k} {
-    set y0 [expr {-15.7 + 2.45 * $k}]
-    lappend straps [list [lindex {s d_p s d_n} [expr {$k % 4}]] $y0 [expr {$y0 + 2.0}]]
-}
+# Bands across the strip: d_p above, s in the middle, d_n below. The drain
+# bands keep to the outer part of the columns: bands from 1.0 to 3.9 um
+# added 3 fF to s a side.
+set band(d_p) {2.0 3.6}
+set band(s) {-0.5 0.5}
+set band(d_n) {-3.6 -2.0}
 
 # COLUMNS
-# The generator's m1 runs the whole length of each diffusion contact. Via1,
-# m2 and via2 go only where a strap of the contact's own net crosses it: m2
-# along every column tripled the drain-to-s coupling to 99 fF a side.
-for {set i 0} {$i <= 22} {incr i} {
-    set x [column $i]
-    if {$i % 2 == 0 && $i > 0 && $i < 22} {
+# The generator's m1 runs the length of each diffusion contact. Vias and
+# upper metal go on a column only inside its own net's band: m2 along every
+# column would face the neighbouring columns for their whole length.
+for {set i 0} {$i <= 82} {incr i} {
+    if {$i % 2 == 0 && $i > 0 && $i < 82} {
         set net [expr {[lindex $units [expr {$i / 2 - 1}]] eq "A" ? "d_p" : "d_n"}]
+        tap [column $i] {*}$band($net) 3
     } else {
-        set net s
-    }
-    foreach strap $straps {
-        lassign $strap name y0 y1
-        if {$name eq $net} {
-            rect metal1 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] $y1
-            rect via1 [expr {$x - 0.13}] [expr {$y0 + 0.03}] [expr {$x + 0.13}] [expr {$y1 - 0.03}]
-            rect metal2 [expr {$x - 0.16}] $y0 [expr {$x + 0.16}] $y1
-            rect via2 [expr {$x - 0.14}] [expr {$y0 + 0.045}] [expr {$x + 0.14}] [expr {$y1 - 0.045}]
-        }
+        tap [column $i] {*}$band(s) 2
     }
 }
 
-# WELL TIE
-# The guard ring's side metal joins the s straps.
-foreach x {-6.51 6.51} {
-    rect metal1 [expr {$x - 0.16}] -16.6 [expr {$x + 0.16}] 16.6
-    rect via1 [expr {$x - 0.13}] -16.57 [expr {$x + 0.13}] 16.57
-    rect metal2 [expr {$x - 0.16}] -16.6 [expr {$x + 0.16}] 16.6
-    foreach strap $straps {
-        lassign $strap name y0 y1
-        if {$name eq "s"} {
-            rect via2 [expr {$x - 0.14}] [expr {$y0 + 0.025}] [expr {$x + 0.14}] [expr {$y1 - 0.025}]
-        }
-    }
-}
+# DRAIN STRAPS
+lassign $band(d_p) y0 y1
+pair_of metal3 -21.75 $y0 20.65 $y1
 
-# STRAPS
-# d_p leaves to the west and d_n to the east, so the two drains are the same
-# wiring turned through 180 degrees.
-foreach strap $straps {
-    lassign $strap name y0 y1
-    switch $name {
-        s   {rect metal3 -6.7 $y0 6.7 $y1}
-        d_p {rect metal3 -10.6 $y0 4.08 $y1}
-        d_n {rect metal3 -4.08 $y0 10.6 $y1}
-    }
-}
-
-# DRAIN BUSES
-rect metal4 -10.6 -15.7 -8.0 15.7
-rect metal4 8.0 -15.7 10.6 15.7
-foreach strap $straps {
-    lassign $strap name y0 y1
-    switch $name {
-        d_p {rect via3 -10.57 [expr {$y0 + 0.03}] -8.03 [expr {$y1 - 0.03}]}
-        d_n {rect via3 8.03 [expr {$y0 + 0.03}] 10.57 [expr {$y1 - 0.03}]}
-    }
-}
-
-# SOURCE STRIP
-rect metal4 -2.0 -20.5 2.0 15.7
-foreach strap $straps {
-    lassign $strap name y0 y1
-    if {$name eq "s"} {
-        rect via3 -1.97 [expr {$y0 + 0.03}] 1.97 [expr {$y1 - 0.03}]
-    }
-}
-
-# GATES
-# At L = 0.25 um the generator contacts odd fingers at the top and even
-# fingers at the bottom, so each gate has a rail on both sides: g_p nearer
-# the fingers at the top, g_n nearer at the bottom.
-set rail(top,near) {17.35 17.85}
-set rail(top,far) {18.25 18.75}
-set rail(bottom,near) {-17.85 -17.35}
-set rail(bottom,far) {-18.75 -18.25}
-for {set k 0} {$k < 10} {incr k} {
-    set device [lindex $units $k]
-    foreach side {top bottom} j [list [expr {2 * $k + 1}] [expr {2 * $k + 2}]] {
-        set x [finger $j]
-        if {($side eq "top") == ($device eq "A")} {set which near} else {set which far}
-        lassign $rail($side,$which) r0 r1
-        if {$side eq "top"} {
-            rect metal1 [expr {$x - 0.145}] 16.205 [expr {$x + 0.145}] $r1
-        } else {
-            rect metal1 [expr {$x - 0.145}] $r0 [expr {$x + 0.145}] -16.205
-        }
-        rect via1 [expr {$x - 0.13}] [expr {$r0 + 0.03}] [expr {$x + 0.13}] [expr {$r1 - 0.03}]
-    }
-}
-rect metal2 -7.6 17.35 3.81 17.85
-rect metal2 -4.35 18.25 7.6 18.75
-rect metal2 -3.81 -17.85 7.6 -17.35
-rect metal2 -7.6 -18.75 4.35 -18.25
-rect metal2 -7.6 -18.75 -7.0 17.85
-rect metal2 7.0 -17.85 7.6 18.75
+# SOURCE
+# The s strap ends on the guard ring's side metal, which ties the n-well.
+lassign $band(s) y0 y1
+rect metal2 -23.28 $y0 23.28 $y1
+pair_of metal1 -23.25 $y0 -22.99 $y1
+pair_of via1 -23.25 [expr {$y0 + 0.03}] -22.99 [expr {$y1 - 0.03}]
 
 # DUMMY GATES
-# Each end pad joins the two source columns beside it.
-rect metal1 5.27 15.9 6.07 16.435
-rect metal1 -6.07 -16.435 -5.27 -15.9
+# The end pads join the outer source column beside them.
+pair_of metal1 -22.665 4.205 -22.13 4.435
+pair_of metal1 -22.665 3.9 -22.435 4.435
+pair_of metal1 -22.665 -4.435 -22.13 -4.205
+pair_of metal1 -22.665 -4.435 -22.435 -3.9
+
+# GATES
+# Every finger is contacted at both ends. At each end the pads of a run of
+# one device's fingers rise to an m1 bar, kept clear of the drain columns'
+# ends, and one stub takes the run to its rail. The far device's stubs cross
+# under the near rail, so there is one crossing a run, not one a finger.
+# g_n is the near rail above d_p and g_p the near rail below d_n: each drain
+# strap then lies nearer the gate that swings in phase with it.
+set near {5.05 5.65}
+set far {7.05 9.05}
+set pad 4.205
+set bar {4.575 4.805}
+set rail(top,g_n) $near
+set rail(top,g_p) $far
+set rail(bottom,g_p) [lmap y [lreverse $near] {expr {-$y}}]
+set rail(bottom,g_n) [lmap y [lreverse $far] {expr {-$y}}]
+
+# y0 y1 of a span given for the top side, on the top or bottom side
+proc side_span {side y0 y1} {
+    if {$side eq "top"} {return [list $y0 $y1]}
+    return [list [expr {-$y1}] [expr {-$y0}]]
+}
+
+# runs of like units, one a pass
+set k0 0
+for {set k 1} {$k <= 40} {incr k} {
+    if {$k < 40 && [lindex $units $k] eq [lindex $units $k0]} continue
+    set gate [expr {[lindex $units $k0] eq "A" ? "g_p" : "g_n"}]
+    set first [expr {2 * $k0 + 1}]
+    set last [expr {2 * $k}]
+    set x0 [expr {[finger $first] - 0.145}]
+    set x1 [expr {[finger $last] + 0.145}]
+    set xc [expr {($x0 + $x1) / 2}]
+    foreach side {top bottom} {
+        lassign [side_span $side $pad [lindex $bar 1]] p0 p1
+        lassign [side_span $side {*}$bar] b0 b1
+        lassign $rail($side,$gate) r0 r1
+        for {set j $first} {$j <= $last} {incr j} {
+            rect metal1 [expr {[finger $j] - 0.145}] $p0 [expr {[finger $j] + 0.145}] $p1
+        }
+        rect metal1 $x0 $b0 $x1 $b1
+        rect metal1 [expr {$xc - 0.16}] [expr {min($b0, $r0)}] [expr {$xc + 0.16}] [expr {max($b1, $r1)}]
+        rect via1 [expr {$xc - 0.13}] [expr {$r0 + 0.03}] [expr {$xc + 0.13}] [expr {$r1 - 0.03}]
+    }
+    set k0 $k
+}
+
+# RAILS
+# Each gate's two rails are joined at both ends, on m2 at one end and on m3
+# over the other gate's rail at the other: g_p at the west and east as drawn,
+# g_n the same turned through 180 degrees. The port is at the middle of the
+# far rail, the wide one, so the near rail is fed from both ends.
+lassign $rail(top,g_p) t0 t1
+lassign $rail(bottom,g_p) b0 b1
+pair_of metal2 -26.2 $t0 24.6 $t1
+pair_of metal2 -26.2 $b0 24.6 $b1
+pair_of metal2 -26.2 $b0 -25.0 $t1
+pair_of metal3 23.4 $b0 24.6 $t1
+pair_of via2 23.46 [expr {$t0 + 0.045}] 24.54 [expr {$t1 - 0.045}]
+pair_of via2 23.46 [expr {$b0 + 0.045}] 24.54 [expr {$b1 - 0.045}]
 
 # PORTS
-port_label d_p metal4 -10.6 -1.0 -8.0 1.0 1
-port_label d_n metal4 8.0 -1.0 10.6 1.0 2
-port_label g_p metal2 -7.6 -1.0 -7.0 1.0 3
-port_label g_n metal2 7.0 -1.0 7.6 1.0 4
-port_label s metal4 -2.0 -20.5 2.0 -19.5 5
+lassign $band(d_p) y0 y1
+port_label d_p metal3 -21.75 $y0 -20.75 $y1 1
+port_label d_n metal3 20.75 [expr {-$y1}] 21.75 [expr {-$y0}] 2
+lassign $far y0 y1
+port_label g_p metal2 -0.5 $y0 0.5 $y1 3
+port_label g_n metal2 -0.5 [expr {-$y1}] 0.5 [expr {-$y0}] 4
+port_label s metal2 -23.28 -0.5 -22.96 0.5 5
 
 select top cell
 writeall force
