@@ -23,7 +23,6 @@ xtanko o_d_p o_d_n o_vtune o_b0 o_b1 o_vdd 0 tank
 xbufo o_d_p o_d_n o_out_p o_out_n o_ibuf o_vdd 0 buffer
 xtro o_d_p o_d_n o_g_p o_g_n o_ct 0 transformer
 xrouteo o_pd_p o_pd_n o_d_p o_d_n o_g_p o_g_n o_pg_p o_pg_n o_ts o_s 0 wire_route
-xwpairo o_pd_p o_pd_n o_pg_p o_pg_n o_s 0 wire_pair
 xwbiaso o_ct 0 wire_gate_bias
 xwtanko o_d_p o_d_n o_vtune 0 wire_tank
 
@@ -40,14 +39,12 @@ Idrive o_d_n o_d_p dc 0 ac 1
 Esct s_ct 0 o_ct 0 1
 xtrs s_d_p s_d_n s_g_p s_g_n s_ct 0 transformer
 xreps 0 0 s_g_p s_g_n o_srep pair
-xwpairs 0 0 s_g_p s_g_n o_srep 0 wire_pair
 Isec s_g_n s_g_p dc 0 ac 1
 
 * PRIMARY WITH GATE-LOADED SECONDARY, NO TANK
 Elct l_ct 0 o_ct 0 1
 xtrl l_d_p l_d_n l_g_p l_g_n l_ct 0 transformer
 xrepl 0 0 l_g_p l_g_n o_srep pair
-xwpairl 0 0 l_g_p l_g_n o_srep 0 wire_pair
 Ileff l_d_n l_d_p dc 0 ac 1
 
 .control

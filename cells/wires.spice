@@ -42,15 +42,19 @@ Con out_n vss 8f
 * Drain nets run from the pair to the tank, buffer and transformer (about 25 fF
 * and 1 Ohm a side), the gate nets from the transformer to the pair, and s from
 * the tail to the pair.
-* The pair's gate poly sits here too, since neither the model nor a
-* capacitance-only extraction holds it: forty 8 um fingers a side, contacted
-* at both ends, each about 124 Ohm of distributed poly (48.2 Ohm/sq) and 76 Ohm
-* of contacts, 5 Ohm in all.
+* The series resistance inside the drawn blocks sits here too, since the model
+* holds no gate resistance and the extraction only capacitance. Each drain: 1
+* Ohm of routing, 0.56 Ohm of the pair's straps and vias (a 1.6 by 42.4 um
+* metal3 strap at 0.047 Ohm/sq and 180 vias) and about 0.3 Ohm of the tank's
+* metal4 bus. Each gate: forty 8 um fingers contacted at both ends, each 124
+* Ohm of distributed poly (1483 Ohm at 48.2 Ohm/sq, a twelfth between two
+* ends) and 101 Ohm of contacts and poly heads, 5.6 Ohm in parallel, and 1 Ohm
+* of rails, stubs and vias.
 .subckt wire_route pd_p pd_n d_p d_n g_p g_n pg_p pg_n ts s vss
-Rdp pd_p d_p 1
-Rdn pd_n d_n 1
-Rgp g_p pg_p 5
-Rgn g_n pg_n 5
+Rdp pd_p d_p 1.9
+Rdn pd_n d_n 1.9
+Rgp g_p pg_p 6.6
+Rgn g_n pg_n 6.6
 Cdp1 pd_p vss 10f
 Cdp2 d_p vss 15f
 Cdn1 pd_n vss 10f
