@@ -65,62 +65,98 @@ proc place {name device x y mirror anchor args} {
     select clear
 }
 
+# Quarter turn clockwise about the centre of a symmetric cell
+proc turn {name} {
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    clockwise 90
+    move to [expr {($x1 + $x2 - $y2 + $y1) / 2}] [expr {($y1 + $y2 - $x2 + $x1) / 2}]
+    select clear
+}
+
+# Vias from metal1 to metal4 along a horizontal stretch of a gate stub
+proc via_run {x1 x2 y} {
+    set left [expr {min($x1, $x2)}]
+    set right [expr {max($x1, $x2)}]
+    foreach {layer half end} {via1 0.13 0.1 m2 0.2 0 via2 0.14 0.1 m3 0.2 0 via3 0.16 0.1} {
+        rect $layer [expr {$left + $end}] [expr {$y - $half}] [expr {$right - $end}] [expr {$y + $half}]
+    }
+}
+
 # VARACTORS
-# One row of 12 fingers at 0.79 um pitch, gates alternating d_p (even) and
-# d_n (odd), every source, drain and the well on vtune. Each gate is
-# contacted at both ends, because its poly is 12 um long.
-place XV pfet_01v8 0 0 0 centre w 12 l 0.5 nf 12 viagl 100 viagr 100
+# Thirty-six 4 um fingers across the axis, ABBA nine times from the bottom
+# (A on d_p, B on d_n): both sides share one centroid, and two neighbouring
+# fingers of a side share a gate stub. Channels, sources, drains and the well
+# are on vtune. Every gate is contacted at both ends, and each side's stubs
+# meet a metal4 rail beside the device at one end and one 1.5 um further out
+# at the other: d_p near on the right and far on the left, d_n the reverse.
+# Against single stubs under metal2 rails 0.3 um apart, the paired stubs and
+# the 1.5 um gap took d_p to d_n from 20 to 7 fF.
+set y_v 4.5
+place XV pfet_01v8 0 $y_v 0 centre w 4 l 0.5 nf 36 viagl 100 viagr 100
+turn XV
 
-rect m1 -5.4 -0.5 5.4 0.5
-
-for {set j 0} {$j < 12} {incr j} {
-    set x [expr {-4.345 + 0.79 * $j}]
-    if {$j % 2 == 0} {
-        rect m1 [expr {$x - 0.23}] 6.205 [expr {$x + 0.23}] 7.55
-        rect via1 [expr {$x - 0.13}] 6.75 [expr {$x + 0.13}] 7.45
-        rect m1 [expr {$x - 0.23}] -8.95 [expr {$x + 0.23}] -6.205
-        rect via1 [expr {$x - 0.13}] -8.85 [expr {$x + 0.13}] -8.15
-    } else {
-        rect m1 [expr {$x - 0.23}] 6.205 [expr {$x + 0.23}] 8.95
-        rect via1 [expr {$x - 0.13}] 8.15 [expr {$x + 0.13}] 8.85
-        rect m1 [expr {$x - 0.23}] -7.55 [expr {$x + 0.23}] -6.205
-        rect via1 [expr {$x - 0.13}] -7.45 [expr {$x + 0.13}] -6.75
-    }
+proc side {j} {
+    return [expr {$j % 4 == 1 || $j % 4 == 2 ? "d_n" : "d_p"}]
 }
 
-# gate rails and stacks to metal4
-foreach {net x1 x2 y1 y2} {
-    d_p -11.5 3.9 6.55 7.65
-    d_p -11.5 3.9 -9.05 -7.95
-    d_n -3.9 11.5 7.95 9.05
-    d_n -3.9 11.5 -7.65 -6.55
-} {
-    rect m2 $x1 $y1 $x2 $y2
-    if {$net eq "d_p"} {
-        set s1 -11.5
-        set s2 -5.8
-    } else {
-        set s1 5.8
-        set s2 11.5
+# via runs under the near and far rails, right of the axis
+set near {2.55 3.55}
+set far {5.05 7.05}
+
+# gate pads, stubs and vias, one group of fingers at a time
+set first 0
+for {set j 1} {$j <= 36} {incr j} {
+    if {$j < 36 && [side $j] eq [side $first]} {
+        continue
     }
-    rect via2 [expr {$s1 + 0.1}] [expr {$y1 + 0.1}] [expr {$s2 - 0.1}] [expr {$y2 - 0.1}]
-    rect m3 $s1 $y1 $s2 $y2
-    rect via3 [expr {$s1 + 0.1}] [expr {$y1 + 0.1}] [expr {$s2 - 0.1}] [expr {$y2 - 0.1}]
+    set net [side $first]
+    set y1 [expr {$y_v + ($first - 17.5) * 0.79 - 0.23}]
+    set y2 [expr {$y_v + ($j - 1 - 17.5) * 0.79 + 0.23}]
+    set y [expr {($y1 + $y2) / 2}]
+    foreach s {1 -1} {
+        if {($net eq "d_p") == ($s > 0)} {
+            lassign $near r1 r2
+        } else {
+            lassign $far r1 r2
+        }
+        rect m1 [expr {$s * 2.205}] $y1 [expr {$s * 2.435}] $y2
+        rect m1 [expr {$s * 2.205}] [expr {$y - 0.13}] [expr {$s * $r2}] [expr {$y + 0.13}]
+        via_run [expr {$s * $r1}] [expr {$s * $r2}] $y
+    }
+    set first $j
 }
+
+# sources and drains to the well ring
+rect m1 -0.25 [expr {$y_v - 14.8}] 0.25 [expr {$y_v + 14.8}]
+
+# Rails, and the strips that join each side's near rail to its far rail.
+# d_p has the end fingers, so its rails reach further. The far rails and the
+# strips are wider because they feed the near rails too.
+set reach_p [expr {17.5 * 0.79 + 0.45}]
+set reach_n [expr {16 * 0.79 + 0.45}]
+set top [expr {$y_v + $reach_n + 3.5}]
+set bottom [expr {$y_v - $reach_p - 3.5}]
+rect m4 2.55 [expr {$y_v - $reach_p}] 3.55 $top
+rect m4 -9.05 [expr {$top - 2.0}] 3.55 $top
+rect m4 -3.55 $bottom -2.55 [expr {$y_v + $reach_n}]
+rect m4 -3.55 $bottom 9.05 [expr {$bottom + 2.0}]
 
 # TANK BUSES
 # d_p and d_n run down the two capacitor columns on metal4, 7.5 um wide,
-# over the MIM top plates. They stay 0.5 um clear of each bottom plate's
-# metal4 strip on the axis side.
-rect m4 -11.665 -49.0 -4.2 9.05
-rect m4 4.2 -49.0 11.665 9.05
+# over the MIM top plates, and rise 4 um wide as the varactors' far rails.
+# They stay 0.5 um clear of each bottom plate's metal4 strip on the axis side.
+rect m4 -11.665 -49.0 -4.2 -14.8
+rect m4 -9.05 -14.8 -5.05 $top
+rect m4 4.2 -49.0 11.665 -14.8
+rect m4 5.05 -14.8 9.05 [expr {$y_v + $reach_n}]
 
 # FIXED CAPACITORS
-place XCFP cap_mim_m3_1 -10.13 -16.6 0 centre w 12 l 12
-place XCFN cap_mim_m3_1 10.13 -16.6 1 centre w 12 l 12
+place XCFP cap_mim_m3_1 -8.13 -18.6 0 centre w 8 l 8
+place XCFN cap_mim_m3_1 8.13 -18.6 1 centre w 8 l 8
 
 # bottom plates to the vss spine
-rect m3 -3.2 -21.6 3.2 -11.6
+rect m3 -3.2 -21.6 3.2 -15.6
 rect m3 -0.5 -117.6 0.5 -21.6
 
 # BANK CAPACITORS
@@ -135,10 +171,13 @@ rect m3 -12.06 -32.8 -3.2 -31.6
 rect m3 3.2 -32.8 12.06 -31.6
 
 # BANK SWITCHES
-# Strips alternate between the d_p side node (strap above the middle, to
-# the left plates) and the d_n side node (strap below, to the right
-# plates). The gate is a metal1 ring over the guard ring, which joins the
-# contacts at both ends. Each strap reaches over to its bias lane.
+# The a node (to the left plates) takes the strips above the middle and the c
+# node (to the right plates) those below; with an even finger count c takes
+# the outer strips, as the schematic's source does. Each strip rises on
+# metal2 over itself alone to a bar across the strip ends, which 100 um of
+# switch holds at 1.2 fF less between its open nodes than a metal2 strap
+# across the strips. The gate is a metal1 ring over the guard ring, which
+# joins the contacts at both ends.
 proc bank_switch {name y nf a_lane c_lane on_lane} {
     place $name nfet_01v8 0 $y 0 centre w 10 l 0.15 nf $nf
     set edge [expr {$nf * 0.24 + 0.13}]
@@ -151,26 +190,21 @@ proc bank_switch {name y nf a_lane c_lane on_lane} {
 
     for {set k 0} {$k <= $nf} {incr k} {
         set x [expr {($k - $nf / 2.0) * 0.48}]
-        if {$k % 2 == 0} {
-            set y1 [expr {$y + 0.6}]
-            set y2 [expr {$y + 4.5}]
-        } else {
-            set y1 [expr {$y - 4.5}]
-            set y2 [expr {$y - 0.6}]
-        }
-        rect m1 [expr {$x - 0.13}] [expr {$y1 - 0.05}] [expr {$x + 0.13}] [expr {$y2 + 0.05}]
-        rect via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+        set s [expr {($k + $nf) % 2 ? 1 : -1}]
+        rect m1 [expr {$x - 0.13}] [expr {$y + $s * 0.55}] [expr {$x + 0.13}] [expr {$y + $s * 4.55}]
+        rect via1 [expr {$x - 0.13}] [expr {$y + $s * 0.6}] [expr {$x + 0.13}] [expr {$y + $s * 4.5}]
+        rect m2 [expr {$x - 0.13}] [expr {$y + $s * 0.5}] [expr {$x + 0.13}] [expr {$y + $s * 4.85}]
     }
 
-    set right [expr {max($edge, $a_lane + 0.2) + 0.1}]
-    rect m2 -4.7 [expr {$y + 0.5}] $right [expr {$y + 4.6}]
+    # bars, out to the plates and the lanes
+    rect m2 -4.7 [expr {$y + 4.05}] $edge [expr {$y + 4.85}]
+    rect m2 -4.7 [expr {$y + 0.5}] [expr {-$edge}] [expr {$y + 4.85}]
     rect via2 -4.6 [expr {$y + 0.6}] -3.4 [expr {$y + 3.6}]
-    set left [expr {min(-$edge, $c_lane - 0.2) - 0.1}]
-    rect m2 $left [expr {$y - 4.6}] 4.7 [expr {$y - 0.5}]
+    rect m2 [expr {-$edge}] [expr {$y - 4.85}] 4.7 [expr {$y - 4.05}]
+    rect m2 $edge [expr {$y - 4.85}] 4.7 [expr {$y - 0.5}]
     rect via2 3.4 [expr {$y - 3.6}] 4.6 [expr {$y - 0.6}]
-
-    rect via2 [expr {$a_lane - 0.14}] [expr {$y + 3.9}] [expr {$a_lane + 0.14}] [expr {$y + 4.5}]
-    rect via2 [expr {$c_lane - 0.14}] [expr {$y - 1.3}] [expr {$c_lane + 0.14}] [expr {$y - 0.6}]
+    rect via2 [expr {$a_lane - 0.14}] [expr {$y + 4.15}] [expr {$a_lane + 0.14}] [expr {$y + 4.75}]
+    rect via2 [expr {$c_lane - 0.14}] [expr {$y - 4.75}] [expr {$c_lane + 0.14}] [expr {$y - 4.15}]
 
     set tab [expr {$on_lane > 0 ? $on_lane + 0.3 : $on_lane - 0.3}]
     rect m1 [expr {$on_lane > 0 ? $inner : -$inner}] [expr {$y - 5.55}] $tab [expr {$y - 5.16}]
@@ -179,18 +213,18 @@ proc bank_switch {name y nf a_lane c_lane on_lane} {
     rect via2 [expr {$on_lane - 0.14}] [expr {$y - 5.495}] [expr {$on_lane + 0.14}] [expr {$y - 5.215}]
 }
 
-bank_switch XS1 -32.2 6 -1.0 1.0 2.53
-bank_switch XS0 -45.3 3 -1.83 1.83 -2.53
+bank_switch XS1 -32.2 10 -1.0 1.0 2.53
+bank_switch XS0 -45.3 5 -1.83 1.83 -2.53
 
 # BIAS LANES
 # Metal3 down the axis, 0.4 um wide and clear of the MIM rules. The d_p
 # side nodes run left of the vss spine and the d_n side nodes right of it,
 # so that no a lane runs beside a c lane and bypasses an open switch.
 rect m3 -2.73 -52.2 -2.33 -50.46
-rect m3 -2.03 -62.8 -1.63 -40.7
-rect m3 -1.2 -62.8 -0.8 -27.6
-rect m3 0.8 -62.8 1.2 -32.7
-rect m3 1.63 -62.8 2.03 -45.8
+rect m3 -2.03 -62.8 -1.63 -40.45
+rect m3 -1.2 -62.8 -0.8 -27.35
+rect m3 0.8 -62.8 1.2 -36.25
+rect m3 1.63 -62.8 2.03 -49.35
 rect m3 2.33 -52.2 2.73 -37.36
 
 # SUPPLY RAILS
@@ -299,9 +333,9 @@ foreach x {-1.0 1.0 3.81} {
 # LABELS AND PORTS
 select top cell
 foreach {name layer x1 y1 x2 y2} {
-    d_p metal4 -11.0 8.0 -5.0 9.0
-    d_n metal4 5.0 8.0 11.0 9.0
-    vtune metal1 -1.0 -0.4 1.0 0.4
+    d_p metal4 -11.0 -16.0 -5.0 -15.0
+    d_n metal4 5.0 -16.0 11.0 -15.0
+    vtune metal1 -0.2 4.0 0.2 5.0
     b0 metal1 -9.0 -56.8 -8.6 -56.5
     b1 metal1 8.6 -56.8 9.0 -56.5
     vdd metal1 -0.3 -52.2 0.3 -51.8
