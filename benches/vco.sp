@@ -16,7 +16,7 @@ set wr_vecnames
 save xdut.d_p xdut.d_n vdd#branch viref#branch
 
 * EVERY BAND AT NOMINAL SUPPLY
-let best = -1
+let best = 1
 let error = 1e12
 foreach b 0 1 2 3
   alterparam band = $b
@@ -26,6 +26,10 @@ foreach b 0 1 2 3
   let ivdd = -i(vdd)
   let iref = i(viref)
   wrdata vco_b{$b}.dat vd ivdd iref
+  * A dead core has no crossings, and a failed measure keeps the old value,
+  * so the pick starts from a frequency far from any band.
+  let ta = 0
+  let tb = 1
   meas tran ta when vd=0 rise=30
   meas tran tb when vd=0 rise=80
   let fb = 50 / (tb - ta)

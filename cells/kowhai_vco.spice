@@ -16,5 +16,4 @@ xroute pd_p pd_n d_p d_n g_p g_n pg_p pg_n ts s vss wire_route
 * BLOCK WIRING
 * an instance goes when its block is drawn
 xwbias ct vss wire_gate_bias
-xwtank d_p d_n vtune vss wire_tank
 .ends kowhai_vco
