@@ -45,8 +45,8 @@ let vgt_v = v(xdut.gt)
 print itail_ma iref_ua ibuf_ua vgt_v
 
 * MIRROR RATIO
-* Tail current over half the reference for each on finger, 18 to 22 of them.
-let fingers = 18 + v(b0set) / v(vdd) + 3 * v(b1set) / v(vdd)
+* Tail current over half the reference for each on finger, 20 to 25 of them.
+let fingers = 20 + 2 * v(b0set) / v(vdd) + 3 * v(b1set) / v(vdd)
 let ratio_pct = 100 * i(vs) / (i(viref) * fingers / 2)
 print ratio_pct
 .endc

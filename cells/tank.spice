@@ -9,9 +9,10 @@ XCFN d_n vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 * VARACTORS
 * gate on the tank, channel and well on vtune; 36 um2 of gate a side gives about
 * 250 MHz of tuning in each band, L = 0.5 um for the capacitance ratio
-* Eighteen 4 um fingers a side, contacted at both ends: their poly and contacts
-* put an estimated 6 Ohm in series a side (Q near 35), which no simulation
-* sees. 12 um fingers gave 29 Ohm. m and mult as for the pair.
+* Eighteen 4 um fingers a side, contacted at both ends: their poly, contacts
+* and rails put about 7 Ohm in series a side (Q near 35), which wire_route
+* holds as a parallel loss. 12 um fingers gave 29 Ohm. m and mult as for the
+* pair.
 XV1 vtune d_p vtune vtune sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=18 mult=18
 XV2 vtune d_n vtune vtune sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=18 mult=18
 

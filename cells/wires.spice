@@ -50,11 +50,18 @@ Con out_n vss 8f
 * Ohm of distributed poly (1483 Ohm at 48.2 Ohm/sq, a twelfth between two
 * ends) and 101 Ohm of contacts and poly heads, 5.6 Ohm in parallel, and 1 Ohm
 * of rails, stubs and vias.
+* The varactors' gate poly and contacts, about 7 Ohm in series a side with the
+* drawn rails, sit on the tank as their parallel equivalent at vtune 1.4 V,
+* where the varactors are largest and the loss with them: 0.25 pF (255 Ohm at
+* 2.5 GHz) gives 255^2 / 7 = 9.3 kOhm a side. Nearer vtune 0.2 V the loss is
+* smaller than this.
 .subckt wire_route pd_p pd_n d_p d_n g_p g_n pg_p pg_n ts s vss
 Rdp pd_p d_p 1.9
 Rdn pd_n d_n 1.9
 Rgp g_p pg_p 6.6
 Rgn g_n pg_n 6.6
+Rvp d_p vss 9.3k
+Rvn d_n vss 9.3k
 Cdp1 pd_p vss 10f
 Cdp2 d_p vss 15f
 Cdn1 pd_n vss 10f

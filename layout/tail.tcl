@@ -2,12 +2,21 @@ drc off
 load tail
 cellname delete (UNNAMED)
 
+# Every x coordinate below is shifted by dx: the sections west of the mirror
+# strip are drawn with dx = -1.185 and those east of it with dx = 1.185, which
+# is where they stood before the strip grew by three fingers.
+set dx 0
+
 proc rect {layer x0 y0 x1 y1} {
+    set x0 [expr {$x0 + $::dx}]
+    set x1 [expr {$x1 + $::dx}]
     box values ${x0}um ${y0}um ${x1}um ${y1}um
     paint $layer
 }
 
 proc port_label {name layer x0 y0 x1 y1 index} {
+    set x0 [expr {$x0 + $::dx}]
+    set x1 [expr {$x1 + $::dx}]
     box values ${x0}um ${y0}um ${x1}um ${y1}um
     label $name c $layer
     if {$index > 0} {port make $index}
@@ -20,7 +29,7 @@ proc device {name generator x y args} {
     set bbox [cellname list property [instance list celldef $name] FIXED_BBOX]
     select cell $name
     set extent [box values]
-    move to [expr {([lindex $extent 0] + [lindex $bbox 0]) * 0.005 + $x}]um \
+    move to [expr {([lindex $extent 0] + [lindex $bbox 0]) * 0.005 + $x + $::dx}]um \
         [expr {([lindex $extent 1] + [lindex $bbox 1]) * 0.005 + $y}]um
     select clear
 }
@@ -69,29 +78,30 @@ set lane(3) {1.0 2.3}
 set lane(4) {2.65 3.95}
 
 # MIRROR
-# 24 fingers of 16 um in one diffusion, with XMD (iref gate, drain x) on the
-# two fingers about the centre and the 22 fingers on s placed symmetrically
-# about it, so both diffusion ends are drains on s. XMB's drain has no partner
-# finger on ibuf, so it stands on its own diffusion east of the strip, and
-# dummies stand beside the strip and XMB on their own diffusions.
-device mirror sky130::sky130_fd_pr__pfet_01v8 0 0 w 16 l 0.5 nf 24 guard 1 viagl 100 viagr 100 topc 1 botc 0
-device dummy_west sky130::sky130_fd_pr__pfet_01v8 -11.015 0 w 16 l 0.5 nf 1 guard 1 viagl 100 viagr 100 topc 1 botc 0
-device dummy_mid sky130::sky130_fd_pr__pfet_01v8 11.015 0 w 16 l 0.5 nf 1 guard 1 viagl 100 viagr 100 topc 1 botc 0
-device buffer_leg sky130::sky130_fd_pr__pfet_01v8 12.945 0 w 16 l 0.5 nf 1 guard 1 viagl 100 viagr 100 topc 1 botc 0
-device dummy_east sky130::sky130_fd_pr__pfet_01v8 14.875 0 w 16 l 0.5 nf 1 guard 1 viagl 100 viagr 100 topc 1 botc 0
+# 27 fingers of 16 um in one diffusion: XMD (iref gate, drain x) on fingers 13
+# and 14, about diffusion column 14, and the 25 tail fingers on s about them,
+# 13 to the west and 12 to the east, so the west end is a drain on s and the
+# east end a source on vdd. XMB's drain has no partner finger on ibuf, so it
+# stands on its own diffusion east of the strip, and dummies stand beside the
+# strip and XMB on their own diffusions.
+device mirror sky130::sky130_fd_pr__pfet_01v8 0 0 w 16 l 0.5 nf 27 guard 1 viagl 100 viagr 100 topc 1 botc 0
+device dummy_west sky130::sky130_fd_pr__pfet_01v8 -12.2 0 w 16 l 0.5 nf 1 guard 1 viagl 100 viagr 100 topc 1 botc 0
+device dummy_mid sky130::sky130_fd_pr__pfet_01v8 12.2 0 w 16 l 0.5 nf 1 guard 1 viagl 100 viagr 100 topc 1 botc 0
+device buffer_leg sky130::sky130_fd_pr__pfet_01v8 14.13 0 w 16 l 0.5 nf 1 guard 1 viagl 100 viagr 100 topc 1 botc 0
+device dummy_east sky130::sky130_fd_pr__pfet_01v8 16.06 0 w 16 l 0.5 nf 1 guard 1 viagl 100 viagr 100 topc 1 botc 0
 
-# XMT0 and XMT1 have odd counts, so the band fingers are two mirrored pairs:
-# g1 on the outer pair, g0 and g1 on the pair beside XMD. Bands 0 and 3 are
-# common-centroid; in bands 1 and 2 the centroid is off by 1.5/19 and 1.5/21
-# of a pitch.
-set gates {gt gt gt gt g1 gt gt gt gt gt g0 iref iref g1 gt gt gt gt gt g1 gt gt gt gt}
+# The two g0 fingers stand beside XMD, one each side, and the three g1 fingers
+# at 9.5 pitches each side and 2.5 to the west. Against XMD's centre the
+# centroid of the 20 gt fingers is 0.55 of a pitch (0.43 um) to the west, and
+# that of all 25 fingers 0.54 of a pitch.
+set gates {gt gt gt gt g1 gt gt gt gt gt gt g1 g0 iref iref g0 gt gt gt gt gt gt gt g1 gt gt gt}
 
 # vdd on lanes 0 and 4, s on 1 and 3, x on 2
-for {set i 0} {$i <= 24} {incr i} {
-    set x [expr {($i - 12) * $pitch}]
+for {set i 0} {$i <= 27} {incr i} {
+    set x [expr {($i - 13.5) * $pitch}]
     if {$i % 2 == 1} {
         set lanes {0 4}
-    } elseif {$i == 12} {
+    } elseif {$i == 14} {
         set lanes {2}
     } else {
         set lanes {1 3}
@@ -100,17 +110,17 @@ for {set i 0} {$i <= 24} {incr i} {
 }
 
 # ring sides and the single fingers' columns on vdd, XMB's drain on ibuf
-foreach x {-11.98 -11.41 -10.62 -10.05 10.05 10.62 11.41 11.98 12.55 13.91 14.48 15.27 15.84} {
+foreach x {-13.165 -12.595 -11.805 -11.235 11.235 11.805 12.595 13.165 13.735 15.095 15.665 16.455 17.025} {
     foreach k {0 4} {tap $x {*}$lane($k)}
 }
-tap 13.34 {*}$lane(2)
-foreach k {0 4} {rect metal3 -12.2 [lindex $lane($k) 0] 16.06 [lindex $lane($k) 1]}
-foreach k {1 3} {rect metal3 -9.7 [lindex $lane($k) 0] 9.7 [lindex $lane($k) 1]}
-rect metal3 -18.65 -0.65 0.4 0.65
-rect metal3 13.06 -0.65 58.2 0.65
+tap 14.525 {*}$lane(2)
+foreach k {0 4} {rect metal3 -13.385 [lindex $lane($k) 0] 17.245 [lindex $lane($k) 1]}
+foreach k {1 3} {rect metal3 -10.885 [lindex $lane($k) 0] 10.095 [lindex $lane($k) 1]}
+rect metal3 -19.835 -0.65 0.795 0.65
+rect metal3 14.245 -0.65 59.385 0.65
 
 # dummy gates on their own sources
-foreach x {-11.015 11.015 14.875} {
+foreach x {-12.2 12.2 16.06} {
     rect metal1 [expr {$x - 0.51}] 7.6 [expr {$x + 0.51}] 8.255
 }
 
@@ -123,15 +133,16 @@ set rail(gt) {9.05 9.45}
 set rail(g1) {9.75 10.15}
 set rail(g0) {10.45 10.85}
 set rail(iref) {11.15 11.55}
-for {set j 0} {$j < 24} {incr j} {
-    gate_stub [expr {($j - 11.5) * $pitch}] 8.025 $rail([lindex $gates $j])
+for {set j 0} {$j < 27} {incr j} {
+    gate_stub [expr {($j - 13) * $pitch}] 8.025 $rail([lindex $gates $j])
 }
-gate_stub 12.945 8.025 $rail(gt)
-foreach {net x0 x1} {gt -22.0 16.96  g1 -6.125 17.66  g0 -1.385 18.36  iref -13.55 0.595} {
+gate_stub 14.13 8.025 $rail(gt)
+foreach {net x0 x1} {gt -23.185 18.145  g1 -7.31 18.845  g0 -0.99 19.545  iref -14.735 0.99} {
     rect metal2 $x0 [lindex $rail($net) 0] $x1 [lindex $rail($net) 1]
 }
 
 # east ends down to the switch row's tracks
+set dx 1.185
 foreach {net x y} {gt 16.8 2.4  g1 17.5 4.0  g0 18.2 3.2} {
     lassign $rail($net) r0 r1
     stack $x $y 1 3
@@ -140,6 +151,7 @@ foreach {net x y} {gt 16.8 2.4  g1 17.5 4.0  g0 18.2 3.2} {
 }
 
 # SUPPLY AND SOURCE STRIPS
+set dx 0
 foreach x0 {-6.0 3.0} {
     rect metal4 $x0 -3.95 [expr {$x0 + 3.0}] 12.0
     foreach k {0 4} {
@@ -154,6 +166,7 @@ foreach k {1 3} {
 }
 
 # REPLICA
+set dx -1.185
 # Drains on iref in lanes 1 and 3, source and well on x in lane 2.
 device replica sky130::sky130_fd_pr__pfet_01v8 -16.5 0 w 8 l 0.25 nf 5 guard 1 viagl 100 viagr 100
 for {set i 0} {$i <= 5} {incr i} {
@@ -225,8 +238,11 @@ rect via2 -41.14 5.41 -40.86 5.69
 # GROUND
 # One m3 line under the devices: rings of the resistors and the switch
 # n-devices, and the replica capacitor's bottom plate, which it runs into.
-rect metal3 -47.5 -10.6 54.4 -9.8
+set dx 0
+rect metal3 -48.685 -10.6 55.585 -9.8
+set dx -1.185
 foreach x {-28.74 -24.985} {stack $x -10.2 1 3}
+set dx 1.185
 
 # SWITCHES AND INVERTERS
 # One row of single-finger devices. The west contact (a) and east contact
@@ -315,6 +331,8 @@ rect via2 53.96 -10.34 54.24 -10.06
 rect metal4 55.2 6.0 57.2 12.0
 rect via3 56.04 6.24 56.36 6.56
 
+set dx 0
+
 # GATE FILTER CAPACITORS
 # Sixteen 30 um units, top plates on gt, bottom plates on vdd. Each column of
 # the array is joined inside the generator; the columns are joined here,
@@ -330,18 +348,22 @@ rect metal4 -52.5 139.6 51.0 141.6
 foreach x {-50.32 -17.26 15.8 48.86} {
     rect metal4 [expr {$x - 2.0}] 138.1 [expr {$x + 2.0}] 140.0
 }
+set dx -1.185
 rect via4 -22.355 140.0 -21.155 141.2
 
 # PORTS
+set dx 0
 port_label vdd metal4 40.0 10.0 44.0 12.0 1
-port_label iref metal3 -20.9 1.0 -19.9 2.3 2
 port_label s metal4 -1.5 -14.0 1.5 -13.0 3
-port_label b0 metal3 57.2 -2.6 58.2 -2.2 4
-port_label b1 metal3 57.2 -3.4 58.2 -3.0 5
-port_label ibuf metal3 57.2 -0.65 58.2 0.65 6
+set dx -1.185
+port_label iref metal3 -20.9 1.0 -19.9 2.3 2
 port_label ct metal2 -28.4 -49.9 -27.6 -48.9 7
 port_label vss metal3 -47.5 -10.6 -46.5 -9.8 8
 port_label gt metal2 -20.0 9.05 -19.0 9.45 0
+set dx 1.185
+port_label b0 metal3 57.2 -2.6 58.2 -2.2 4
+port_label b1 metal3 57.2 -3.4 58.2 -3.0 5
+port_label ibuf metal3 57.2 -0.65 58.2 0.65 6
 
 select top cell
 writeall force
