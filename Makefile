@@ -56,7 +56,7 @@ signoff:
 # The crossings of the specification's ranges off the three corners, run once
 # and recorded, not judged in CI
 CROSSINGS := slow_cold_high fast_hot_low slow_passives_low fast_passives_high
-crossings:
+crossings: extract
 	for corner in $(CROSSINGS); do \
 		$(SIGNOFF) sim sweeps/crossings.toml swing --corner $$corner --at band=0,3 --at vtune=0.2,1.4 \
 			--samples 0 --out build/crossings/$$corner/swing || exit 1; \
