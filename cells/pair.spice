@@ -4,9 +4,10 @@
 * and from 0.26 um the generator contacts every gate at both ends
 * W = 320 um: gm near 7 mS per device at 0.6 mA keeps the loop gain near 1.5
 * at slow process and 100 C, where 192 um left 1.2 and 0.28 V a side. The
-* 0.43 pF of gate load puts the secondary resonance near 4.8 GHz.
-* Forty 8 um fingers: the gate poly then adds about 3 Ohm in series with each
-* gate, which wire_route holds. 32 um fingers contacted at one end gave 220 Ohm
+* 0.43 pF of gate load and the drawn rails put the secondary resonance near
+* 4.6 GHz.
+* Forty 8 um fingers: the gate poly, contacts and rails then add about 6.6 Ohm
+* in series with each gate, which wire_route holds. 32 um fingers contacted at one end gave 220 Ohm
 * and a pole near 3 GHz.
 * Written as m=40 with mult=40, because the kit model gives each instance one
 * body-resistance network. One device of nf=40 would see a fortieth of the

@@ -2,8 +2,6 @@
 
 kowhai-tank is a 2.5 GHz differential LC VCO, delivered as hard IP on SKY130, for the clock PLL of a 5 Gb/s serial-link transceiver. The core is an all-PMOS common-source transformer-feedback pair: each drain sits on one end of the transformer primary, whose centre tap is grounded, and each gate on the matching end of the secondary. The drains idle at 0 V and swing about 0.5 V either side of ground. A pfet_01v8 varactor pair and a 2-bit cap_mim_m3_1 bank tune four overlapping bands, and an AC-coupled common-source buffer drives the divider.
 
-This is the first transistor cut. Every block is a hand-written SPICE subcircuit simulated with junction areas and estimated wire loads. Nothing is drawn yet, and the figures below are from schematic netlists.
-
 ```
             vdd
              |
@@ -18,6 +16,8 @@ This is the first transistor cut. Every block is a hand-written SPICE subcircuit
    d_p, d_n -- buffer (MIM coupling, CS stage, bias from ibuf) -- out_p, out_n
 ```
 
+Pair, tail, tank and buffer are drawn in Magic from the kit's device generators (layout/*.tcl), pass DRC and netgen LVS, and are simulated from their extractions. gate_bias is not drawn and is simulated from its schematic. The transformer is a lumped model (cells/transformer.spice) with Q of 10 on the primary and 7 on the secondary, not a drawn coil. The routing between blocks is held in `wire_route` (cells/wires.spice) as computed wire and poly resistance and capacitance.
+
 ## Pins
 
 Subcircuit `kowhai_vco vdd vss iref vtune b0 b1 out_p out_n` in `cells/kowhai_vco.spice`.
@@ -26,46 +26,102 @@ Subcircuit `kowhai_vco vdd vss iref vtune b0 b1 out_p out_n` in `cells/kowhai_vc
 |---|---|---|
 | vdd | supply | 1.62 to 1.98 V, core and buffer |
 | vss | ground | substrate and primary centre tap |
-| iref | input | 100 uA drawn out of the pin by the reference; the pin sits at 0.43 V at the slow corner, so the reference must sink down to 0.4 V |
-| vtune | input | 0.2 to 1.4 V; frequency falls as vtune rises |
-| b1, b0 | input | band code at CMOS levels; band 0 is the highest band, band 3 the lowest. After a band change the tail gate filter takes about 0.5 us to settle |
+| iref | input | 100 uA drawn out of the pin by the reference. The pin sits at 0.38 V at the slow corner, so the reference must sink down to 0.35 V |
+| vtune | input | 0.2 to 1.4 V. Frequency falls as vtune rises |
+| b1, b0 | input | band code at CMOS levels. Band 0 is the highest band, band 3 the lowest |
 | out_p, out_n | output | buffer outputs, each into a 50 fF divider input |
+
+The tail gate filter (100 kOhm, 29 pF) takes about 15 us to settle after power-up or a band change. A band-select loop must wait that long a step.
 
 ## Results
 
-All figures are from one `signoff run signoff/kowhai_tank.toml` on schematic netlists with estimated wire loads, at the three corners of the locked limits: typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 100 C, low R and C). The worst value over each row's grid is given.
+All figures are from one `signoff run signoff/kowhai_tank.toml` at commit 95d2b71, with pair, tail, tank and buffer from their extractions, at the three corners of the locked limits: typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 100 C, low R and C). The worst value over each row's grid is given.
 
 | Row | Worst | Limit | Bench | Where |
 |---|---|---|---|---|
-| Frequency at vtune 0.8 V, band nearest 2.5 GHz | 2.454 GHz (2.454 to 2.519) | 2.35 to 2.65 GHz | vco | typical (band 2) |
-| Lowest frequency of all bands | 2.307 GHz | at most 2.35 GHz | tune | fast |
-| Highest frequency of all bands | 2.700 GHz | at least 2.65 GHz | tune | slow |
-| Least overlap of adjacent bands | 49.8 MHz | at least 0 | tune | slow |
-| Start-up to 90% after a 10 mV kick | 14.3 ns | at most 150 ns | startup | slow, band 3, vtune 1.4 V |
-| Buffer output | 2561 mVpp | at least 600 mVpp | swing | slow, band 2, vtune 1.4 V |
-| Gate oxide, pair and varactors | 1.888 V | at most 1.98 V | swing | fast, band 3, vtune 1.4 V |
-| Gate oxide, 10 mismatch samples | 1.863 V | at most 1.98 V | swing | typical, band 0, vtune 1.4 V |
-| Pushing over 1.62 to 1.98 V | 6.87 MHz/V | at most 40 MHz/V | vco | fast |
-| Core and buffer power | 5.77 mW | at most 14 mW | vco | typical (band 3) |
-| Phase noise at 1 MHz, estimate | -117.4 dBc/Hz | at most -108 dBc/Hz | pnoise | fast, band 0 |
-| Phase noise at 1 MHz, typical, estimate | -117.7 dBc/Hz | at most -114 dBc/Hz (stretch) | pnoise | typical, band 0 |
-| Drain-source and junction peak of the pair | 1.722 V | reported only | swing | every grid point |
+| Frequency at vtune 0.8 V, band nearest 2.5 GHz | 2.453 GHz (2.453 to 2.512) | 2.35 to 2.65 GHz | vco | typical (band 2) |
+| Lowest frequency of all bands | 2.296 GHz | at most 2.35 GHz | tune | fast |
+| Highest frequency of all bands | 2.668 GHz | at least 2.65 GHz | tune | slow |
+| Least overlap of adjacent bands | 76.4 MHz | at least 0 | tune | slow |
+| Start-up to 90% after a 10 mV kick | 9.93 ns | at most 150 ns | startup | slow, band 3, vtune 1.4 V |
+| Buffer output | 1249 mVpp | at least 600 mVpp | swing | fast, band 0, vtune 1.4 V |
+| Gate oxide, pair and varactors | 1.901 V | at most 1.98 V | swing | typical, band 1, vtune 1.4 V |
+| Gate oxide, 10 mismatch samples | 1.910 V | at most 1.98 V | swing | fast, band 3, vtune 1.4 V |
+| Pushing over 1.62 to 1.98 V | 12.3 MHz/V | at most 40 MHz/V | vco | fast |
+| Core and buffer power | 3.58 mW | at most 14 mW | vco | typical (band 3) |
+| Phase noise at 1 MHz, estimate | -113.07 dBc/Hz | at most -108 dBc/Hz | pnoise | typical, band 0, vtune 1.4 V |
+| Phase noise at 1 MHz, typical, estimate | -113.07 dBc/Hz, missed | at most -114 dBc/Hz (stretch) | pnoise | typical, band 0, vtune 1.4 V |
+| Drain-source and junction peak of the pair | 1.783 V | reported only | swing | every grid point |
 | Model against transistors | not built | at most 1% | model | |
 
-The project's own rows in the same run: bank switch oxide 1.869 V (at most 1.98 V), pair saturation margin 0.140 V (at least 0.1 V), common-mode growth after a common-mode kick -479/us (negative), settled common mode after a one-sided kick 0.021 of the differential amplitude (at most 0.1), amplitude after a supply ramp with no kick 0.450 V a side (at least 0.3 V), exactly one open-loop peak between 1.5 and 4.5 GHz in every band, secondary resonance 6.00 GHz (at least 4.5 GHz).
+The project's own rows in the same run:
 
-Per band at the typical corner, from the same run (vco at vtune 0.8 V; tune at 0.2 and 1.4 V; pnoise open-loop AC and .noise):
+| Row | Worst | Limit | Where |
+|---|---|---|---|
+| Least amplitude a side, four bands at vtune 0.8 V | 0.539 V | at least 0.40 V | slow |
+| Amplitude at slow process, 1.62 V and 100 C, vtune 1.4 V | 0.425 V | at least 0.40 V | band 3 |
+| Buffer output at slow process, 1.62 V and 100 C | 1140 mVpp | at least 600 mVpp | band 0 |
+| Varactor oxide at fast process, 1.98 V and 0 C | 1.955 V | at most 1.98 V | band 3, vtune 1.4 V |
+| Same, 10 mismatch samples | 1.968 V | at most 1.98 V | band 3, vtune 1.4 V |
+| Bank switch oxide | 1.835 V | at most 1.98 V | fast, band 3, vtune 0.8 V |
+| Buffer oxide | 1.347 V | at most 1.98 V | fast, band 3, vtune 1.4 V |
+| Pair margin to triode | 0.204 V | at least 0.1 V | fast, band 3, vtune 0.2 V |
+| Same, 10 mismatch samples | 0.191 V | at least 0.1 V | fast, band 3, vtune 0.2 V |
+| Start-up, 10 mismatch samples | 10.2 ns | at most 150 ns | slow, band 3, vtune 1.4 V |
+| Common-mode growth after a common-mode kick | -924/us | negative | fast, band 3, vtune 1.4 V |
+| Same, 10 mismatch samples | -1057/us | negative | typical, band 3, vtune 1.4 V |
+| Settled common mode after a one-sided kick | 0.053 | at most 0.1 of the differential amplitude | slow, band 3, vtune 0.2 V |
+| Same, 10 mismatch samples | 0.050 | at most 0.1 | typical, band 3, vtune 0.2 V |
+| Amplitude after a 1 us supply ramp, no kick | 0.541 V | at least 0.3 V | slow |
+| Open-loop peaks between 1.5 and 4.5 GHz | exactly 1 | exactly 1 | every band and vtune |
+| Secondary resonance | 4.563 GHz | at least 4.5 GHz | slow, band 3, vtune 0.2 V |
 
-| Band | f at 0.8 V (GHz) | Range over vtune (GHz) | Amplitude a side (V) | Power (mW) | R_diff (kOhm) | Q_L | L_eff a side (nH) | Phase noise at 1 MHz (dBc/Hz) |
-|---|---|---|---|---|---|---|---|---|
-| 0 | 2.736 | 2.543 to 2.807 | 0.536 | 5.11 | 1.57 | 10.4 | 4.73 | -117.7 |
-| 1 | 2.584 | 2.421 to 2.644 | 0.531 | 5.32 | 1.33 | 9.3 | 4.68 | -118.0 |
-| 2 | 2.454 | 2.313 to 2.505 | 0.522 | 5.54 | 1.15 | 8.5 | 4.63 | -118.2 |
-| 3 | 2.344 | 2.221 to 2.387 | 0.525 | 5.77 | 1.04 | 8.0 | 4.60 | -118.6 |
+The planted circuit fault (tests/faults/secondary_polarity.patch, the secondary wound in phase with the primary) is caught by the amplitude row at 2e-14 V. The run ended SIGNOFF FAIL only on the model row, which is not built, and on the pending row for amplitude_slow_hot, which the run met and which has since left signoff/pending.
 
-The phase noise is an estimate, as the specification defines it: loaded Q from open-loop AC at the operating point, the differential drain noise from .noise, and the amplitude from a transient, in Leeson's relation. It leaves out flicker upconversion. It also leaves out low-frequency noise on the tail gate converted through the amplitude. A separate run moved the tail gate by 11 mV at typical, band 1 and vtune 0.8 V, and showed 49 MHz/V. With 18.5 nV/rtHz on the gate at 1 MHz (.noise at typical), that path adds about -124 dBc/Hz. The pair's noise comes from its DC operating point, where gm is above its average over a cycle, so on that count the estimate is pessimistic.
+The drawn blocks are signed off on their own in the same way (`signoff run signoff/BLOCK.toml`: DRC, LVS, extraction and one row each), all SIGNOFF PASS at commit 95d2b71:
 
-Not yet judged: the drawn and extracted blocks, the model, and the corners outside the three of the locked limits. A swing run outside CI at slow process, 1.62 V and 100 C (`signoff sim signoff/kowhai_tank.toml swing --corner slow --at temp=100`) reached at most 0.28 V a side in band 3 and 0.30 V in band 2 at vtune 1.4 V. That is under the 0.3 V a side that the measures require, so both runs gave no figure. Each open item stands in `signoff/pending`.
+| Block | Row | Worst | Limit | Area |
+|---|---|---|---|---|
+| pair | differential gm at 0.6 mA a device | 6.63 mS (fast) | at least 6 mS | 948 um2 |
+| tail | tail current over half the reference for each finger on | 96.6% (fast, band 3) | 90 to 110% | 25450 um2 |
+| tank | capacitance ratio over vtune, bands 0 and 3 | 1.270 (slow, band 3) | at least 1.22 | 3664 um2 |
+| buffer | output into 50 fF a side | 992 mVpp (fast) | at least 900 mVpp | 1361 um2 |
+
+Most of the tail's area is its 16 filter capacitors. Plots are in doc/layout_pair.png, doc/layout_tail.png, doc/layout_tank.png and doc/layout_buffer.png, written by `make layout-png`.
+
+### Per band
+
+At the typical corner, from the same run (vco at vtune 0.8 V, tune at 0.2 and 1.4 V, pnoise open-loop AC and .noise at vtune 0.8 V):
+
+| Band | f at 0.8 V (GHz) | Range over vtune (GHz) | Amplitude a side (V) | Power (mW) | R_diff (kOhm) | Q_L | L_eff a side (nH) |
+|---|---|---|---|---|---|---|---|
+| 0 | 2.657 | 2.483 to 2.722 | 0.571 | 3.16 | 1.36 | 9.5 | 5.18 |
+| 1 | 2.551 | 2.397 to 2.607 | 0.590 | 3.36 | 1.28 | 9.2 | 5.08 |
+| 2 | 2.453 | 2.314 to 2.504 | 0.570 | 3.39 | 1.20 | 8.9 | 4.99 |
+| 3 | 2.370 | 2.245 to 2.416 | 0.585 | 3.58 | 1.13 | 8.7 | 4.93 |
+
+Over the swing grid of the three corners the amplitude spans 0.42 to 0.60 V a side, and at the four other crossings of the specification's ranges 0.43 to 0.61 V (doc/crossings.md). The architecture's window of 0.40 to 0.55 V is exceeded at its top, at vtune 0.2 V where the varactor oxide is low, and that stands in signoff/pending.
+
+### Phase noise
+
+The estimate is the power sum of five terms at 1 MHz, each printed by pnoise:
+
+- Leeson's relation with the loaded Q from open-loop AC, the differential drain noise from .noise and the amplitude from a transient;
+- the tail gate (gt), the reference input and the centre tap (ct), each as the node's noise density from .noise times the frequency's sensitivity to that node, measured by two short transients that step it;
+- the tail devices' own drain noise on s times the frequency's sensitivity to the tail current.
+
+It leaves out flicker upconversion. At typical, band 0:
+
+| Term (dBc/Hz) | vtune 0.2 V | vtune 0.8 V | vtune 1.4 V |
+|---|---|---|---|
+| Leeson | -117.6 | -117.9 | -117.8 |
+| Tail gate | -126.9 | -134.2 | -117.4 |
+| Reference input | -133.5 | -140.9 | -124.1 |
+| Centre tap | -128.4 | -128.4 | -129.2 |
+| Tail drain noise | -131.5 | -134.8 | -120.1 |
+| Sum | -116.5 | -117.4 | -113.1 |
+
+At vtune 1.4 V the frequency moves by -844 MHz/V of tail gate voltage. The tail current sets the amplitude, and the amplitude the varactors' mean capacitance, which is most sensitive at the tuning ends. The tail gate carries 2.2 nV/rtHz at 1 MHz behind its 55 kHz filter. That term and Leeson's set the worst point, which meets the -108 dBc/Hz limit and misses the -114 dBc/Hz stretch by 0.9 dB. Over all 36 points the estimate lies between -118.8 and -113.1 dBc/Hz.
 
 ## Use
 
@@ -73,24 +129,32 @@ The VCO at the typical corner, printing the frequency, amplitude and power of ev
 
     make vco
 
-The tests:
+The tests of the measurement code, and the configurations' validation:
 
     make test
 
-`make signoff` runs the whole sign-off, which CI runs on every landing.
+Draw, extract and merge the blocks, and plot them:
+
+    make extract
+    make layout-png
+
+`make signoff` runs the sign-off of every configuration in signoff/, which CI runs on every landing after `make test` and `make extract`. `make crossings` runs the crossings outside the three corners once, for doc/crossings.md.
 
 ## Tools
 
-The project needs `signoff`, its sign-off command, besides ngspice, the sky130A kit under `$PDK_ROOT`, Tcl 8.6, make and patch. The last line of a `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. While rows or parts stand in `signoff/pending`, a run ends SIGNOFF OPEN at best.
+The project needs `signoff`, its sign-off command, besides ngspice, Magic, netgen, KLayout (with its Python module for the plots), the sky130A kit under `$PDK_ROOT`, Tcl 8.6, make and patch. The last line of a `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. While rows or parts stand in `signoff/pending`, a run ends SIGNOFF OPEN at best.
 
-One whole `signoff run signoff/kowhai_tank.toml` took 5 min 53 s of wall time on 8 cores (34 min of CPU), and ended SIGNOFF OPEN: the model row and the planted tail fault stand in `signoff/pending`.
+The sign-off run of commit 95d2b71 took 8 min 53 s of wall time on 8 cores and 59.6 min of CPU (`/usr/bin/time`). The extracted netlists are simulated with their parallel fingers merged into one instance with m and mult (scripts/merge_fingers.tcl), one ngspice thread a run. By the runs' file times, the swing grid took about 20 min of CPU, pnoise 14 min, the supply ramps 11 min (the longest single run, 3.6 min) and the kick runs 9 min.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| cells/ | the five blocks, the transformer model, the wire loads and the top |
-| benches/ | ngspice decks, the shared fixture and the Tcl measurement code (lib/, post/) |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| cells/ | the five blocks, the transformer model, the routing between blocks and the top |
+| layout/ | Magic Tcl scripts that draw pair, tail, tank and buffer |
+| benches/ | ngspice decks, the shared fixture, the phase-noise command and the Tcl measurement code (lib/, post/) |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| sweeps/ | the configuration of the crossings |
+| scripts/ | the finger merge and the layout plots |
 | tests/ | tests of the measurement code, their generated inputs (cases/) and the planted faults (faults/) |
-| doc/ | design review and design failures |
+| doc/ | design review, design failures, crossings and layout plots |

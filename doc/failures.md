@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while designing the first transistor cut, with its cause and the fix.
+Each entry is a failure met while designing kowhai-tank, with its cause and the fix.
 
 ## The pair's output resistance halved the tank
 
@@ -71,9 +71,9 @@ The amplitude_slow_hot row (at least 0.40 V a side) is not met yet. Three attemp
 
 1. Pair from 192 to 320 um (the secondary resonance falls to 4.8 GHz, above the 4.5 GHz floor), bank switches two and a half times wider, tail fingers re-balanced to 15, 17, 19 and 21 and the fixed tank capacitance cut to re-centre the bands. Least amplitude 0.368 V (band 3), from 0.28 V.
 2. The buffer resized for 1 Vpp at its worst point, which takes less resistive loss from the tank. Least amplitude 0.374 V (band 3), 0.398 V in band 0.
-3. The extracted netlists, whose pair devices are simulated one device a finger (see below). The result is recorded in README.md with the extracted sign-off run.
+3. The drawn blocks, simulated from their extractions with the pair's fingers modelled one body network a finger (see below), and the tail at 20 always-on fingers with 2 for b0 and 3 for b1. Least amplitude 0.425 V (band 3) in the sign-off run at commit 95d2b71, with the fast-and-cold oxide at 1.955 V, and 1.968 V under mismatch.
 
-A wider pair is limited by the secondary resonance, and more tail current by the oxide at fast process and 0 C, so the window that is left is about 1.5 to 1. The fast corner with high passives at 1.98 V and 100 C gives 0.387 V for the same reason (doc/crossings.md).
+The row is met. A wider pair is limited by the secondary resonance, and more tail current by the oxide at fast process and 0 C, so the spread that is left is about 1.4 to 1. The fast corner with high passives at 1.98 V and 100 C, which gave 0.387 V on the schematic, gives 0.430 V on the drawn blocks (doc/crossings.md).
 
 ## Pair near triode after the widening
 
@@ -86,3 +86,23 @@ The planted tail fault (tail fingers at a tenth of their width) stopped the core
 ## The buffer drew more than it needed
 
 The buffer drew 1.9 mA of the core's 2.8 mA at typical for 2.5 to 3.3 Vpp against the 600 mVpp it must give, and its sizing comment disagreed with its operating point. Fix: six 2 um fingers at L = 0.3 um with 2.4 kOhm loads and a seven-finger diode. It gives 1.0 Vpp at its worst point (slow process, 1.62 V, 100 C) and draws 0.65 mA at typical.
+
+## One body network for forty fingers
+
+The pair was first written as one device of nf=40. The kit's model gives each instance one body-resistance network, so the forty fingers shared a fortieth of their body conductance, and the core oscillated 7% smaller than the same pair written as forty devices. The extraction, with one device a finger, showed the difference. Fix: the pair and the varactors are written with m and mult, and scripts/merge_fingers.tcl merges the extracted fingers the same way.
+
+## Gate resistance of long pair fingers
+
+The first drawn pair had 32 um fingers contacted at one end. Their gate poly put about 220 Ohm in series with each gate, which with the gate capacitance made a pole near 3 GHz and cost loop gain. Fix: 8 um fingers at L = 0.26 um, where the generator contacts every gate at both ends. The gate poly, contacts and rails now come to 6.6 Ohm a gate, held in wire_route. The varactors had the same fault at 12 um fingers (29 Ohm a side), and went to 4 um fingers (about 7 Ohm).
+
+## Drawn parasitics moved the secondary resonance
+
+The extractions added about 50 fF from each pair drain to s, 56 fF on each gate from the rails, and 45 fF across the tank. The gate load took the secondary resonance to 4.4 GHz, under its 4.5 GHz floor. Fix: the secondary half went from 2.45 to 2.2 nH, and the secondary now resonates at 4.56 GHz at worst (slow, band 3, vtune 0.2 V in the sign-off run at commit 95d2b71).
+
+## The planted tail fault left the simulation
+
+Once the tail was drawn, its extraction replaced the schematic in every bench, so the planted tail fault, a patch of cells/tail.spice, no longer changed what was simulated and was no catch. Fix: the planted circuit fault is now the secondary's polarity in cells/kowhai_vco.spice, which the amplitude row catches at 2e-14 V. The tank's drawn switch with half its fingers is caught by LVS.
+
+## A schematic change without its layout
+
+The tail gained a second b0 finger in its schematic while the drawn strip kept one, and CI failed at extraction (XMT0 of 32 um in the schematic and 16 um in the layout). Fix: the strip was redrawn with 27 fingers, the two g0 fingers on either side of the reference pair.
