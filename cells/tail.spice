@@ -19,19 +19,19 @@ XRR ct cr vss sky130_fd_pr__res_high_po w=0.35 l=52.7
 XCR cr vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * GATE FILTER
-* 100 kOhm and 29 pF, a corner near 55 kHz. Low-frequency noise on gt moves
+* 200 kOhm and 29 pF, a corner near 27 kHz. Low-frequency noise on gt moves
 * the tail current, and through the amplitude the varactors' mean capacitance,
-* by up to 600 MHz/V at the tuning ends. Above the corner the resistor's own
+* by up to 850 MHz/V at vtune 1.4 V. Above the corner the resistor's own
 * noise on gt falls as 1/(C sqrt(R)), so C is as large as the area allows and
-* R sets the rest. gt carries 2.5 nV/rtHz at 1 MHz at typical, against
-* 18.5 nV/rtHz with 25 kOhm and 7.8 pF. The filter then settles in about
-* 15 us after power-up or a band change.
-* Four straight 25 kOhm bodies in series, and sixteen 30 um capacitor units,
+* R sets the rest. 100 kOhm left gt at 2.2 nV/rtHz at 1 MHz at typical, which
+* set -113.1 dBc/Hz in band 0 at vtune 1.4 V. The filter settles in about
+* 30 us after power-up or a band change.
+* Four straight 50 kOhm bodies in series, and sixteen 30 um capacitor units,
 * the generator's largest.
-XRF1 iref f1 vss sky130_fd_pr__res_high_po w=0.35 l=25.9
-XRF2 f1 f2 vss sky130_fd_pr__res_high_po w=0.35 l=25.9
-XRF3 f2 f3 vss sky130_fd_pr__res_high_po w=0.35 l=25.9
-XRF4 f3 gt vss sky130_fd_pr__res_high_po w=0.35 l=25.9
+XRF1 iref f1 vss sky130_fd_pr__res_high_po w=0.35 l=51.8
+XRF2 f1 f2 vss sky130_fd_pr__res_high_po w=0.35 l=51.8
+XRF3 f2 f3 vss sky130_fd_pr__res_high_po w=0.35 l=51.8
+XRF4 f3 gt vss sky130_fd_pr__res_high_po w=0.35 l=51.8
 XCF1 gt vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCF2 gt vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCF3 gt vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30

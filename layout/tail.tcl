@@ -203,11 +203,11 @@ rect metal1 -19.46 -5.75 -19.14 5.75
 foreach y {-5.55 5.55} {rect via1 -19.43 [expr {$y - 0.17}] -19.17 [expr {$y + 0.17}]}
 
 # FILTER RESISTOR
-# Four straight 25 kOhm bodies joined in series on m1: bottoms of 1 and 2,
+# Four straight 50 kOhm bodies joined in series on m1: bottoms of 1 and 2,
 # tops of 2 and 3, bottoms of 3 and 4. Body 1 takes iref and body 4 gives gt.
-device filter sky130::sky130_fd_pr__res_high_po_0p35 -23 -10 l 25.9 nx 4 guard 1 viagl 100 viagr 100
-rect metal1 -24.37 -25.0 -23.29 -22.895
-rect metal1 -22.71 -25.0 -21.63 -22.895
+device filter sky130::sky130_fd_pr__res_high_po_0p35 -23 -22.95 l 51.8 nx 4 guard 1 viagl 100 viagr 100
+rect metal1 -24.37 -50.9 -23.29 -48.795
+rect metal1 -22.71 -50.9 -21.63 -48.795
 rect metal1 -23.54 2.895 -22.46 5.0
 stack -24.245 4.4 1 3
 rect metal3 -24.45 1.0 -24.04 4.65
