@@ -267,22 +267,23 @@ proc rise {x y net} {
 }
 
 set switches {
-    pass_n0 nfet 1 gt g0 b0
-    pass_p0 pfet 1 gt g0 nb0
-    pullup0 pfet 1 g0 vdd b0
-    inverter_p0 pfet 2 nb0 vdd b0
-    inverter_n0 nfet 1 nb0 vss b0
-    pass_n1 nfet 1 gt g1 b1
-    pass_p1 pfet 1 gt g1 nb1
-    pullup1 pfet 1 g1 vdd b1
-    inverter_p1 pfet 2 nb1 vdd b1
-    inverter_n1 nfet 1 nb1 vss b1
+    pass_n0 nfet 1 0.5 gt g0 b0
+    pass_p0 pfet 1 0.5 gt g0 nb0
+    pullup0 pfet 1 0.5 g0 vdd b0
+    inverter_p0 pfet 2 0.15 nb0 vdd b0
+    inverter_n0 nfet 1 0.15 nb0 vss b0
+    pass_n1 nfet 1 0.5 gt g1 b1
+    pass_p1 pfet 1 0.5 gt g1 nb1
+    pullup1 pfet 1 0.5 g1 vdd b1
+    inverter_p1 pfet 2 0.15 nb1 vdd b1
+    inverter_n1 nfet 1 0.15 nb1 vss b1
 }
 set x 21.2
-foreach {name type width west east gate} $switches {
-    device $name sky130::sky130_fd_pr__${type}_01v8 $x 0 w $width l 0.15 nf 1 guard 1 viagr 100
+foreach {name type width length west east gate} $switches {
+    device $name sky130::sky130_fd_pr__${type}_01v8 $x 0 w $width l $length nf 1 guard 1 viagr 100
     set half [expr {$width / 2.0}]
-    foreach side {-0.22 0.22} net [list $west $east] {
+    set contact [expr {$length / 2.0 + 0.145}]
+    foreach side [list -$contact $contact] net [list $west $east] {
         set xc [expr {$x + $side}]
         rect metal1 [expr {$xc - 0.13}] -$half [expr {$xc + 0.13}] $half
         rect via1 [expr {$xc - 0.13}] [expr {-$half + 0.03}] [expr {$xc + 0.13}] [expr {$half - 0.03}]
@@ -300,11 +301,15 @@ foreach {name type width west east gate} $switches {
     rect metal2 [expr {$x - 0.14}] [expr {$t0 - 0.045}] [expr {$x + 0.14}] -$pad
     rect via2 [expr {$x - 0.14}] [expr {$t0 + 0.06}] [expr {$x + 0.14}] [expr {$t1 - 0.06}]
 
-    set ring [expr {$x + 0.79}]
+    set ring [expr {$x + $contact + 0.57}]
     stack $ring 0 1 2
     rise $ring -0.185 [expr {$type eq "nfet" ? "vss" : "vdd"}]
     set x [expr {$x + 3.5}]
 }
+# The long pass devices widen the wells, so the three p-devices of each bit
+# share one well, all on vdd.
+foreach x0 {24.7 42.2} {rect nwell $x0 -1.595 [expr {$x0 + 7.0}] 1.595}
+
 foreach {net x0 x1} {
     gt 16.55 42.7  g0 17.95 28.7  g1 17.25 45.9  nb0 31.2 35.4  nb1 48.7 52.9
     vdd 24.7 56.5  vss 21.7 54.4
