@@ -54,7 +54,7 @@ XCF16 gt vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * and 3 for b1, so band 3 gets 1.25 times band 0. With the wide bank switches
 * R_diff falls little with frequency. On the drawn blocks this puts every band
 * at 0.53 to 0.58 V a side at fast process, 1.98 V and 0 C, vtune 1.4 V, where
-* the varactor oxide binds (1.954 V at most), and at 0.42 V or more at slow
+* the varactor oxide binds (1.955 V at most), and at 0.42 V or more at slow
 * process, 1.62 V and 100 C.
 XMT s gt vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=0.5 nf=20 ad=46.4 as=51.04 pd=330.3 ps=363.4
 XMT0 s g0 vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16

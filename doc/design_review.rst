@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it. They worked concrete cases by hand and found the nine faults below. A second reading of the plan added the case on inter-block wiring. Each row names the fix taken and the run that covers it, with the present result from the sign-off run at commit 95d2b71 (``signoff run signoff/kowhai_tank.toml``, typical, slow and fast corners), which simulates pair, tail, tank and buffer from their extractions, gate_bias from its schematic and the routing between blocks from ``wire_route``.
+The plan was reviewed before any design work by reviewers who had no part in it. They worked concrete cases by hand and found the nine faults below. A second reading of the plan added the case on inter-block wiring. Each row names the fix taken and the run that covers it, with the present result from the sign-off run at commit 4058619 (``signoff run signoff/kowhai_tank.toml``, typical, slow and fast corners), which simulates pair, tail, tank and buffer from their extractions, gate_bias from its schematic and the routing between blocks from ``wire_route``.
 
 Findings on the plan
 --------------------
@@ -19,7 +19,7 @@ Findings on the plan
      - The operating point took the secondary as a short. With the gates on it the primary shows more inductance and Q, so the planned tail current would drive 0.8 V a side and more than 2.1 V onto the varactor at vtune 1.4 V.
      - high
      - R_diff and L_eff come from the open-loop AC bench, and the tail was sized after it.
-     - pnoise prints rdiff_ohm, ql and leff_nh in every band. At typical and vtune 0.8 V, R_diff is 1.13 to 1.36 kOhm, Q_L 8.7 to 9.5 and L_eff 4.93 to 5.18 nH from band 3 to band 0. The oxide row is met at 1.901 V, and at 1.955 V at fast process, 1.98 V and 0 C.
+     - pnoise prints rdiff_ohm, ql and leff_nh in every band. At typical and vtune 0.8 V, R_diff is 1.13 to 1.36 kOhm, Q_L 8.7 to 9.5 and L_eff 4.93 to 5.18 nH from band 3 to band 0. The oxide row is met at 1.917 V, and at 1.955 V at fast process, 1.98 V and 0 C.
    * - 2
      - A secondary that resonates with the gate load near the band leaves no oscillation in 2.35 to 2.65 GHz, or swings L_eff and Q by 2 to 1 across the bands.
      - high
@@ -29,7 +29,7 @@ Findings on the plan
      - The conducting pair device leaves saturation at its drain peak when v_d (1 + n) exceeds V_ct + abs(Vth), which binds at the fast corner.
      - high
      - n near 0.55, V_ct at 0.17 vdd, amplitude held near 0.5 V.
-     - Row pair_saturation, v(g) - v(d) + abs(Vth) of at least 0.1 V over the swing grid at every corner. Met: 0.204 V at the fast corner, band 3, vtune 0.2 V, and 0.191 V over 10 mismatch samples there.
+     - Row pair_saturation, v(g) - v(d) + abs(Vth) of at least 0.1 V over the swing grid at every corner. Met: 0.180 V at the fast corner, band 3, vtune 0.2 V, and 0.158 V over 10 mismatch samples there.
    * - 4
      - Bank switches biased off at vdd see 2.2 to 2.4 V gate to drain.
      - high
@@ -39,7 +39,7 @@ Findings on the plan
      - One tail current cannot hold the amplitude window over 2.2 to 2.8 GHz.
      - high
      - The band bits add tail fingers (20, 22, 23 and 25 fingers of 16 um for bands 0 to 3).
-     - swing prints amp_v over its grid at every corner, vco prints power in every band. The amplitude stays within 0.42 to 0.60 V a side over the grid at the three corners and the two crossings that bind. Power in the worst band is 3.58 mW at typical.
+     - swing prints amp_v over its grid at every corner, vco prints power in every band. The amplitude stays within 0.43 to 0.61 V a side over the grid at the three corners and the two crossings that bind. Power in the worst band is 3.58 mW at typical.
    * - 6
      - Benches could pass a circuit that does not oscillate.
      - high
@@ -49,22 +49,22 @@ Findings on the plan
      - A differential kick on a symmetric deck seeds no common mode, and each half-circuit regenerates by itself.
      - medium
      - No capacitor on s. The centre tap has no low-impedance path at RF (the gate-bias filter sits behind 20 kOhm), and the fixed tank capacitance is split to vss.
-     - Rows cm_decay (growth rate after a common-mode kick, negative), cm_one_sided (settled common mode under 0.1 of the differential amplitude after a one-sided kick) and ramp_start (oscillation after a 1 us supply ramp), bands 0 and 3 at every corner. Met: -924/us or faster, 0.053 of the differential amplitude at most, and 0.541 V a side after the ramp. Under 10 mismatch samples at typical, -1057/us and 0.050.
+     - Rows cm_decay (growth rate after a common-mode kick, negative), cm_one_sided (settled common mode under 0.1 of the differential amplitude after a one-sided kick) and ramp_start (oscillation after a 1 us supply ramp), bands 0 and 3 at every corner. Met: -769/us or faster, 0.053 of the differential amplitude at most, and 0.547 V a side after the ramp. Under 10 mismatch samples at typical, -876/us and 0.049.
    * - 8
      - A buffer gate biased from a fraction of vdd loses most of its current at the slow corner and costs about 20 MHz/V of pushing.
      - medium
      - The buffer bias comes from ibuf, a leg of the tail mirror, through an nfet_01v8 diode and res_high_po.
-     - swing at every corner in every band, and at slow process, 1.62 V and 100 C. vco prints the buffer's drop at both supplies beside the pushing. Buffer output at least 1140 mVpp, pushing at most 12.3 MHz/V.
+     - swing at every corner in every band, and at slow process, 1.62 V and 100 C. vco prints the buffer's drop at both supplies beside the pushing. Buffer output at least 1144 mVpp, pushing at most 12.4 MHz/V.
    * - 9
      - Extracted netlists with one device a finger could take 30 to 60 minutes of CI.
      - medium
      - Wide fingers, lower current, short kick runs.
-     - The extracted fingers are merged into one instance with m and mult before simulation. The whole sign-off run took 8 min 53 s of wall time and 59.6 min of CPU on 8 cores. The model run is not built yet and stands in signoff/pending.
+     - The extracted fingers are merged into one instance with m and mult before simulation. The whole sign-off run took 9 min 49 s of wall time and 57.2 min of CPU on 8 cores, and one extracted kick run 18.4 s. The model run is not built yet and stands in signoff/pending.
    * - 10
      - Wire loads were one subcircuit a block, so once the blocks are drawn the nets between them (drains, gates, s) would carry no load, and a corner at 2.66 GHz would really sit near 2.62 GHz.
      - medium
      - ``wire_route`` in cells/wires.spice holds the routing between blocks and stays in kowhai_vco now that the blocks are drawn. Only the per-block loads went. It now holds computed values for the drawn tank loop (1.9 Ohm a drain), the pair's gate poly and rails (6.6 Ohm a gate) and the varactors' poly (9.3 kOhm a side across the tank).
-     - Every bench runs with wire_route in the netlist, so cover_high and cover_low include it. Met: cover_low 2.296 GHz, cover_high 2.668 GHz.
+     - Every bench runs with wire_route in the netlist, so cover_high and cover_low include it. Met: cover_low 2.297 GHz, cover_high 2.668 GHz.
 
 Review of the changes made in the first cut
 -------------------------------------------
@@ -92,14 +92,14 @@ No case made a locked row fail at the three corners. The reviewer showed the cas
    * - At slow process, 1.62 V and 100 C, bands 2 and 3 at vtune 1.4 V settle at 0.29 and 0.28 V a side. That is under the 0.3 V a side that every measure requires, so tune, swing and vco give no figure there. The tail current is normal, and the tank's Q falls when hot.
      - medium
      - None yet. This corner is outside the three of the locked limits, and the crossing runs belong to the closure of the corners.
-     - swing run outside CI at that crossing: 0.28 V (band 3) and 0.30 V (band 2) largest a side, no figure. Mended later (first-cut review below), and now held by the row amplitude_slow_hot, met at 0.425 V.
+     - swing run outside CI at that crossing: 0.28 V (band 3) and 0.30 V (band 2) largest a side, no figure. Mended later (first-cut review below), and now held by the row amplitude_slow_hot, met at 0.426 V.
    * - The tail filter capacitor was one 32 um cap_mim_m3_1. The kit's Magic generator draws at most 30 um a side, and would have dropped 12% of the capacitance at layout.
      - medium
      - Eight 22 um units.
      - By reading of the generator's limit. The filter is now sixteen 30 um units, drawn, and passes DRC and LVS in ``signoff run signoff/tail.toml``.
    * - A band change while running, from 0 to 3 at the fast corner and vtune 1.4 V, takes about 0.5 us to settle through the tail gate filter. The other way, a switch node dips to -0.34 V for a few ns.
      - low
-     - None. No row covers band changes. With the later 100 kOhm and 29 pF filter a band-select loop must wait about 15 us a step.
+     - None. No row covers band changes. With the later 200 kOhm and 29 pF filter a band-select loop must wait about 30 us a step.
      - Run outside CI with the bits stepped at 30 ns, not run again since the filter changed. Listed in signoff/pending.
    * - The phase-noise estimate leaves out the filter resistor's noise on the tail gate, converted through the amplitude. 100 kOhm gave 26 nV/rtHz at 1 MHz and about -121 dBc/Hz, against the stated omission of flicker upconversion alone.
      - low
@@ -119,7 +119,7 @@ The reviewer also replayed the original common-mode fault (1 pF on ct with the f
 Review of the first cut
 -----------------------
 
-The first cut was reviewed after it landed: its netlists, benches and runs were read, a reviewer who had no part in the design worked cases through it with short simulations, and the crossings were run. The present results are from the sign-off run at commit 95d2b71 on the drawn blocks, and from ``make crossings`` at commit 7639f3d.
+The first cut was reviewed after it landed: its netlists, benches and runs were read, a reviewer who had no part in the design worked cases through it with short simulations, and the crossings were run. The present results are from the sign-off run at commit 4058619 on the drawn blocks, and from ``make crossings`` at commit 4058619.
 
 .. list-table::
    :header-rows: 1
@@ -131,16 +131,16 @@ The first cut was reviewed after it landed: its netlists, benches and runs were 
      - Test or run, and present result
    * - White noise on the tail gate reaches the frequency through the amplitude. At typical, band 1, the gate moved the frequency by about 560 MHz/V at vtune 1.4 V, and with 18.5 nV/rtHz on the gate that alone gave about -103 dBc/Hz, while the estimate, taken at vtune 0.8 V, read -117.
      - high
-     - The estimate is the power sum of the Leeson term and one term each for the tail gate, the reference input, the centre tap and the tail's own drain noise, each from .noise times a sensitivity measured by stepping the node. The tail gate filter went to 100 kOhm and 29 pF (a corner near 55 kHz), and the centre tap is fed through 4 kOhm from a divider filtered by 29 pF.
-     - pnoise at every band, vtune 0.2, 0.8 and 1.4 V and corner, printing each term. Worst -113.07 dBc/Hz (typical, band 0, vtune 1.4 V) against -108. The -114 dBc/Hz stretch is missed at two of the twelve typical points and listed in signoff/pending.
+     - The estimate is the power sum of the Leeson term and one term each for the tail gate, the reference input, the centre tap and the tail's own drain noise, each from .noise times a sensitivity measured by stepping the node. The tail gate filter went to 200 kOhm and 29 pF (a corner near 27 kHz), and the centre tap is fed through 4 kOhm from a divider filtered by 29 pF.
+     - pnoise at every band, vtune 0.2, 0.8 and 1.4 V and corner, printing each term. Worst -114.36 dBc/Hz (typical, band 0, vtune 1.4 V), which meets -108 and the -114 dBc/Hz stretch.
    * - The amplitude spread 2:1 over PVT at a fixed band and vtune, from 0.28 V a side at slow process, 1.62 V and 100 C (no figure) to 0.58 V at fast process, 1.98 V and 0 C with the varactor oxide at 1.953 V.
      - high
      - The open-loop bench showed the bank switches' on-resistance and a loop gain of about 1.2 when slow and hot. The pair went to 320 um, the bank switches to two and a half times their width, the buffer to the load its 600 mVpp needs, and the tail to 20, 22, 23 and 25 fingers. Three attempts are recorded in doc/failures.md.
-     - Rows amplitude_slow_hot (0.425 V), buffer_swing_slow_hot (1140 mVpp) and oxide_fast_cold (1.955 V), all met. The four other crossings (doc/crossings.md) meet every row, with amplitudes of 0.43 to 0.61 V a side. The architecture's window top of 0.55 V is exceeded at vtune 0.2 V, which is listed in signoff/pending.
+     - Rows amplitude_slow_hot (0.426 V), buffer_swing_slow_hot (1144 mVpp) and oxide_fast_cold (1.955 V), all met. The four other crossings (doc/crossings.md) meet every row, with amplitudes of 0.45 to 0.61 V a side. The architecture's window top of 0.55 V is exceeded at vtune 0.2 V, which is listed in signoff/pending.
    * - Tail mismatch moved the amplitude by about 4% (1 sigma). One of 8 samples left 0.090 V of pair saturation margin at fast, band 3, and one put 1.988 V on the oxide at fast process, 1.98 V and 0 C.
      - medium
      - The mirror is built from 16 um fingers at L = 0.5 um, four times the area of the first cut's, which halves its mismatch. Fixed-seed rows with 10 samples where each figure binds.
-     - oxide_mismatch 1.910 V, oxide_fast_cold_mismatch 1.968 V, pair_saturation_mismatch 0.191 V, startup_mismatch 10.2 ns, cm_decay_mismatch -1057/us and cm_one_sided_mismatch 0.050, all met.
+     - oxide_mismatch 1.928 V, oxide_fast_cold_mismatch 1.968 V, pair_saturation_mismatch 0.158 V, startup_mismatch 10.2 ns, cm_decay_mismatch -876/us and cm_one_sided_mismatch 0.049, all met.
    * - The planted tail fault stopped the core, so no figure was printed and signoff counted a crash, which is no catch.
      - medium
      - vco prints every band's amplitude from the end of its record, a dead core's too, and the amplitude row (at least 0.40 V a side) judges it. Once the tail was drawn its schematic left the simulation, so the planted circuit fault became the secondary wound in phase.
@@ -148,7 +148,7 @@ The first cut was reviewed after it landed: its netlists, benches and runs were 
    * - The buffer drew 1.87 mA of the 2.81 mA at typical for 2.5 to 3.3 Vpp against 600 mVpp, and its sizing comment disagreed with its operating point.
      - medium
      - Six 2 um fingers at L = 0.3 um with 2.4 kOhm loads, sized for 1 Vpp at its worst point, with comments that match the operating point.
-     - Core and buffer 3.58 mW at typical. Buffer output at least 1140 mVpp (slow process, 1.62 V, 100 C), and 992 mVpp in the buffer's own sign-off.
+     - Core and buffer 3.58 mW at typical. Buffer output at least 1144 mVpp (slow process, 1.62 V, 100 C), and 992 mVpp in the buffer's own sign-off.
    * - Device probes failed on extracted netlists, extraction adds n-well capacitance on s, and wiring resistance is never simulated.
      - medium
      - The benches probe nodes only, and take abs(Vth) from a replica device in the bench. The n-well capacitance comes from the extractions. The pair's gates are contacted at both ends, and the computed resistance of the drain routing, the gate poly and rails and the varactors' poly is held in ``wire_route``.
@@ -178,7 +178,7 @@ The mends above changed the architecture: the tail gate filter's corner, the cen
    * - The tail devices' own drain noise on s was missing from the phase-noise estimate.
      - medium
      - pnoise adds it as the noise current on s from .noise times the frequency's sensitivity to the tail current, measured by a 50 uA step.
-     - Printed as pn_tail at every point, -120.1 dBc/Hz at worst (typical, band 0, vtune 1.4 V).
+     - Printed as pn_tail at every point, -120.2 dBc/Hz at worst (typical, band 0, vtune 1.4 V).
    * - A band change from 3 to 0 dipped the bank switch nodes to -0.55 V for about 10 ns.
      - low
      - None. No row covers band changes.

@@ -31,26 +31,26 @@ Subcircuit `kowhai_vco vdd vss iref vtune b0 b1 out_p out_n` in `cells/kowhai_vc
 | b1, b0 | input | band code at CMOS levels. Band 0 is the highest band, band 3 the lowest |
 | out_p, out_n | output | buffer outputs, each into a 50 fF divider input |
 
-The tail gate filter (100 kOhm, 29 pF) takes about 15 us to settle after power-up or a band change. A band-select loop must wait that long a step.
+The tail gate filter (200 kOhm, 29 pF, a time constant of 5.8 us) takes about 30 us to settle after power-up or a band change. A band-select loop must wait that long a step.
 
 ## Results
 
-All figures are from one `signoff run signoff/kowhai_tank.toml` at commit 95d2b71, with pair, tail, tank and buffer from their extractions, at the three corners of the locked limits: typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 100 C, low R and C). The worst value over each row's grid is given.
+All figures are from one `signoff run signoff/kowhai_tank.toml` at commit 4058619, with pair, tail, tank and buffer from their extractions, at the three corners of the locked limits: typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 100 C, low R and C). The worst value over each row's grid is given.
 
 | Row | Worst | Limit | Bench | Where |
 |---|---|---|---|---|
 | Frequency at vtune 0.8 V, band nearest 2.5 GHz | 2.453 GHz (2.453 to 2.512) | 2.35 to 2.65 GHz | vco | typical (band 2) |
-| Lowest frequency of all bands | 2.296 GHz | at most 2.35 GHz | tune | fast |
+| Lowest frequency of all bands | 2.297 GHz | at most 2.35 GHz | tune | fast |
 | Highest frequency of all bands | 2.668 GHz | at least 2.65 GHz | tune | slow |
 | Least overlap of adjacent bands | 76.4 MHz | at least 0 | tune | slow |
-| Start-up to 90% after a 10 mV kick | 9.93 ns | at most 150 ns | startup | slow, band 3, vtune 1.4 V |
-| Buffer output | 1249 mVpp | at least 600 mVpp | swing | fast, band 0, vtune 1.4 V |
-| Gate oxide, pair and varactors | 1.901 V | at most 1.98 V | swing | typical, band 1, vtune 1.4 V |
-| Gate oxide, 10 mismatch samples | 1.910 V | at most 1.98 V | swing | fast, band 3, vtune 1.4 V |
-| Pushing over 1.62 to 1.98 V | 12.3 MHz/V | at most 40 MHz/V | vco | fast |
+| Start-up to 90% after a 10 mV kick | 9.92 ns | at most 150 ns | startup | slow, band 3, vtune 1.4 V |
+| Buffer output | 1312 mVpp | at least 600 mVpp | swing | fast, band 0, vtune 1.4 V |
+| Gate oxide, pair and varactors | 1.917 V | at most 1.98 V | swing | fast, band 3, vtune 1.4 V |
+| Gate oxide, 10 mismatch samples | 1.928 V | at most 1.98 V | swing | fast, band 3, vtune 1.4 V |
+| Pushing over 1.62 to 1.98 V | 12.4 MHz/V | at most 40 MHz/V | vco | fast |
 | Core and buffer power | 3.58 mW | at most 14 mW | vco | typical (band 3) |
-| Phase noise at 1 MHz, estimate | -113.07 dBc/Hz | at most -108 dBc/Hz | pnoise | typical, band 0, vtune 1.4 V |
-| Phase noise at 1 MHz, typical, estimate | -113.07 dBc/Hz, missed | at most -114 dBc/Hz (stretch) | pnoise | typical, band 0, vtune 1.4 V |
+| Phase noise at 1 MHz, estimate | -114.36 dBc/Hz | at most -108 dBc/Hz | pnoise | typical, band 0, vtune 1.4 V |
+| Phase noise at 1 MHz, typical, estimate | -114.36 dBc/Hz | at most -114 dBc/Hz (stretch) | pnoise | typical, band 0, vtune 1.4 V |
 | Drain-source and junction peak of the pair | 1.783 V | reported only | swing | every grid point |
 | Model against transistors | not built | at most 1% | model | |
 
@@ -59,31 +59,31 @@ The project's own rows in the same run:
 | Row | Worst | Limit | Where |
 |---|---|---|---|
 | Least amplitude a side, four bands at vtune 0.8 V | 0.539 V | at least 0.40 V | slow |
-| Amplitude at slow process, 1.62 V and 100 C, vtune 1.4 V | 0.425 V | at least 0.40 V | band 3 |
-| Buffer output at slow process, 1.62 V and 100 C | 1140 mVpp | at least 600 mVpp | band 0 |
+| Amplitude at slow process, 1.62 V and 100 C, vtune 1.4 V | 0.426 V | at least 0.40 V | band 3 |
+| Buffer output at slow process, 1.62 V and 100 C | 1144 mVpp | at least 600 mVpp | band 0 |
 | Varactor oxide at fast process, 1.98 V and 0 C | 1.955 V | at most 1.98 V | band 3, vtune 1.4 V |
 | Same, 10 mismatch samples | 1.968 V | at most 1.98 V | band 3, vtune 1.4 V |
 | Bank switch oxide | 1.835 V | at most 1.98 V | fast, band 3, vtune 0.8 V |
-| Buffer oxide | 1.347 V | at most 1.98 V | fast, band 3, vtune 1.4 V |
-| Pair margin to triode | 0.204 V | at least 0.1 V | fast, band 3, vtune 0.2 V |
-| Same, 10 mismatch samples | 0.191 V | at least 0.1 V | fast, band 3, vtune 0.2 V |
+| Buffer oxide | 1.345 V | at most 1.98 V | fast, band 3, vtune 1.4 V |
+| Pair margin to triode | 0.180 V | at least 0.1 V | fast, band 3, vtune 0.2 V |
+| Same, 10 mismatch samples | 0.158 V | at least 0.1 V | fast, band 3, vtune 0.2 V |
 | Start-up, 10 mismatch samples | 10.2 ns | at most 150 ns | slow, band 3, vtune 1.4 V |
-| Common-mode growth after a common-mode kick | -924/us | negative | fast, band 3, vtune 1.4 V |
-| Same, 10 mismatch samples | -1057/us | negative | typical, band 3, vtune 1.4 V |
+| Common-mode growth after a common-mode kick | -769/us | negative | fast, band 3, vtune 1.4 V |
+| Same, 10 mismatch samples | -876/us | negative | typical, band 3, vtune 1.4 V |
 | Settled common mode after a one-sided kick | 0.053 | at most 0.1 of the differential amplitude | slow, band 3, vtune 0.2 V |
-| Same, 10 mismatch samples | 0.050 | at most 0.1 | typical, band 3, vtune 0.2 V |
-| Amplitude after a 1 us supply ramp, no kick | 0.541 V | at least 0.3 V | slow |
+| Same, 10 mismatch samples | 0.049 | at most 0.1 | typical, band 3, vtune 0.2 V |
+| Amplitude after a 1 us supply ramp, no kick | 0.547 V | at least 0.3 V | slow |
 | Open-loop peaks between 1.5 and 4.5 GHz | exactly 1 | exactly 1 | every band and vtune |
 | Secondary resonance | 4.563 GHz | at least 4.5 GHz | slow, band 3, vtune 0.2 V |
 
-The planted circuit fault (tests/faults/secondary_polarity.patch, the secondary wound in phase with the primary) is caught by the amplitude row at 2e-14 V. The run ended SIGNOFF FAIL only on the model row, which is not built, and on the pending row for amplitude_slow_hot, which the run met and which has since left signoff/pending.
+The planted circuit fault (tests/faults/secondary_polarity.patch, the secondary wound in phase with the primary) is caught by the amplitude row at 2e-14 V. The run ended SIGNOFF OPEN, on the model row alone, which is not built and stands in signoff/pending.
 
-The drawn blocks are signed off on their own in the same way (`signoff run signoff/BLOCK.toml`: DRC, LVS, extraction and one row each), all SIGNOFF PASS at commit 95d2b71:
+The drawn blocks are signed off on their own in the same way (`signoff run signoff/BLOCK.toml`: DRC, LVS, extraction and one row each), all SIGNOFF PASS at commit 4058619:
 
 | Block | Row | Worst | Limit | Area |
 |---|---|---|---|---|
 | pair | differential gm at 0.6 mA a device | 6.63 mS (fast) | at least 6 mS | 948 um2 |
-| tail | tail current over half the reference for each finger on | 96.6% (fast, band 3) | 90 to 110% | 25450 um2 |
+| tail | tail current over half the reference for each finger on | 98.97 to 101.53% (slow, band 0) | 90 to 110% | 25516 um2 |
 | tank | capacitance ratio over vtune, bands 0 and 3 | 1.270 (slow, band 3) | at least 1.22 | 3664 um2 |
 | buffer | output into 50 fF a side | 992 mVpp (fast) | at least 900 mVpp | 1361 um2 |
 
@@ -100,7 +100,7 @@ At the typical corner, from the same run (vco at vtune 0.8 V, tune at 0.2 and 1.
 | 2 | 2.453 | 2.314 to 2.504 | 0.570 | 3.39 | 1.20 | 8.9 | 4.99 |
 | 3 | 2.370 | 2.245 to 2.416 | 0.585 | 3.58 | 1.13 | 8.7 | 4.93 |
 
-Over the swing grid of the three corners the amplitude spans 0.42 to 0.60 V a side, and at the four other crossings of the specification's ranges 0.43 to 0.61 V (doc/crossings.md). The architecture's window of 0.40 to 0.55 V is exceeded at its top, at vtune 0.2 V where the varactor oxide is low, and that stands in signoff/pending.
+Over the swing grid of the three corners and the two binding crossings the amplitude spans 0.43 to 0.61 V a side, and 0.62 V under mismatch. The four other crossings of the specification's ranges are in doc/crossings.md. The architecture's window of 0.40 to 0.55 V is exceeded at its top, at vtune 0.2 V where the varactor oxide is low, and that stands in signoff/pending.
 
 ### Phase noise
 
@@ -114,14 +114,14 @@ It leaves out flicker upconversion. At typical, band 0:
 
 | Term (dBc/Hz) | vtune 0.2 V | vtune 0.8 V | vtune 1.4 V |
 |---|---|---|---|
-| Leeson | -117.6 | -117.9 | -117.8 |
-| Tail gate | -126.9 | -134.2 | -117.4 |
-| Reference input | -133.5 | -140.9 | -124.1 |
-| Centre tap | -128.4 | -128.4 | -129.2 |
-| Tail drain noise | -131.5 | -134.8 | -120.1 |
-| Sum | -116.5 | -117.4 | -113.1 |
+| Leeson | -117.6 | -118.0 | -117.8 |
+| Tail gate | -130.2 | -137.6 | -120.8 |
+| Reference input | -139.3 | -146.7 | -129.9 |
+| Centre tap | -128.5 | -128.4 | -129.2 |
+| Tail drain noise | -131.5 | -134.9 | -120.2 |
+| Sum | -116.8 | -117.4 | -114.4 |
 
-At vtune 1.4 V the frequency moves by -844 MHz/V of tail gate voltage. The tail current sets the amplitude, and the amplitude the varactors' mean capacitance, which is most sensitive at the tuning ends. The tail gate carries 2.2 nV/rtHz at 1 MHz behind its 55 kHz filter. That term and Leeson's set the worst point, which meets the -108 dBc/Hz limit and misses the -114 dBc/Hz stretch by 0.9 dB. Over all 36 points the estimate lies between -118.8 and -113.1 dBc/Hz.
+At vtune 1.4 V the frequency moves by -845 MHz/V of tail gate voltage. The tail current sets the amplitude, and the amplitude the varactors' mean capacitance, which is most sensitive at the tuning ends. The tail gate carries 1.5 nV/rtHz at 1 MHz behind its 27 kHz filter. The Leeson term and the two tail terms set the worst point, which meets the -114 dBc/Hz stretch by 0.36 dB. Over all 36 points the estimate lies between -118.8 and -114.4 dBc/Hz.
 
 ## Use
 
@@ -144,7 +144,7 @@ Draw, extract and merge the blocks, and plot them:
 
 The project needs `signoff`, its sign-off command, besides ngspice, Magic, netgen, KLayout (with its Python module for the plots), the sky130A kit under `$PDK_ROOT`, Tcl 8.6, make and patch. The last line of a `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. While rows or parts stand in `signoff/pending`, a run ends SIGNOFF OPEN at best.
 
-The sign-off run of commit 95d2b71 took 8 min 53 s of wall time on 8 cores and 59.6 min of CPU (`/usr/bin/time`). The extracted netlists are simulated with their parallel fingers merged into one instance with m and mult (scripts/merge_fingers.tcl), one ngspice thread a run. By the runs' file times, the swing grid took about 20 min of CPU, pnoise 14 min, the supply ramps 11 min (the longest single run, 3.6 min) and the kick runs 9 min.
+The sign-off run of commit 4058619 took 9 min 49 s of wall time on 8 cores and 57.2 min of CPU (`/usr/bin/time`). The extracted netlists are simulated with their parallel fingers merged into one instance with m and mult (scripts/merge_fingers.tcl), one ngspice thread a run. By the runs' file times, the swing grid took about 16 min of CPU, the supply ramps 16 min (the longest single run, 5.5 min, since the tail gate filter must settle first), pnoise 12 min and the kick runs 8 min. One extracted kick run (`signoff sim signoff/kowhai_tank.toml startup --corner typical --at band=3 --at vtune=1.4 -j 1`) took 18.4 s of wall time and 18.7 s of CPU.
 
 ## Layout of the repository
 

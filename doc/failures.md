@@ -55,7 +55,9 @@ The tail gate filter was one 32 by 32 um cap_mim_m3_1. The kit's Magic generator
 
 Once the phase-noise estimate counted the bias nodes, the first cut read -99.9 dBc/Hz at typical, band 0, vtune 1.4 V, against -108. The tail gate carried 18.5 nV/rtHz at 1 MHz, mostly from the bench reference sink and the 25 kOhm filter resistor. Through the tail current and the amplitude, the varactors' mean capacitance moves the frequency by about +330 MHz/V of tail gate voltage at vtune 0.2 V and -600 MHz/V at 1.4 V. At mid tuning the two effects cancel, which is why the old estimate at 0.8 V alone missed it.
 
-Fix: the filter went to 100 kOhm and 29 pF (sixteen 30 um MIM units), a corner near 55 kHz. The tail gate now carries 2.5 nV/rtHz at 1 MHz at typical. The filter takes about 15 us to settle after power-up, so the ramp bench runs for 24 us.
+Fix: the filter went to 100 kOhm and 29 pF (sixteen 30 um MIM units), a corner near 55 kHz. The tail gate now carries 2.5 nV/rtHz at 1 MHz at typical. The filter takes about 15 us to settle after power-up, so the ramp bench ran for 24 us.
+
+On the drawn blocks this left -113.07 dBc/Hz at typical, band 0, vtune 1.4 V (sign-off run at commit 95d2b71), 0.9 dB short of the -114 dBc/Hz stretch, with the tail gate's term at -117.4 dBc/Hz beside a Leeson term of -117.8. The filter resistor then went to 200 kOhm at the same 29 pF, a corner near 27 kHz, which lowers the resistor's noise on gt by 3 dB and the reference input's by 6 dB. The worst point came to -114.36 dBc/Hz (sign-off run at commit 4058619). The filter now settles in about 30 us, and the ramp bench runs for 48 us.
 
 ## Centre-tap noise
 
@@ -106,3 +108,7 @@ Once the tail was drawn, its extraction replaced the schematic in every bench, s
 ## A schematic change without its layout
 
 The tail gained a second b0 finger in its schematic while the drawn strip kept one, and CI failed at extraction (XMT0 of 32 um in the schematic and 16 um in the layout). Fix: the strip was redrawn with 27 fingers, the two g0 fingers on either side of the reference pair.
+
+## Switch leakage through the filter resistor
+
+With the 200 kOhm filter the tail's mirror ratio at fast process and 100 C fell from 96.6% to 94.4%, and the fast corner's amplitude by 3%. The finger switches and pull-ups on gt, g0 and g1 were minimum-length devices. At fast process and 100 C their off leakage, about 30 nA, flowed through the filter resistor and raised gt by 6 mV. A copy of the tail bench with those six devices at L = 0.5 um gave 99.0%. Fix: the six devices are drawn at L = 0.5 um, and the p-devices of each bit share one n-well. The ratio at fast process is 99.0% in the tail's own sign-off.
