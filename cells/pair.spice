@@ -7,8 +7,8 @@
 * 0.43 pF of gate load and the drawn rails put the secondary resonance near
 * 4.6 GHz.
 * Forty 8 um fingers: the gate poly, contacts and rails then add about 6.6 Ohm
-* in series with each gate, which wire_route holds. 32 um fingers contacted at one end gave 220 Ohm
-* and a pole near 3 GHz.
+* in series with each gate, which wire_route holds. 32 um fingers contacted at
+* one end gave 220 Ohm and a pole near 3 GHz.
 * Written as m=40 with mult=40, because the kit model gives each instance one
 * body-resistance network. One device of nf=40 would see a fortieth of the
 * fingers' body conductance, and it oscillated 7% smaller than forty fingers.
