@@ -129,16 +129,17 @@ The VCO at the typical corner, printing the frequency, amplitude and power of ev
 
     make vco
 
-The tests of the measurement code, and the configurations' validation:
+The tests of the measurement code and the model fit, the configurations' validation, and the real-number model's self-checking testbench in Icarus on each corner's parameters:
 
     make test
+    make model-test
 
 Draw, extract and merge the blocks, and plot them:
 
     make extract
     make layout-png
 
-`make signoff` runs the sign-off of every configuration in signoff/, which CI runs on every landing after `make test` and `make extract`. `make crossings` runs the crossings outside the three corners once, for doc/crossings.md.
+`make signoff` runs the sign-off of every configuration in signoff/, which CI runs on every landing after `make test`, `make model-test` and `make extract`. `make model-params` runs the model bench at the three corners and writes the fitted parameters to model/params/CORNER.svh for the PLL's simulations. `make crossings` runs the crossings outside the three corners once, for doc/crossings.md.
 
 ## Tools
 
