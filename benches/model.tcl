@@ -5,7 +5,7 @@
 source [file join [file dirname [info script]] lib osc.tcl]
 source [file join [file dirname [info script]] lib fit.tcl]
 
-set fit_vtunes {0.2 0.8 1.4}
+set fit_vtunes {0.2 0.35 0.8 1.4}
 set check_vtunes {0.5 1.1}
 
 proc label {band vtune {vdd {}}} {
@@ -166,6 +166,7 @@ osc::main {
         osc::figure f0_b${band}_ghz [expr {[dict get $params F0_B$band] / 1e9}]
         osc::figure k1_b${band}_mhz_per_v [expr {[dict get $params K1_B$band] / 1e6}]
         osc::figure k2_b${band}_mhz_per_v2 [expr {[dict get $params K2_B$band] / 1e6}]
+        osc::figure k3_b${band}_mhz_per_v3 [expr {[dict get $params K3_B$band] / 1e6}]
     }
     set params_path [file join $folder kowhai_vco_params.svh]
     fit::write_params $params_path $params [list \

@@ -32,7 +32,7 @@ module kowhai_vco (
     logic running = 1'b0;
     logic enable_bad = 1'b0, b1_bad = 1'b0, b0_bad = 1'b0;
     logic vtune_bad = 1'b0, vdd_bad = 1'b0;
-    real f0, k1, k2;
+    real f0, k1, k2, k3;
     real next_edge;
 
     function automatic real not_a_number();
@@ -87,13 +87,13 @@ module kowhai_vco (
         end else begin
             // FREQUENCY
             case ({b1, b0})
-                2'b00: begin f0 = F0_B0; k1 = K1_B0; k2 = K2_B0; end
-                2'b01: begin f0 = F0_B1; k1 = K1_B1; k2 = K2_B1; end
-                2'b10: begin f0 = F0_B2; k1 = K1_B2; k2 = K2_B2; end
-                2'b11: begin f0 = F0_B3; k1 = K1_B3; k2 = K2_B3; end
+                2'b00: begin f0 = F0_B0; k1 = K1_B0; k2 = K2_B0; k3 = K3_B0; end
+                2'b01: begin f0 = F0_B1; k1 = K1_B1; k2 = K2_B1; k3 = K3_B1; end
+                2'b10: begin f0 = F0_B2; k1 = K1_B2; k2 = K2_B2; k3 = K3_B2; end
+                2'b11: begin f0 = F0_B3; k1 = K1_B3; k2 = K2_B3; k3 = K3_B3; end
             endcase
             freq = f0 + k1 * (vtune - VTUNE_REF) + k2 * (vtune - VTUNE_REF) ** 2
-                 + KP * (vdd - VDD_REF);
+                 + k3 * (vtune - VTUNE_REF) ** 3 + KP * (vdd - VDD_REF);
 
             // Stop on a frequency at or below zero, which would run the edge
             // loop without delay and hold time still.

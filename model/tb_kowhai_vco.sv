@@ -31,14 +31,15 @@ module tb_kowhai_vco;
 
     // HELPERS
     function automatic real expected(input int band, input real tune, input real supply);
-        real f0, k1, k2;
+        real f0, k1, k2, k3;
         case (band)
-            0: begin f0 = F0_B0; k1 = K1_B0; k2 = K2_B0; end
-            1: begin f0 = F0_B1; k1 = K1_B1; k2 = K2_B1; end
-            2: begin f0 = F0_B2; k1 = K1_B2; k2 = K2_B2; end
-            default: begin f0 = F0_B3; k1 = K1_B3; k2 = K2_B3; end
+            0: begin f0 = F0_B0; k1 = K1_B0; k2 = K2_B0; k3 = K3_B0; end
+            1: begin f0 = F0_B1; k1 = K1_B1; k2 = K2_B1; k3 = K3_B1; end
+            2: begin f0 = F0_B2; k1 = K1_B2; k2 = K2_B2; k3 = K3_B2; end
+            default: begin f0 = F0_B3; k1 = K1_B3; k2 = K2_B3; k3 = K3_B3; end
         endcase
-        return f0 + k1 * (tune - 0.8) + k2 * (tune - 0.8) ** 2 + KP * (supply - 1.8);
+        return f0 + k1 * (tune - 0.8) + k2 * (tune - 0.8) ** 2 + k3 * (tune - 0.8) ** 3
+             + KP * (supply - 1.8);
     endfunction
 
     function automatic real not_a_number();

@@ -24,7 +24,7 @@ foreach corner $corners {
     set channel [open $source r]
     set text [read $channel]
     close $channel
-    foreach name {F0_B0 F0_B1 F0_B2 F0_B3 K1_B0 K1_B1 K1_B2 K1_B3 K2_B0 K2_B1 K2_B2 K2_B3 KP} {
+    foreach name {F0_B0 F0_B1 F0_B2 F0_B3 K1_B0 K1_B1 K1_B2 K1_B3 K2_B0 K2_B1 K2_B2 K2_B3 K3_B0 K3_B1 K3_B2 K3_B3 KP} {
         if {![regexp -line "^localparam real $name +=" $text]} {
             puts stderr "model_params: $source has no $name"
             exit 1

@@ -9,46 +9,49 @@ proc expect_failure {body pattern what} {
     }
 }
 
-proc curve {a b c vtune} {
+proc curve {a b c d vtune} {
     set u [expr {$vtune - 0.8}]
-    expr {$a + $b * $u + $c * $u * $u}
+    expr {$a + $b * $u + $c * $u * $u + $d * $u * $u * $u}
 }
 
-# QUADRATIC
+# CUBIC
 
-case "quadratic through the fit points, in both orders" {
-    set a 2.45e9
-    set b -180e6
-    set c 35e6
-    set points [lmap vtune {0.2 0.8 1.4} {list $vtune [curve $a $b $c $vtune]}]
+case "cubic through the fit points, in both orders" {
+    set points [lmap vtune {0.2 0.35 0.8 1.4} {list $vtune [curve 2.45e9 -180e6 35e6 290e6 $vtune]}]
     foreach order [list $points [lreverse $points]] {
-        lassign [fit::quadratic $order] fa fb fc
-        expect_near $fa $a 1e-12 a
-        expect_near $fb $b 1e-9 b
-        expect_near $fc $c 1e-6 c
+        lassign [fit::cubic $order] fa fb fc fd
+        expect_near $fa 2.45e9 1e-12 a
+        expect_near $fb -180e6 1e-9 b
+        expect_near $fc 35e6 1e-6 c
+        expect_near $fd 290e6 1e-6 d
     }
 }
 
-case "quadratic through uneven points off the centre" {
-    set points [lmap vtune {0.3 1.25 0.5} {list $vtune [curve 2.3e9 -90e6 -60e6 $vtune]}]
-    lassign [fit::quadratic $points] fa fb fc
+case "cubic through uneven points off the centre" {
+    set points [lmap vtune {0.3 1.25 0.5 0.9} {list $vtune [curve 2.3e9 -90e6 -60e6 -150e6 $vtune]}]
+    lassign [fit::cubic $points] fa fb fc fd
     expect_near $fa 2.3e9 1e-12 a
     expect_near $fb -90e6 1e-9 b
     expect_near $fc -60e6 1e-6 c
+    expect_near $fd -150e6 1e-6 d
 }
 
-case "a straight line has no curvature" {
-    lassign [fit::quadratic {{0.2 2.6e9} {0.8 2.5e9} {1.4 2.4e9}}] fa fb fc
+case "a parabola has no cubic term, a line no curvature" {
+    lassign [fit::cubic [lmap vtune {0.2 0.35 0.8 1.4} {list $vtune [curve 2.5e9 -100e6 40e6 0 $vtune]}]] fa fb fc fd
+    expect_near $fc 40e6 1e-6 c
+    expect_within $fd 0 1e-3 d
+    lassign [fit::cubic {{0.2 2.6e9} {0.5 2.55e9} {0.8 2.5e9} {1.4 2.4e9}}] fa fb fc fd
     expect_near $fa 2.5e9 1e-12 a
     expect_near $fb [expr {-0.1e9 / 0.6}] 1e-9 b
     expect_within $fc 0 1e-3 c
+    expect_within $fd 0 1e-3 d
 }
 
-case "quadratic with two points, a repeated vtune, or text fails" {
-    expect_failure {fit::quadratic {{0.2 2.6e9} {1.4 2.4e9}}} "*exactly three*" "two points"
-    expect_failure {fit::quadratic {{0.2 2.6e9} {0.2 2.5e9} {1.4 2.4e9}}} "*different vtune*" "repeat"
-    expect_failure {fit::quadratic {{0.2 2.6e9} {0.8 nan} {1.4 2.4e9}}} "*not a finite number*" "nan"
-    expect_failure {fit::quadratic {{0.2 2.6e9} {0.8} {1.4 2.4e9}}} "*not a vtune and a frequency*" "short point"
+case "cubic with three points, a repeated vtune, or text fails" {
+    expect_failure {fit::cubic {{0.2 2.6e9} {0.8 2.5e9} {1.4 2.4e9}}} "*exactly four*" "three points"
+    expect_failure {fit::cubic {{0.2 2.6e9} {0.2 2.5e9} {0.8 2.5e9} {1.4 2.4e9}}} "*different vtune*" "repeat"
+    expect_failure {fit::cubic {{0.2 2.6e9} {0.35 2.6e9} {0.8 nan} {1.4 2.4e9}}} "*not a finite number*" "nan"
+    expect_failure {fit::cubic {{0.2 2.6e9} {0.35 2.6e9} {0.8} {1.4 2.4e9}}} "*not a vtune and a frequency*" "short point"
 }
 
 # PUSHING AND CORNER PARAMETERS
@@ -61,30 +64,30 @@ case "pushing keeps its sign and its size" {
 
 case "F0 is referred to 1.8 V from the corner's supply" {
     set tuned [dict create]
-    set bands {0 {2.7e9 -200e6 30e6} 1 {2.6e9 -190e6 20e6} 2 {2.5e9 -180e6 10e6} 3 {2.4e9 -170e6 0}}
+    set bands {0 {2.7e9 -200e6 30e6 300e6} 1 {2.6e9 -190e6 20e6 250e6} 2 {2.5e9 -180e6 10e6 -40e6} 3 {2.4e9 -170e6 0 0}}
     # made at 1.62 V with a pushing of 12 MHz/V
     set kp 12e6
     set vdd 1.62
     dict for {band coefficients} $bands {
-        lassign $coefficients a b c
+        lassign $coefficients a b c d
         set shift [expr {$kp * ($vdd - 1.8)}]
-        dict set tuned $band [lmap vtune {0.2 0.8 1.4} {
-            list $vtune [expr {[curve $a $b $c $vtune] + $shift}]
+        dict set tuned $band [lmap vtune {0.2 0.35 0.8 1.4} {
+            list $vtune [expr {[curve $a $b $c $d $vtune] + $shift}]
         }]
     }
     set params [fit::corner $tuned $kp $vdd]
     dict for {band coefficients} $bands {
-        lassign $coefficients a b c
+        lassign $coefficients a b c d
         expect_near [dict get $params F0_B$band] $a 1e-12 F0_B$band
         expect_near [dict get $params K1_B$band] $b 1e-9 K1_B$band
         expect_near [fit::frequency $params $band 1.1 1.98] \
-            [expr {[curve $a $b $c 1.1] + $kp * 0.18}] 1e-12 "frequency band $band"
+            [expr {[curve $a $b $c $d 1.1] + $kp * 0.18}] 1e-12 "frequency band $band"
     }
     expect_near [dict get $params KP] $kp 1e-12 KP
 }
 
 case "a band without points fails" {
-    expect_failure {fit::corner {0 {{0.2 2.7e9} {0.8 2.6e9} {1.4 2.5e9}}} 1e6 1.8} "*no tuning points for band 1*" "band 1"
+    expect_failure {fit::corner {0 {{0.2 2.7e9} {0.35 2.7e9} {0.8 2.6e9} {1.4 2.5e9}}} 1e6 1.8} "*no tuning points for band 1*" "band 1"
 }
 
 # PARAMETER FILE
@@ -95,6 +98,7 @@ case "parameter file holds every parameter once, as SystemVerilog" {
         dict set params F0_B$band [expr {2.6e9 - $band * 0.1e9}]
         dict set params K1_B$band -180e6
         dict set params K2_B$band 25e6
+        dict set params K3_B$band 280e6
     }
     set path [file join [scratch] params.svh]
     fit::write_params $path $params {{first comment} {second comment}}
@@ -108,6 +112,7 @@ case "parameter file holds every parameter once, as SystemVerilog" {
         expect_near $value [dict get $params $name] 1e-9 $name
     }
     expect_failure {fit::write_params $path [dict remove $params K2_B3] {}} "*no parameter K2_B3*" "missing"
+    expect_failure {fit::write_params $path [dict remove $params K3_B0] {}} "*no parameter K3_B0*" "missing cubic"
 }
 
 # MODEL OUTPUT AND WORST ERROR

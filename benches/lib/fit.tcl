@@ -15,13 +15,13 @@ proc fit::number {value what} {
     return $value
 }
 
-# QUADRATIC
-# f = a + b u + c u^2 with u = vtune - 0.8, through three points by divided
-# differences, so the points need not be evenly spaced or in order.
-proc fit::quadratic {points} {
+# CUBIC
+# f = a + b u + c u^2 + d u^3 with u = vtune - 0.8, through four points by
+# divided differences, so the points need not be evenly spaced or in order.
+proc fit::cubic {points} {
     variable centre
-    if {[llength $points] != 3} {
-        fail "a quadratic needs exactly three points, got [llength $points]"
+    if {[llength $points] != 4} {
+        fail "a cubic needs exactly four points, got [llength $points]"
     }
     set us {}
     set fs {}
@@ -33,17 +33,29 @@ proc fit::quadratic {points} {
         lappend us [expr {[number $vtune vtune] - $centre}]
         lappend fs [number $frequency frequency]
     }
-    lassign $us u0 u1 u2
-    lassign $fs f0 f1 f2
-    if {$u0 == $u1 || $u1 == $u2 || $u0 == $u2} {
-        fail "a quadratic needs three different vtune values, got [lmap u $us {expr {$u + $centre}}]"
+    if {[llength [lsort -real -unique $us]] != 4} {
+        fail "a cubic needs four different vtune values, got [lmap u $us {expr {$u + $centre}}]"
     }
-    set slope01 [expr {($f1 - $f0) / ($u1 - $u0)}]
-    set slope12 [expr {($f2 - $f1) / ($u2 - $u1)}]
-    set c [expr {($slope12 - $slope01) / ($u2 - $u0)}]
-    set b [expr {$slope01 - $c * ($u0 + $u1)}]
-    set a [expr {$f0 - $b * $u0 - $c * $u0 * $u0}]
-    list $a $b $c
+
+    # Newton coefficients
+    set newton $fs
+    for {set order 1} {$order < 4} {incr order} {
+        for {set i 3} {$i >= $order} {incr i -1} {
+            lset newton $i [expr {([lindex $newton $i] - [lindex $newton [expr {$i - 1}]])
+                / ([lindex $us $i] - [lindex $us [expr {$i - $order}]])}]
+        }
+    }
+
+    # powers of u, by Horner's scheme on the Newton form
+    set coefficients [list [lindex $newton 3]]
+    for {set k 2} {$k >= 0} {incr k -1} {
+        set root [lindex $us $k]
+        set shifted [list 0.0 {*}$coefficients]
+        set scaled [list {*}$coefficients 0.0]
+        set coefficients [lmap high $shifted low $scaled {expr {$high - $root * $low}}]
+        lset coefficients 0 [expr {[lindex $coefficients 0] + [lindex $newton $k]}]
+    }
+    return $coefficients
 }
 
 proc fit::pushing {f_low f_high vdd_low vdd_high} {
@@ -54,7 +66,7 @@ proc fit::pushing {f_low f_high vdd_low vdd_high} {
 }
 
 # CORNER PARAMETERS
-# tuned: band -> list of {vtune frequency}, three points taken at the corner's
+# tuned: band -> list of {vtune frequency}, four points taken at the corner's
 # own supply vdd. F0 is referred to 1.8 V through the pushing kp.
 proc fit::corner {tuned kp vdd} {
     variable bands
@@ -64,10 +76,11 @@ proc fit::corner {tuned kp vdd} {
         if {![dict exists $tuned $band]} {
             fail "no tuning points for band $band"
         }
-        lassign [quadratic [dict get $tuned $band]] a b c
+        lassign [cubic [dict get $tuned $band]] a b c d
         dict set params F0_B$band [expr {$a - [number $kp kp] * ([number $vdd vdd] - $vdd_nominal)}]
         dict set params K1_B$band $b
         dict set params K2_B$band $c
+        dict set params K3_B$band $d
     }
     dict set params KP $kp
     return $params
@@ -76,14 +89,15 @@ proc fit::corner {tuned kp vdd} {
 proc fit::frequency {params band vtune vdd} {
     variable centre
     variable vdd_nominal
-    foreach name [list F0_B$band K1_B$band K2_B$band KP] {
+    foreach name [list F0_B$band K1_B$band K2_B$band K3_B$band KP] {
         if {![dict exists $params $name]} {
             fail "no parameter $name"
         }
     }
     set u [expr {$vtune - $centre}]
     expr {[dict get $params F0_B$band] + [dict get $params K1_B$band] * $u
-        + [dict get $params K2_B$band] * $u * $u + [dict get $params KP] * ($vdd - $vdd_nominal)}
+        + [dict get $params K2_B$band] * $u * $u + [dict get $params K3_B$band] * $u * $u * $u
+        + [dict get $params KP] * ($vdd - $vdd_nominal)}
 }
 
 # PARAMETER FILE
@@ -91,12 +105,12 @@ proc fit::frequency {params band vtune vdd} {
 # parameters.
 proc fit::write_params {path params comments} {
     variable bands
-    set units {F0 Hz K1 Hz/V K2 Hz/V^2}
+    set units {F0 Hz K1 Hz/V K2 Hz/V^2 K3 Hz/V^3}
     set text ""
     foreach line $comments {
         append text "// $line\n"
     }
-    foreach group {F0 K1 K2} {
+    foreach group {F0 K1 K2 K3} {
         foreach band $bands {
             set name ${group}_B$band
             if {![dict exists $params $name]} {
