@@ -8,6 +8,11 @@ source [file join [file dirname [info script]] lib fit.tcl]
 set fit_vtunes {0.2 0.35 0.8 1.4}
 set check_vtunes {0.5 1.1}
 
+# The lock range starts at 0.5 V, above the peak of every band's tuning curve.
+# Kvco at its floor comes from a point 50 mV below it.
+set lock_floor 0.5
+set lock_below 0.45
+
 proc label {band vtune {vdd {}}} {
     set text [string map {. p} "b${band}_v$vtune"]
     if {$vdd ne ""} {
@@ -112,7 +117,7 @@ osc::main {
     # TUNING POINTS AT THE CORNER'S SUPPLY
     set points {}
     foreach band $fit::bands {
-        foreach vtune [concat $fit_vtunes $check_vtunes] {
+        foreach vtune [concat $fit_vtunes $check_vtunes $lock_below] {
             lappend points [list $band $vtune $vdd]
         }
     }
@@ -122,6 +127,33 @@ osc::main {
         lassign $point band vtune
         osc::figure f_[label $band $vtune]_ghz [expr {$frequency / 1e9}]
     }
+
+    # LOCK RANGE
+    set lock_high {}
+    set lock_kvco {}
+    foreach band $fit::bands {
+        set floor [dict get $measured [fit::key $band $lock_floor $vdd]]
+        set below [dict get $measured [fit::key $band $lock_below $vdd]]
+        set kvco [expr {($floor - $below) / ($lock_floor - $lock_below)}]
+        osc::figure kvco_b${band}_floor_mhz_per_v [expr {$kvco / 1e6}]
+        if {$lock_kvco eq "" || $kvco > $lock_kvco} {
+            set lock_kvco $kvco
+        }
+        if {$lock_high eq "" || $floor > $lock_high} {
+            set lock_high $floor
+        }
+    }
+    set lock_overlap {}
+    foreach band [lrange $fit::bands 0 end-1] {
+        set overlap [expr {[dict get $measured [fit::key [expr {$band + 1}] $lock_floor $vdd]]
+            - [dict get $measured [fit::key $band 1.4 $vdd]]}]
+        if {$lock_overlap eq "" || $overlap < $lock_overlap} {
+            set lock_overlap $overlap
+        }
+    }
+    osc::figure lock_high_ghz [expr {$lock_high / 1e9}]
+    osc::figure lock_overlap_mhz [expr {$lock_overlap / 1e6}]
+    osc::figure lock_kvco_mhz_per_v [expr {$lock_kvco / 1e6}]
 
     # SUPPLY POINTS
     # Pushing is fitted in the band nearest 2.5 GHz at vtune 0.8 V, as the

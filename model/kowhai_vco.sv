@@ -23,12 +23,18 @@ module kowhai_vco (
     localparam real VDD_MIN = 1.62;
     localparam real VDD_MAX = 1.98;
 
+    // Below the lock range the tuning curve may rise with vtune, so a PLL that
+    // settles there has its loop polarity inverted. The model warns and goes on.
+    localparam real VTUNE_LOCK_MIN = 0.5;
+
     localparam real VTUNE_REF = 0.8;
     localparam real VDD_REF = 1.8;
     localparam real PS_PER_S = 1.0e12;
 
     // STATE
     integer range_messages = 0;     // read by testbenches
+    integer lock_messages = 0;      // read by testbenches
+    logic below_lock = 1'b0;
     logic running = 1'b0;
     logic enable_bad = 1'b0, b1_bad = 1'b0, b0_bad = 1'b0;
     logic vtune_bad = 1'b0, vdd_bad = 1'b0;
@@ -64,12 +70,18 @@ module kowhai_vco (
             if (!(vdd >= VDD_MIN && vdd <= VDD_MAX) && !vdd_bad)
                 complain($sformatf("vdd at %g V is outside its range of %g to %g V",
                                    vdd, VDD_MIN, VDD_MAX));
+            if (vtune >= VTUNE_MIN && vtune < VTUNE_LOCK_MIN && !below_lock) begin
+                lock_messages = lock_messages + 1;
+                $warning("kowhai_vco: vtune at %g V is below the lock range from %g V, where Kvco can be positive",
+                         vtune, VTUNE_LOCK_MIN);
+            end
+            below_lock = vtune >= VTUNE_MIN && vtune < VTUNE_LOCK_MIN;
             b1_bad = $isunknown(b1);
             b0_bad = $isunknown(b0);
             vtune_bad = !(vtune >= VTUNE_MIN && vtune <= VTUNE_MAX);
             vdd_bad = !(vdd >= VDD_MIN && vdd <= VDD_MAX);
         end else begin
-            {b1_bad, b0_bad, vtune_bad, vdd_bad} = 4'b0000;
+            {b1_bad, b0_bad, vtune_bad, vdd_bad, below_lock} = 5'b00000;
         end
 
         if (enable === 1'b0) begin

@@ -315,6 +315,36 @@ module tb_kowhai_vco;
                             reference, watch_faults));
         end
 
+        // below the lock range
+        apply(2, 0.8, 1.8);
+        enable = 1'b1;
+        #1;
+        earlier = dut.lock_messages;
+        vtune = 0.3;
+        #1;
+        reference = expected(2, 0.3, 1.8);
+        check("vtune 0.3 V warned once, frequency kept",
+              dut.lock_messages == earlier + 1 && agrees(freq, reference, FREQ_TOLERANCE)
+                  && !all_x(),
+              $sformatf("%0d warnings, freq %.9e Hz against %.9e Hz", dut.lock_messages - earlier, freq,
+                        reference));
+        vtune = 0.25;
+        #1;
+        check("vtune 0.25 V in the same excursion, no second warning", dut.lock_messages == earlier + 1,
+              $sformatf("%0d warnings", dut.lock_messages - earlier));
+        vtune = 0.6;
+        #1;
+        vtune = 0.45;
+        #1;
+        check("a second excursion warns again", dut.lock_messages == earlier + 2,
+              $sformatf("%0d warnings", dut.lock_messages - earlier));
+        vtune = 0.5;
+        #1;
+        vtune = 1.4;
+        #1;
+        check("vtune 0.5 and 1.4 V, no warning", dut.lock_messages == earlier + 2,
+              $sformatf("%0d warnings", dut.lock_messages - earlier));
+
         if (failures > 0)
             $fatal(1, "tb_kowhai_vco: FAIL, %0d of %0d checks failed with %s", failures, checks,
                    `KOWHAI_VCO_PARAMS);

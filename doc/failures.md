@@ -112,3 +112,15 @@ The tail gained a second b0 finger in its schematic while the drawn strip kept o
 ## Switch leakage through the filter resistor
 
 With the 200 kOhm filter the tail's mirror ratio at fast process and 100 C fell from 96.6% to 94.4%, and the fast corner's amplitude by 3%. The finger switches and pull-ups on gt, g0 and g1 were minimum-length devices. At fast process and 100 C their off leakage, about 30 nA, flowed through the filter resistor and raised gt by 6 mV. A copy of the tail bench with those six devices at L = 0.5 um gave 99.0%. Fix: the six devices are drawn at L = 0.5 um, and the p-devices of each bit share one n-well. The ratio at fast process is 99.0% in the tail's own sign-off.
+
+## A quadratic model could not follow the varactor
+
+The model was first planned as a quadratic in vtune, fitted through vtune 0.2, 0.8 and 1.4 V in every band. Against transistor runs at vtune 0.5 and 1.1 V it missed the model row (at most 1%) at the typical corner with 1.076% (band 0, vtune 1.1 V, 1.62 V), and came to 0.990% at slow and 0.994% at fast (`make model-params` at commit 7b866a5, model bench uncommitted). The varactor's tuning curve is S-shaped. In band 0 at typical the frequency rises from 2.722 GHz at vtune 0.2 V to 2.734 GHz at 0.4 V, then falls most steeply near 1.05 V and flattens towards 1.4 V. A quadratic through three points leaves a cubic residual of about 1% at 1.1 V whatever the band.
+
+A circuit fix would need a smaller varactor share of the tank. With 16 varactor fingers a side instead of 18, the residual would shrink by about a tenth, but the highest frequency at slow, 18 MHz above the 2.65 GHz row, would lose most of its margin. This was estimated from the sweep and not run.
+
+Fix: the model gained a cubic term and a fourth fit point at vtune 0.35 V, on the peak of the curve. The model row is met at 0.240% (typical), 0.234% (slow) and 0.169% (fast), with the worst check at band 0, vtune 1.1 V and 1.62 V at typical (`make model-params` at commit 5083de6, model bench uncommitted).
+
+## Kvco changes sign at low vtune
+
+The same runs show that the frequency rises with vtune below a peak near 0.4 V at typical and 0.5 V at slow, in every band. At the fast corner it falls over the whole range. At the low end of the range the varactor's gate swings towards accumulation on its positive half-cycles, and that capacitance falls as vtune rises, faster than inversion adds it. A PLL whose vtune settled in that region would see its loop polarity inverted. The design was not changed for it. The datasheet limits vtune in lock to the range where Kvco is negative at every corner, and the band overlap still covers 2.35 to 2.65 GHz there.
