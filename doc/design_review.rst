@@ -183,3 +183,35 @@ The mends above changed the architecture: the tail gate filter's corner, the cen
      - low
      - None. No row covers band changes.
      - Not run on the drawn blocks. Listed in signoff/pending.
+
+Review of the model change
+--------------------------
+
+The model was planned as a quadratic in vtune fitted through 0.2, 0.8 and 1.4 V, and missed the model row at the typical corner (see the design failures). The change made it a cubic with a fourth fit point at 0.35 V, on the peak of the tuning curve, and proposed that the datasheet hold vtune at 0.5 V or more in lock because Kvco is positive below the peak. One reviewer who had no part in the change was given only the specification, the change and the model bench's transistor frequencies at the three corners. The reviewer ran the model bench at each corner with extra points at 0.25 to 0.45 V, and found no fault in the cubic itself. Its error was at most 0.037% at the extra points, the cubic has no turning point inside 0.2 to 1.4 V other than the peak, and its noise gain of 3.35 on a measurement noise near 1e-6 moves K3 by well under 1%. The reviewer reported the four cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, and present result
+   * - A lock rule that holds only in lock can latch the PLL at the low rail. At slow, band 1, a target of 2.555 GHz has its lock point at 0.558 V and a second, unstable solution at 0.273 V. A loop that starts at vtune 0.2 V lowers vtune and stays there. From a start at 0.2 V every target between f(0.2) and f(0.5) of the chosen band latches, 15 to 22 MHz a band at slow.
+     - high
+     - The datasheet requires vtune to be preset to about 0.8 V before the loop closes and held at 0.5 V or more whenever the loop runs, and the band select to choose the band whose lock point lies nearest mid-range. The model warns once for each excursion below 0.5 V.
+     - ``make model-test``: the checks "vtune 0.3 V warned once" and "a second excursion warns again" pass at every corner's parameters. No PLL-level run was made.
+   * - Nothing checked that the bands still cover 2.35 to 2.65 GHz over the 0.5 to 1.4 V lock range.
+     - medium
+     - The model bench prints the lock range's top (lock_high), the least overlap of adjacent bands over it (lock_overlap) and the greatest Kvco at its floor from runs at 0.45 and 0.5 V (lock_kvco). Three project rows hold them at every corner. The bottom of the range is band 3 at 1.4 V, which cover_low already holds.
+     - Rows lock_high (at least 2.65 GHz), lock_overlap (at least 0) and lock_kvco (at most 0). At typical, 2.726 GHz, 105 MHz and -74 MHz/V (model bench at commit 8f516ac).
+   * - The peak positions were misstated. The curves peak at 0.36 V (typical), 0.42 V (slow) and 0.22 V (fast), not at 0.4 and 0.5 V, and at fast Kvco is slightly positive at 0.2 V.
+     - low
+     - The datasheet quotes the measured peaks from the 0.05 V sweep.
+     - ``make tune-sweep``.
+   * - The spread of Kvco over the lock range, 2.4 to 4.1 to 1 by corner, is not stated, and the model's slope near 1.4 V is about 12% steeper than the transistors' at 1.3 V.
+     - low
+     - The datasheet gives Kvco at the ends of the lock range at every corner, from the transistors and from the model.
+     - ``make tune-sweep``.
+
+The reviewer did not check the peak positions and the lock range at the crossings or under mismatch, vtune below 0.2 V, or a lock held across a temperature drift.
