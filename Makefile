@@ -89,7 +89,10 @@ model-test:
 # DATASHEET SWEEPS
 # Run once for the datasheet and doc/sweeps.md and not judged in CI. Each
 # writes its runs under build/sweeps/NAME/ and its tables to results.md there,
-# with the commit and the changed files it ran from in run.txt.
+# with the commit and the changed files it ran from in run.txt. signoff sim
+# also exits with 1 when a locked row that shares the runs misses, so its
+# status is kept in time.txt and the summary script judges it.
+.PHONY: tune-sweep oxide-mismatch vtune-max sweeps plots
 SWEEPS := sweeps/tuning.toml
 SWEEP_SOURCES := cells benches/fixture.spice benches/lib/osc.tcl $(SWEEPS) signoff/kowhai_tank.limits.toml \
 	scripts/sweep_lib.tcl scripts/sweep_stamp.tcl
@@ -108,10 +111,102 @@ tune-sweep:
 		'$(TUNE_SIM)'
 	for corner in typical slow fast; do \
 		/usr/bin/time -a -o build/sweeps/tune/time.txt -f "$$corner %x %e %U %S" \
-			$(TUNE_SIM) >build/sweeps/tune/$$corner.log 2>&1; \
+			$(TUNE_SIM) >build/sweeps/tune/$$corner.log 2>&1 || true; \
 	done
 	tclsh scripts/sweep_tune.tcl --out build/sweeps/tune --corners typical,slow,fast --vtune $(TUNE_VTUNES) \
-		--model model --results build/sweeps/tune/results.md --csv build/sweeps/tune/tuning.csv
+		--lock 0.5 --model model --results build/sweeps/tune/results.md --csv build/sweeps/tune/tuning.csv
+
+# Pair and varactor oxide under 100 mismatch samples at fast process, band 3
+# and vtune 1.4 V, at the corner's own 100 C and at 0 C
+OXIDE_SIM := $(SIGNOFF) sim $(SWEEPS) swing --corner fast --at band=3 --at vtune=1.4 --samples 100 -j 2
+oxide-mismatch:
+	rm -rf build/sweeps/oxide
+	mkdir -p build/sweeps/oxide
+	tclsh scripts/sweep_stamp.tcl build/sweeps/oxide/run.txt \
+		"$(SWEEP_SOURCES) benches/swing.sp benches/post/swing.tcl benches/post/oxide_parts.tcl scripts/sweep_oxide.tcl" \
+		'$(OXIDE_SIM) --out build/sweeps/oxide/fast' '$(OXIDE_SIM) --at temp=0 --out build/sweeps/oxide/fast_cold'
+	/usr/bin/time -a -o build/sweeps/oxide/time.txt -f "fast %x %e %U %S" \
+		$(OXIDE_SIM) --out build/sweeps/oxide/fast >build/sweeps/oxide/fast.log 2>&1 || true
+	/usr/bin/time -a -o build/sweeps/oxide/time.txt -f "fast_cold %x %e %U %S" \
+		$(OXIDE_SIM) --at temp=0 --out build/sweeps/oxide/fast_cold >build/sweeps/oxide/fast_cold.log 2>&1 || true
+	tclsh scripts/sweep_oxide.tcl --out build/sweeps/oxide --runs fast,fast_cold --corner fast --samples 100 \
+		--limit 1.98 --results build/sweeps/oxide/results.md --csv build/sweeps/oxide/samples.csv
+
+# Gate oxide with vtune driven past its range to either rail, as a charge pump
+# may drive it while the loop acquires, at fast process, 1.98 V and 0 C
+VTUNE_MAX_VTUNES := 0,1.4,1.45,1.5,1.55,1.6,1.65,1.7,1.75,1.8,1.85,1.9,1.95,1.98
+VTUNE_MAX_SIM := $(SIGNOFF) sim $(SWEEPS) swing --corner fast --at temp=0 --at band=0,3 --at vtune=$(VTUNE_MAX_VTUNES) \
+	--samples 0 -j 2 --out build/sweeps/vtune_max/fast_cold
+vtune-max:
+	rm -rf build/sweeps/vtune_max
+	mkdir -p build/sweeps/vtune_max
+	tclsh scripts/sweep_stamp.tcl build/sweeps/vtune_max/run.txt \
+		"$(SWEEP_SOURCES) benches/swing.sp benches/post/swing.tcl benches/post/oxide_parts.tcl scripts/sweep_vtune_max.tcl" \
+		'$(VTUNE_MAX_SIM)'
+	/usr/bin/time -a -o build/sweeps/vtune_max/time.txt -f "fast_cold %x %e %U %S" \
+		$(VTUNE_MAX_SIM) >build/sweeps/vtune_max/fast_cold.log 2>&1 || true
+	tclsh scripts/sweep_vtune_max.tcl --out build/sweeps/vtune_max --run fast_cold --corner fast --bands 0,3 \
+		--vtune $(VTUNE_MAX_VTUNES) --start 1.4 --limit 1.98 \
+		--results build/sweeps/vtune_max/results.md --csv build/sweeps/vtune_max/points.csv
+
+sweeps: tune-sweep oxide-mismatch vtune-max
+
+# Plots for doc/sweeps.md: the tuning curves from make tune-sweep, the buffer
+# waveform of a run made here, and the drawn pair and tank placed side by side
+# in a folder of their own
+PLOTS := build/sweeps/plots
+BUFFER_SIM := $(SIGNOFF) sim $(SWEEPS) buffer_wave --corner typical --at band=1 --at vtune=0.8 --samples 0 -j 1 \
+	--out $(PLOTS)/buffer
+plots:
+	rm -rf $(PLOTS)
+	mkdir -p $(PLOTS)/core
+	tclsh scripts/sweep_stamp.tcl $(PLOTS)/run.txt \
+		"$(SWEEP_SOURCES) benches/buffer_wave.sp benches/post/buffer_wave.tcl scripts/sweep_plots.tcl \
+		scripts/plot_tuning.gp scripts/plot_buffer.gp scripts/core_layout.tcl scripts/write_gds.tcl \
+		scripts/layout_png.py layout" '$(BUFFER_SIM)'
+	$(BUFFER_SIM) >$(PLOTS)/buffer.log 2>&1 || (cat $(PLOTS)/buffer.log; exit 1)
+	tclsh scripts/sweep_plots.tcl --tuning build/sweeps/tune --buffer $(PLOTS)/buffer --out $(PLOTS)
+	gnuplot -e "folder='$(PLOTS)'; png='doc/plot_tuning.png'" scripts/plot_tuning.gp
+	gnuplot -e "folder='$(PLOTS)'; png='doc/plot_buffer.png'" scripts/plot_buffer.gp
+	cp build/layout/*.mag $(PLOTS)/core/
+	(cd $(PLOTS)/core && $(MAGIC) ../../../../scripts/core_layout.tcl </dev/null) || exit 1
+	(cd $(PLOTS)/core && BLOCK=core $(MAGIC) ../../../../scripts/write_gds.tcl </dev/null) || exit 1
+	klayout -zz -r scripts/layout_png.py -rd gds=$(PLOTS)/core/core.gds \
+		-rd png=doc/plot_core.png -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+
+# JITTER BUDGET
+# doc/jitter.md and doc/plot_phase_noise.png are written from the runs under
+# build/jitter, which jitter-runs and pushing-ends make (about 21 min of CPU)
+# and stamp with their command and commit.
+.PHONY: jitter jitter-runs pushing-ends
+JITTER := tclsh scripts/jitter_budget.tcl
+JITTER_SOURCES := cells layout benches/fixture.spice benches/lib/osc.tcl signoff/kowhai_tank.limits.toml
+JITTER_PNOISE = $(SIGNOFF) sim $(CONFIG) pnoise --corner $$corner --out build/jitter/pnoise_$$corner -j 2
+JITTER_FLICKER := $(SIGNOFF) sim sweeps/jitter.toml flicker --corner typical,slow,fast \
+	--at band=0,1,2,3 --at vtune=0.2,0.8,1.4 --out build/jitter/flicker -j 2
+JITTER_PUSHING := $(SIGNOFF) sim sweeps/jitter.toml pushing --corner typical,slow,fast \
+	--at vtune=0.2,0.8,1.4 --out build/jitter/pushing -j 2
+
+jitter-runs: pushing-ends
+	for corner in typical slow fast; do \
+		$(JITTER_PNOISE) || exit 1; \
+		$(JITTER) stamp build/jitter/pnoise_$$corner "$(JITTER_PNOISE)" $(JITTER_SOURCES) $(CONFIG) \
+			benches/pnoise.tcl benches/pnoise_open.sp benches/pnoise_loop.sp benches/post/pnoise.tcl || exit 1; \
+	done
+	$(JITTER_FLICKER)
+	$(JITTER) stamp build/jitter/flicker "$(JITTER_FLICKER)" $(JITTER_SOURCES) sweeps/jitter.toml \
+		benches/pnoise_flicker.sp
+
+# Pushing over 1.62 to 1.98 V in every band at both tuning ends and mid tuning
+pushing-ends:
+	$(JITTER_PUSHING)
+	$(JITTER) stamp build/jitter/pushing "$(JITTER_PUSHING)" $(JITTER_SOURCES) sweeps/jitter.toml \
+		benches/pushing.sp benches/post/pushing.tcl
+	$(JITTER) pushing build/jitter
+
+jitter:
+	$(JITTER) budget build/jitter doc/jitter.md build/jitter/plot
+	gnuplot -e "folder='build/jitter/plot'" scripts/plot_phase_noise.gp
 
 pending:
 	@cat signoff/pending
