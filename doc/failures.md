@@ -124,3 +124,13 @@ Fix: the model gained a cubic term and a fourth fit point at vtune 0.35 V, on th
 ## Kvco changes sign at low vtune
 
 The same runs show that the frequency rises with vtune below a peak near 0.4 V at typical and 0.5 V at slow, in every band. At the fast corner it falls over the whole range. At the low end of the range the varactor's gate swings towards accumulation on its positive half-cycles, and that capacitance falls as vtune rises, faster than inversion adds it. A PLL whose vtune settled in that region would see its loop polarity inverted. The design was not changed for it. The datasheet limits vtune in lock to the range where Kvco is negative at every corner, and the band overlap still covers 2.35 to 2.65 GHz there.
+
+## Varactor oxide under 100 mismatch samples
+
+The sign-off holds the varactor oxide at fast process, 1.98 V and 0 C with 10 mismatch samples, and met it at 1.968 V. The datasheet's longer run (`make oxide-mismatch` at commit d3b9577, band 3, vtune 1.4 V) took 100 samples there. Five of them put the varactor oxide over 1.98 V, the worst at 1.988 V, with a mean of 1.954 V and a sigma of 13.0 mV. Samples 1 to 10 are the sign-off's own and reproduce its 1.968 V, so the short run cannot see the miss. At the fast corner's own 100 C all 100 samples stay under 1.945 V.
+
+The oxide is vtune plus the tank's negative peak, and the spread comes from the tail current through the mirror's mismatch. Bringing the worst sample under 1.98 V needs about 20 mV less amplitude at fast process and 0 C, about 4%. The slow, hot corner has 6% of amplitude margin over its 0.40 V row, so a plain cut in tail current would take most of it. The design was not changed, and the case stands in signoff/pending.
+
+## No margin above vtune 1.4 V
+
+The highest vtune that keeps every gate oxide at or under 1.98 V at fast process, 1.98 V and 0 C is 1.40 V (`make vtune-max` at commit 35cf8bb). Band 3 crosses 1.98 V near 1.425 V and band 0 near 1.467 V, and the varactor oxide rises about 1 V for each volt of vtune, to 2.53 V at the 1.98 V rail. A charge pump that reaches its rail while the loop acquires would overstress the varactors. The datasheet rates vtune at 1.40 V absolute maximum, so the PLL must clamp it there. The design was not changed for it.
