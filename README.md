@@ -2,6 +2,8 @@
 
 kowhai-tank is a 2.5 GHz differential LC VCO, delivered as hard IP on SKY130, for the clock PLL of a 5 Gb/s serial-link transceiver. The core is an all-PMOS common-source transformer-feedback pair: each drain sits on one end of the transformer primary, whose centre tap is grounded, and each gate on the matching end of the secondary. The drains idle at 0 V and swing about 0.5 V either side of ground. A pfet_01v8 varactor pair and a 2-bit cap_mim_m3_1 bank tune four overlapping bands, and an AC-coupled common-source buffer drives the divider.
 
+The datasheet is doc/datasheet.md.
+
 ```
             vdd
              |
@@ -52,7 +54,7 @@ All figures are from one `signoff run signoff/kowhai_tank.toml` at commit 405861
 | Phase noise at 1 MHz, estimate | -114.36 dBc/Hz | at most -108 dBc/Hz | pnoise | typical, band 0, vtune 1.4 V |
 | Phase noise at 1 MHz, typical, estimate | -114.36 dBc/Hz | at most -114 dBc/Hz (stretch) | pnoise | typical, band 0, vtune 1.4 V |
 | Drain-source and junction peak of the pair | 1.783 V | reported only | swing | every grid point |
-| Model against transistors | not built | at most 1% | model | |
+| Model against transistors | 0.240% | at most 1% | model | typical, band 0, vtune 1.1 V, 1.62 V (make model-params at 7c55115) |
 
 The project's own rows in the same run:
 
@@ -123,6 +125,24 @@ It leaves out flicker upconversion. At typical, band 0:
 
 At vtune 1.4 V the frequency moves by -845 MHz/V of tail gate voltage. The tail current sets the amplitude, and the amplitude the varactors' mean capacitance, which is most sensitive at the tuning ends. The tail gate carries 1.5 nV/rtHz at 1 MHz behind its 27 kHz filter. The Leeson term and the two tail terms set the worst point, which meets the -114 dBc/Hz stretch by 0.36 dB. Over all 36 points the estimate lies between -118.8 and -114.4 dBc/Hz.
 
+### Model
+
+model/kowhai_vco.sv is a real-number SystemVerilog model of the VCO for the PLL's simulations. In band b it runs at
+
+    f = F0[b] + K1[b] u + K2[b] u^2 + K3[b] u^3 + KP (vdd - 1.8),   u = vtune - 0.8 V
+
+and gives out_p and out_n as edges at that frequency and the frequency as a real. vtune outside 0.2 to 1.4 V, vdd outside 1.62 to 1.98 V, or an X or Z on enable, b1 or b0 gives a message and X outputs. vtune below 0.5 V gives a warning, once an excursion, since the tuning curve can rise with vtune there.
+
+The model bench (benches/model.tcl) simulates the transistors at each corner at vtune 0.2, 0.35, 0.8 and 1.4 V in every band, and at 1.62 and 1.98 V in the band nearest 2.5 GHz at vtune 0.8 V, and fits the cubic and KP. It then runs the model in Icarus at vtune 0.5 and 1.1 V in every band and at one supply point two bands away, and compares with transistor runs there. A quadratic through three points missed the model row by 0.08% (see doc/failures.md). `make model-params` writes each corner's fit to model/params/CORNER.svh.
+
+| Corner | Worst check | Where | Lock range top | Least overlap over 0.5 to 1.4 V | Greatest Kvco at 0.5 V |
+|---|---|---|---|---|---|
+| typical | 0.240% | band 0, vtune 1.1 V, 1.62 V | 2.726 GHz | 105.0 MHz | -74 MHz/V |
+| slow | 0.234% | band 2, vtune 1.1 V | 2.690 GHz | 91.3 MHz | -33 MHz/V |
+| fast | 0.169% | band 0, vtune 1.1 V, 1.62 V | 2.732 GHz | 105.1 MHz | -140 MHz/V |
+
+These are from `make model-params` at commit 7c55115. The last three columns are the project's rows lock_high, lock_overlap and lock_kvco. Below about 0.42 V the tuning curve rises with vtune (0.36 V at typical, 0.42 V at slow, 0.22 V at fast), so the datasheet holds vtune between 0.5 and 1.4 V while the loop runs, and the rows check that the bands still cover the window there. Kvco at the floor is the slope between runs at 0.45 and 0.5 V.
+
 ## Use
 
 The VCO at the typical corner, printing the frequency, amplitude and power of every band and the buffer swing in band 1 at vtune 0.8 V:
@@ -139,13 +159,21 @@ Draw, extract and merge the blocks, and plot them:
     make extract
     make layout-png
 
-`make signoff` runs the sign-off of every configuration in signoff/, which CI runs on every landing after `make test`, `make model-test` and `make extract`. `make model-params` runs the model bench at the three corners and writes the fitted parameters to model/params/CORNER.svh for the PLL's simulations. `make crossings` runs the crossings outside the three corners once, for doc/crossings.md.
+`make signoff` runs the sign-off of every configuration in signoff/, which CI runs on every landing after `make test`, `make model-test` and `make extract`. `make model-params` runs the model bench at the three corners and writes the fitted parameters to model/params/CORNER.svh for the PLL's simulations. The datasheet (doc/datasheet.md) takes its longer runs from make targets outside CI, each of which records its command and commit with its results:
+
+| Target | Runs | Results |
+|---|---|---|
+| `make tune-sweep` | frequency against vtune at 0.05 V steps in every band at the three corners, and the model at the same points | doc/sweeps.md |
+| `make oxide-mismatch` | pair and varactor oxide under 100 mismatch samples at fast process, 100 C and 0 C | doc/sweeps.md |
+| `make vtune-max` | gate oxide with vtune from 1.4 V up to 1.98 V and at 0 V | doc/sweeps.md |
+| `make plots` | doc/plot_tuning.png, doc/plot_buffer.png and doc/plot_core.png | doc/sweeps.md |
+| `make jitter-runs`, `make jitter` | pnoise at the three corners, noise spectra and pushing at the tuning ends, then the jitter budget and doc/plot_phase_noise.png | doc/jitter.md | `make crossings` runs the crossings outside the three corners once, for doc/crossings.md.
 
 ## Tools
 
-The project needs `signoff`, its sign-off command, besides ngspice, Magic, netgen, KLayout (with its Python module for the plots), the sky130A kit under `$PDK_ROOT`, Tcl 8.6, make and patch. The last line of a `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. While rows or parts stand in `signoff/pending`, a run ends SIGNOFF OPEN at best.
+The project needs `signoff`, its sign-off command, besides ngspice, Magic, netgen, KLayout (with its Python module for the layout plots), Icarus Verilog, the sky130A kit under `$PDK_ROOT`, Tcl 8.6, make and patch. The datasheet's plots also need gnuplot (Debian's gnuplot-nox), which CI does not use. The last line of a `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. While rows or parts stand in `signoff/pending`, a run ends SIGNOFF OPEN at best.
 
-The sign-off run of commit 4058619 took 9 min 49 s of wall time on 8 cores and 57.2 min of CPU (`/usr/bin/time`). The extracted netlists are simulated with their parallel fingers merged into one instance with m and mult (scripts/merge_fingers.tcl), one ngspice thread a run. By the runs' file times, the swing grid took about 16 min of CPU, the supply ramps 16 min (the longest single run, 5.5 min, since the tail gate filter must settle first), pnoise 12 min and the kick runs 8 min. One extracted kick run (`signoff sim signoff/kowhai_tank.toml startup --corner typical --at band=3 --at vtune=1.4 -j 1`) took 18.4 s of wall time and 18.7 s of CPU.
+The sign-off run of commit 4058619 took 9 min 49 s of wall time on 8 cores and 57.2 min of CPU (`/usr/bin/time`). The extracted netlists are simulated with their parallel fingers merged into one instance with m and mult (scripts/merge_fingers.tcl), one ngspice thread a run. By the runs' file times, the swing grid took about 16 min of CPU, the supply ramps 16 min (the longest single run, 5.5 min, since the tail gate filter must settle first), pnoise 12 min and the kick runs 8 min. One extracted kick run (`signoff sim signoff/kowhai_tank.toml startup --corner typical --at band=3 --at vtune=1.4 -j 1`) took 18.4 s of wall time and 18.7 s of CPU. The model bench runs 27 transistor points and one Icarus run a corner. `make model-params` at commit 7c55115, the model bench at the three corners with -j 3, took 3 min 26 s of wall time and 9.7 min of CPU (`time`), about 3.2 min of CPU a corner.
 
 ## Layout of the repository
 
@@ -155,7 +183,8 @@ The sign-off run of commit 4058619 took 9 min 49 s of wall time on 8 cores and 5
 | layout/ | Magic Tcl scripts that draw pair, tail, tank and buffer |
 | benches/ | ngspice decks, the shared fixture, the phase-noise command and the Tcl measurement code (lib/, post/) |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
-| sweeps/ | the configuration of the crossings |
-| scripts/ | the finger merge and the layout plots |
+| model/ | the real-number SystemVerilog model, its testbench and point driver, and the fitted parameters of each corner (params/, written by make model-params) |
+| sweeps/ | the configurations of the crossings and of the datasheet's sweeps |
+| scripts/ | the finger merge, the parameter copy, the sweeps' summaries, the jitter budget and the plots |
 | tests/ | tests of the measurement code, their generated inputs (cases/) and the planted faults (faults/) |
-| doc/ | design review, design failures, crossings and layout plots |
+| doc/ | datasheet, jitter budget, sweeps, design review, design failures, crossings and plots |

@@ -31,7 +31,7 @@ Kvco is in MHz/V. The transistor runs are from `make tune-sweep` at commit 7b866
 
 The frequency does not fall with vtune everywhere. At the typical and slow corners every band rises from 0.2 V to a peak at 0.36 V (typical) and 0.42 V (slow), with Kvco of +93 to +196 MHz/V at the bottom. At the fast corner the peak is at 0.22 V, inside the range, and Kvco between 0.20 and 0.25 V is only -5 to -8 MHz/V. Below the peak the loop's feedback changes sign. A loop that pulls vtune below the peak while it acquires drives it on towards the low rail and stays there, and at the slow corner the slope is still only -1 to -4 MHz/V between 0.40 and 0.45 V.
 
-The datasheet must state this as a hazard for the PLL. Kvco is positive below 0.36 V at typical, 0.42 V at slow and 0.22 V at fast, and every segment at every corner falls only from 0.40 V up. The lock range is 0.5 to 1.4 V, with vtune preset near 0.8 V before the loop closes. Over the lock range the bands still cover the specification's 2.35 to 2.65 GHz with overlap to spare:
+The datasheet gives this as a hazard for the PLL. Kvco is positive below 0.36 V at typical, 0.42 V at slow and 0.22 V at fast, and every segment at every corner falls only from 0.40 V up. The lock range is 0.5 to 1.4 V, with vtune preset near 0.8 V before the loop closes. Over the lock range the bands still cover the specification's 2.35 to 2.65 GHz with overlap to spare:
 
 | Corner | Lowest (GHz) | Highest (GHz) | Least overlap (MHz) | Flattest Kvco (MHz/V) | Steepest Kvco (MHz/V) |
 |---|---|---|---|---|---|
