@@ -50,6 +50,27 @@ proc sweep::write {path text} {
     file rename -force $path.new $path
 }
 
+# The failures as a list under their heading, or the given sentence when there
+# are none
+proc sweep::failure_list {failures none} {
+    if {![llength $failures]} {
+        return "$none\n"
+    }
+    set text "Failures:\n\n"
+    foreach failure $failures {
+        append text "- $failure\n"
+    }
+    return $text
+}
+
+# Writes the results and fails when any point did
+proc sweep::finish {path text failures} {
+    write $path $text
+    if {[llength $failures]} {
+        fail "[llength $failures] failures, listed in $path"
+    }
+}
+
 # POST LOGS
 
 # A post log holds the post script's figures ("name = number") and, on the

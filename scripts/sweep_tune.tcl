@@ -322,22 +322,12 @@ sweep::main {
     append text \n
 
     # FAILURES
-    if {[llength $failures]} {
-        append text "Failures:\n\n"
-        foreach failure $failures {
-            append text "- $failure\n"
-        }
-    } else {
-        append text "Every transistor and model point has its frequency.\n"
-    }
+    append text [sweep::failure_list $failures "Every transistor and model point has its frequency."]
     append text \n
 
     # RUN
     append text "### Tuning run\n\n"
     append text [sweep::run_section $record $times]
     append text "\nThe points are in [dict get $options csv].\n"
-    sweep::write [dict get $options results] $text
-    if {[llength $failures]} {
-        sweep::fail "[llength $failures] failures, listed in [dict get $options results]"
-    }
+    sweep::finish [dict get $options results] $text $failures
 }

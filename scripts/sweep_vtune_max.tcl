@@ -179,19 +179,9 @@ sweep::main {
         }
         append text \n
     }
-    if {[llength $failures]} {
-        append text "Failures:\n\n"
-        foreach failure $failures {
-            append text "- $failure\n"
-        }
-    } else {
-        append text "Every run has its oxide figures.\n"
-    }
+    append text [sweep::failure_list $failures "Every run has its oxide figures."]
     append text "\n### Tuning voltage run\n\n"
     append text [sweep::run_section $record $times]
     append text "\nThe points are in [dict get $options csv].\n"
-    sweep::write [dict get $options results] $text
-    if {[llength $failures]} {
-        sweep::fail "[llength $failures] failures, listed in [dict get $options results]"
-    }
+    sweep::finish [dict get $options results] $text $failures
 }
