@@ -37,7 +37,7 @@ The tail gate filter (200 kOhm, 29 pF, a time constant of 5.8 us) takes about 30
 
 ## Results
 
-All figures are from one `signoff run signoff/kowhai_tank.toml` at commit 4058619, with pair, tail, tank and buffer from their extractions, at the three corners of the locked limits: typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 100 C, low R and C). The worst value over each row's grid is given.
+All figures are from `.ci/run` in a clean clone at commit f0b56db, whose `signoff run signoff/kowhai_tank.toml` simulated pair, tail, tank and buffer from their extractions and gate_bias from its schematic, at the three corners of the locked limits: typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 100 C, low R and C). The worst value over each row's grid is given. signoff marks every row 'met on the schematic', since gate_bias is not drawn. The circuit figures are the same as in the sign-off run at commit 4058619, since the circuits have not changed.
 
 | Row | Worst | Limit | Bench | Where |
 |---|---|---|---|---|
@@ -54,7 +54,7 @@ All figures are from one `signoff run signoff/kowhai_tank.toml` at commit 405861
 | Phase noise at 1 MHz, estimate | -114.36 dBc/Hz | at most -108 dBc/Hz | pnoise | typical, band 0, vtune 1.4 V |
 | Phase noise at 1 MHz, typical, estimate | -114.36 dBc/Hz | at most -114 dBc/Hz (stretch) | pnoise | typical, band 0, vtune 1.4 V |
 | Drain-source and junction peak of the pair | 1.783 V | reported only | swing | every grid point |
-| Model against transistors | 0.240% | at most 1% | model | typical, band 0, vtune 1.1 V, 1.62 V (make model-params at 7c55115) |
+| Model against transistors | 0.240% | at most 1% | model | typical, band 0, vtune 1.1 V, 1.62 V |
 
 The project's own rows in the same run:
 
@@ -77,10 +77,13 @@ The project's own rows in the same run:
 | Amplitude after a 1 us supply ramp, no kick | 0.547 V | at least 0.3 V | slow |
 | Open-loop peaks between 1.5 and 4.5 GHz | exactly 1 | exactly 1 | every band and vtune |
 | Secondary resonance | 4.563 GHz | at least 4.5 GHz | slow, band 3, vtune 0.2 V |
+| Highest frequency at vtune 0.5 V, the lock range's floor | 2.690 GHz | at least 2.65 GHz | slow, band 0 |
+| Least overlap of adjacent bands over vtune 0.5 to 1.4 V | 91.3 MHz | at least 0 | slow |
+| Greatest Kvco at vtune 0.5 V | -33 MHz/V | at most 0 | slow, band 3 |
 
-The planted circuit fault (tests/faults/secondary_polarity.patch, the secondary wound in phase with the primary) is caught by the amplitude row at 2e-14 V. The run ended SIGNOFF OPEN, on the model row alone, which is not built and stands in signoff/pending.
+The planted circuit faults are both caught. The secondary wound in phase with the primary (tests/faults/secondary_polarity.patch) fails the amplitude row at 1.8e-14 V. Bank bit 1 built from bit 0's MIM unit in schematic and layout alike (tests/faults/bank_bit1_unit.patch, rebuilt by `make extract` in the copy) moves the band steps that the model fits and fails cover_low at 2.405 GHz at fast. The run ended SIGNOFF PASS for kowhai_tank and for each drawn block. The project's own open items, listed in signoff/pending, are not rows of the run.
 
-The drawn blocks are signed off on their own in the same way (`signoff run signoff/BLOCK.toml`: DRC, LVS, extraction and one row each), all SIGNOFF PASS at commit 4058619:
+The drawn blocks are signed off on their own in the same way (`signoff run signoff/BLOCK.toml`: DRC, LVS, extraction and one row each), all SIGNOFF PASS in the same CI run:
 
 | Block | Row | Worst | Limit | Area |
 |---|---|---|---|---|
@@ -141,7 +144,7 @@ The model bench (benches/model.tcl) simulates the transistors at each corner at 
 | slow | 0.234% | band 2, vtune 1.1 V | 2.690 GHz | 91.3 MHz | -33 MHz/V |
 | fast | 0.169% | band 0, vtune 1.1 V, 1.62 V | 2.732 GHz | 105.1 MHz | -140 MHz/V |
 
-These are from `make model-params` at commit 7c55115. The last three columns are the project's rows lock_high, lock_overlap and lock_kvco. Below about 0.42 V the tuning curve rises with vtune (0.36 V at typical, 0.42 V at slow, 0.22 V at fast), so the datasheet holds vtune between 0.5 and 1.4 V while the loop runs, and the rows check that the bands still cover the window there. Kvco at the floor is the slope between runs at 0.45 and 0.5 V.
+These are from the CI run at f0b56db, and `make model-params` at commit 7c55115 gave the same. The last three columns are the project's rows lock_high, lock_overlap and lock_kvco. Below about 0.42 V the tuning curve rises with vtune (0.36 V at typical, 0.42 V at slow, 0.22 V at fast), so the datasheet holds vtune between 0.5 and 1.4 V while the loop runs, and the rows check that the bands still cover the window there. Kvco at the floor is the slope between runs at 0.45 and 0.5 V.
 
 ## Use
 
@@ -173,7 +176,7 @@ Draw, extract and merge the blocks, and plot them:
 
 The project needs `signoff`, its sign-off command, besides ngspice, Magic, netgen, KLayout (with its Python module for the layout plots), Icarus Verilog, the sky130A kit under `$PDK_ROOT`, Tcl 8.6, make and patch. The datasheet's plots also need gnuplot (Debian's gnuplot-nox), which CI does not use. The last line of a `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. While rows or parts stand in `signoff/pending`, a run ends SIGNOFF OPEN at best.
 
-The sign-off run of commit 4058619 took 9 min 49 s of wall time on 8 cores and 57.2 min of CPU (`/usr/bin/time`). The extracted netlists are simulated with their parallel fingers merged into one instance with m and mult (scripts/merge_fingers.tcl), one ngspice thread a run. By the runs' file times, the swing grid took about 16 min of CPU, the supply ramps 16 min (the longest single run, 5.5 min, since the tail gate filter must settle first), pnoise 12 min and the kick runs 8 min. One extracted kick run (`signoff sim signoff/kowhai_tank.toml startup --corner typical --at band=3 --at vtune=1.4 -j 1`) took 18.4 s of wall time and 18.7 s of CPU. The model bench runs 27 transistor points and one Icarus run a corner. `make model-params` at commit 7c55115, the model bench at the three corners with -j 3, took 3 min 26 s of wall time and 9.7 min of CPU (`time`), about 3.2 min of CPU a corner.
+The whole `.ci/run` of commit f0b56db in a clean clone took 12 min 53 s of wall time on 8 cores and 80.8 min of CPU (`/usr/bin/time`), of which the faults took 72 s of wall time. The sign-off run of commit 4058619, before the model bench and the second fault, took 9 min 49 s and 57.2 min of CPU. The extracted netlists are simulated with their parallel fingers merged into one instance with m and mult (scripts/merge_fingers.tcl), one ngspice thread a run. By the runs' file times, the swing grid took about 16 min of CPU, the supply ramps 16 min (the longest single run, 5.5 min, since the tail gate filter must settle first), pnoise 12 min and the kick runs 8 min. One extracted kick run (`signoff sim signoff/kowhai_tank.toml startup --corner typical --at band=3 --at vtune=1.4 -j 1`) took 18.4 s of wall time and 18.7 s of CPU. The model bench runs 27 transistor points and one Icarus run a corner. `make model-params` at commit 7c55115, the model bench at the three corners with -j 3, took 3 min 26 s of wall time and 9.7 min of CPU (`time`), about 3.2 min of CPU a corner.
 
 ## Layout of the repository
 

@@ -77,7 +77,7 @@ No gate oxide may see more than 1.98 V. The varactor oxide is vtune plus the tan
 
 ## Results
 
-The figures below are from the sign-off run at commit 4058619 (`signoff run signoff/kowhai_tank.toml`) at the three corners of the locked limits: typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 100 C, low R and C). Pair, tail, tank and buffer are simulated from their extracted netlists and gate_bias from its schematic. The circuits have not changed since that run. The model and lock rows come from the model bench in `make model-params` at commit 7c55115 on the same netlists. The worst value over each row's grid is given.
+The figures below are from the sign-off in CI at commit f0b56db (`.ci/run` in a clean clone, whose `signoff run signoff/kowhai_tank.toml` ended SIGNOFF PASS) at the three corners of the locked limits: typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 100 C, low R and C). Pair, tail, tank and buffer are simulated from their extracted netlists and gate_bias from its schematic, so signoff marks the rows 'met on the schematic'. The figures are the same as in the sign-off run at commit 4058619, since the circuits have not changed, and the model bench's figures are the same as in `make model-params` at commit 7c55115. The worst value over each row's grid is given.
 
 | Parameter | Worst | Limit | Bench | Corner and point |
 |---|---|---|---|---|
@@ -123,7 +123,7 @@ At the typical corner, from the same sign-off run (vco at vtune 0.8 V, tune at 0
 
 ### Buffer output
 
-At typical, band 1 and vtune 0.8 V, each output gives about 1.1 Vpp into its 50 fF load about a 1.0 V common mode, and 1.9 Vpp differential (`make plots` at commit 35cf8bb).
+At typical, band 1 and vtune 0.8 V (buffer_wave bench of the datasheet's sweeps, not a sign-off row), each output gives about 1.1 Vpp into its 50 fF load about a 1.0 V common mode, and 1.9 Vpp differential (`make plots` at commit 35cf8bb).
 
 ![Buffer output](plot_buffer.png)
 
@@ -174,7 +174,7 @@ The bench checks the model in Icarus against transistor runs at vtune 0.5 and 1.
 
 ## Phase noise and jitter
 
-ngspice has no periodic noise analysis, so the phase noise is an estimate. It is the power sum of Leeson's relation (loaded Q from open-loop AC, the drain noise from .noise and the amplitude from a transient) and four bias-node terms, each a node's noise density from .noise times the frequency's sensitivity to that node. At the worst point, typical, band 0, vtune 1.4 V, it gives -114.36 dBc/Hz at 1 MHz (pnoise in the sign-off run at commit 4058619). The estimate omits flicker upconversion, which the jitter budget sizes separately.
+ngspice has no periodic noise analysis, so the phase noise is an estimate. It is the power sum of Leeson's relation (loaded Q from open-loop AC, the drain noise from .noise and the amplitude from a transient) and four bias-node terms, each a node's noise density from .noise times the frequency's sensitivity to that node. At the worst point, typical, band 0, vtune 1.4 V, it gives -114.36 dBc/Hz at 1 MHz (pnoise in the CI run at commit f0b56db). The estimate omits flicker upconversion, which the jitter budget sizes separately.
 
 ![Phase noise against offset](plot_phase_noise.png)
 
@@ -199,7 +199,7 @@ The link's architecture gives the VCO a random-jitter share of 1 ps rms, 0.005 U
 
 ## Layout
 
-Pair, tail, tank and buffer are drawn in Magic from the kit's device generators (layout/*.tcl), with zero DRC errors and an LVS match in each block's own sign-off at commit 4058619. The blocks are not yet assembled into one cell, and the transformer is not drawn.
+Pair, tail, tank and buffer are drawn in Magic from the kit's device generators (layout/*.tcl), with zero DRC errors and an LVS match in each block's own sign-off in the CI run at commit f0b56db. The blocks are not yet assembled into one cell, and the transformer is not drawn.
 
 | Block | Area (um2) | Row of the block's own sign-off | Worst |
 |---|---|---|---|
