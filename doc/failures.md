@@ -129,7 +129,12 @@ The same runs show that the frequency rises with vtune below a peak near 0.4 V a
 
 The sign-off holds the varactor oxide at fast process, 1.98 V and 0 C with 10 mismatch samples, and met it at 1.968 V. The datasheet's longer run (`make oxide-mismatch` at commit d3b9577, band 3, vtune 1.4 V) took 100 samples there. Five of them put the varactor oxide over 1.98 V, the worst at 1.988 V, with a mean of 1.954 V and a sigma of 13.0 mV. Samples 1 to 10 are the sign-off's own and reproduce its 1.968 V, so the short run cannot see the miss. At the fast corner's own 100 C all 100 samples stay under 1.945 V.
 
-The oxide is vtune plus the tank's negative peak, and the spread comes from the tail current through the mirror's mismatch. Bringing the worst sample under 1.98 V needs about 20 mV less amplitude at fast process and 0 C, about 4%. The slow, hot corner has 6% of amplitude margin over its 0.40 V row, so a plain cut in tail current would take most of it. The design was not changed, and the case stands in signoff/pending.
+The oxide is vtune plus the tank's negative peak, and the spread comes from the tail current through the mirror's mismatch. Bringing the worst sample under 1.98 V needs less amplitude at fast process and 0 C, while the slow, hot corner has only 6% of amplitude over its 0.40 V row. Two attempts were run on a copy of the project, with the tail's schematic and its merged extraction edited alike and nothing redrawn:
+
+1. One of bit 1's three tail fingers turned into a dummy with its gate on vdd, so band 3 has 24 fingers instead of 25. The varactor oxide at fast process, 1.98 V and 0 C fell from 1.955 to 1.929 V, but the amplitude at slow process, 1.62 V and 100 C, band 3, vtune 1.4 V fell from 0.426 to 0.3996 V and missed its 0.40 V row.
+2. The same, with an 8 um finger on g1 beside the strip, so band 3 has 24.5 fingers. The oxide came to 1.943 V and the slow, hot amplitude to 0.413 V. Under the same 100 mismatch samples the worst oxide was 1.975 V (sample 24), with none over 1.98 V (`signoff sim signoff/kowhai_tank.toml swing --corner fast --at temp=0 --at band=3 --at vtune=1.4 --samples 100` on the copy, from commit 7e4cb97).
+
+The second attempt meets both with about 5 and 13 mV to spare. It needs the tail redrawn, with one strip finger's gate moved to vdd and a half-width finger added, and every figure of bands 2 and 3 run again. That was not done here, and the case stands in signoff/pending.
 
 ## No margin above vtune 1.4 V
 
