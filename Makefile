@@ -191,7 +191,7 @@ jitter-runs: pushing-ends
 	for corner in typical slow fast; do \
 		$(JITTER_PNOISE) || exit 1; \
 		$(JITTER) stamp build/jitter/pnoise_$$corner "$(JITTER_PNOISE)" $(JITTER_SOURCES) $(CONFIG) \
-			benches/pnoise.tcl benches/pnoise_open.sp benches/pnoise_loop.sp benches/post/pnoise.tcl || exit 1; \
+			benches/pnoise.tcl benches/lib/deck.tcl benches/pnoise_open.sp benches/pnoise_loop.sp benches/post/pnoise.tcl || exit 1; \
 	done
 	$(JITTER_FLICKER)
 	$(JITTER) stamp build/jitter/flicker "$(JITTER_FLICKER)" $(JITTER_SOURCES) sweeps/jitter.toml \

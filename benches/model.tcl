@@ -4,6 +4,7 @@
 
 source [file join [file dirname [info script]] lib osc.tcl]
 source [file join [file dirname [info script]] lib fit.tcl]
+source [file join [file dirname [info script]] lib deck.tcl]
 
 set fit_vtunes {0.2 0.35 0.8 1.4}
 set check_vtunes {0.5 1.1}
@@ -23,49 +24,24 @@ proc label {band vtune {vdd {}}} {
 
 # TRANSISTOR RUNS
 # One ngspice process runs a list of points {band vtune vdd} in turn and
-# leaves one record each, model_N.dat. It returns the settled frequencies.
+# leaves one record each, NAME_N.dat. It returns the settled frequencies.
 proc run_points {name points} {
-    global root folder header netlist
-
-    set channel [open [file join $root benches model.sp] r]
-    set lines [split [read $channel] \n]
-    close $channel
-    set text "[lindex $lines 0]\n.include $header\n.include $netlist\n"
-    foreach line [lrange $lines 1 end] {
-        if {[regexp {^\.include\s+(\S+)$} $line -> path]} {
-            set line ".include [file normalize [file join $root benches $path]]"
-        }
-        if {$line eq "* POINTS"} {
-            set index 0
-            foreach point $points {
-                lassign $point band vtune vdd
-                append text "alterparam band = $band\n" \
-                    "alterparam vtune = $vtune\n" \
-                    "alterparam vsup = $vdd\n" \
-                    "reset\n" \
-                    "tran 2p 40n 0 2p\n" \
-                    "let vd = v(xdut.d_p) - v(xdut.d_n)\n" \
-                    "wrdata ${name}_[incr index].dat vd\n" \
-                    "destroy all\n"
-            }
-            continue
-        }
-        append text $line \n
+    set text ""
+    set index 0
+    foreach point $points {
+        lassign $point band vtune vdd
+        append text "alterparam band = $band\n" \
+            "alterparam vtune = $vtune\n" \
+            "alterparam vsup = $vdd\n" \
+            "reset\n" \
+            "tran 2p 40n 0 2p\n" \
+            "let vd = v(xdut.d_p) - v(xdut.d_n)\n" \
+            "wrdata ${name}_[incr index].dat vd\n" \
+            "destroy all\n"
     }
-    set channel [open [file join $folder $name.sp] w]
-    puts -nonewline $channel $text
-    close $channel
-
-    # ngspice can report an error and still exit 0, so its log is read too
-    set log [file join $folder $name.log]
-    cd $folder
-    set failed [catch {exec ngspice -b $name.sp >$log 2>@1} message]
-    cd $root
-    set channel [open $log r]
-    set output [read $channel]
-    close $channel
-    if {$failed || [regexp -line {^(Error|ERROR)\b.*$} $output error]} {
-        osc::fail "$name failed: [expr {$failed ? $message : $error}] (see $log)"
+    deck::write model $name $text
+    if {[catch {deck::run $name} message]} {
+        osc::fail $message
     }
 
     set frequencies {}
@@ -107,8 +83,7 @@ proc run_model {points params_path} {
 osc::main {
     set root [pwd]
     set folder [osc::run_folder]
-    set header [osc::setting SIGNOFF_HEADER]
-    set netlist [osc::setting SIGNOFF_NETLIST]
+    deck::setup $root $folder [osc::setting SIGNOFF_HEADER] [osc::setting SIGNOFF_NETLIST]
     set corner [osc::setting SIGNOFF_CORNER]
     set vdd [osc::setting_number SIGNOFF_VDD]
     set vdd_low [osc::setting_number SIGNOFF_VDD_LOW]
