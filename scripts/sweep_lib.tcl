@@ -50,17 +50,21 @@ proc sweep::write {path text} {
     file rename -force $path.new $path
 }
 
+proc sweep::bullets {heading items} {
+    set text "$heading\n\n"
+    foreach item $items {
+        append text "- $item\n"
+    }
+    return $text
+}
+
 # The failures as a list under their heading, or the given sentence when there
 # are none
 proc sweep::failure_list {failures none} {
     if {![llength $failures]} {
         return "$none\n"
     }
-    set text "Failures:\n\n"
-    foreach failure $failures {
-        append text "- $failure\n"
-    }
-    return $text
+    bullets Failures: $failures
 }
 
 # Writes the results and fails when any point did

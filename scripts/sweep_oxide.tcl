@@ -120,11 +120,8 @@ sweep::main {
         {Mean + 3 sigma (V)} "Over [format %g $limit] V"] $rows]
     append text \n
     if {[llength $notes]} {
-        append text "signoff sim judged the locked rows that share these runs, and exited with 1 for these:\n\n"
-        foreach note $notes {
-            append text "- $note\n"
-        }
-        append text \n
+        append text [sweep::bullets "signoff sim judged the locked rows that share these runs, and exited with 1 for these:" \
+            $notes] \n
     }
     append text [sweep::failure_list $failures "Every run has its figures."]
     append text "\n### Mismatch run\n\n"

@@ -162,22 +162,15 @@ sweep::main {
     if {$status != 0} {
         set missed [sweep::missed_rows [file join $out $run.log]]
         if {[llength $missed]} {
-            append text "signoff sim judged the locked rows that share these runs, and exited with 1 for these:\n\n"
-            foreach line $missed {
-                append text "- $line\n"
-            }
-            append text \n
+            append text [sweep::bullets "signoff sim judged the locked rows that share these runs, and exited with 1 for these:" \
+                $missed] \n
         } elseif {![llength $failures] && ![llength $notes]} {
             lappend failures "signoff sim exited with $status, though every run has its figures and no row missed;\
                 see [file join $out $run.log]"
         }
     }
     if {[llength $notes]} {
-        append text "These runs have their oxide figures but not all the others:\n\n"
-        foreach note $notes {
-            append text "- $note\n"
-        }
-        append text \n
+        append text [sweep::bullets "These runs have their oxide figures but not all the others:" $notes] \n
     }
     append text [sweep::failure_list $failures "Every run has its oxide figures."]
     append text "\n### Tuning voltage run\n\n"
