@@ -60,7 +60,7 @@ Over 0.5 to 1.4 V the bands cover 2.35 to 2.65 GHz at every corner with overlap 
 | slow | 2.185 to 2.690 | 91.3 | -64 to -98 | -142 to -201 | -342 |
 | fast | 2.297 to 2.732 | 105.1 | -160 to -225 | -87 to -105 | -319 |
 
-Kvco is the slope between the 0.05 V points next to each end, over the four bands (band 3 the flattest, band 0 the steepest). The loop must be stable for Kvco from -64 to -342 MHz/V. These figures come from `make tune-sweep` on the extracted blocks (doc/sweeps.md). The sign-off holds the lock range's top, the bands' overlap over it and the sign of Kvco at its floor (rows lock_high, lock_overlap and lock_kvco).
+Kvco is the slope between the 0.05 V points next to each end, over the four bands (band 3 the flattest, band 0 the steepest). The loop must be stable for Kvco from -64 to -342 MHz/V. These figures come from `make tune-sweep` on the extracted blocks at commit 7b866a5, with the sweep's own files not yet committed (doc/sweeps.md). The sign-off holds the lock range's top, the bands' overlap over it and the sign of Kvco at its floor (rows lock_high, lock_overlap and lock_kvco).
 
 ![Frequency against vtune](plot_tuning.png)
 
@@ -178,7 +178,7 @@ ngspice has no periodic noise analysis, so the phase noise is an estimate. It is
 
 ![Phase noise against offset](plot_phase_noise.png)
 
-Outside the PLL's bandwidth the VCO's phase noise sets the jitter. The budget in doc/jitter.md integrates each term from the bandwidth to 2.5 GHz, the Nyquist frequency of 5 Gb/s, with the supply's noise through the pushing of each point for a supply of 30 nV/rtHz. At the worst of the 36 points (slow, band 0, vtune 1.4 V, 2.451 GHz) it comes to:
+Outside the PLL's bandwidth the VCO's phase noise sets the jitter. The budget in doc/jitter.md integrates each term from the bandwidth to 2.5 GHz, the Nyquist frequency of 5 Gb/s, with the supply's noise through the pushing of each point for a supply of 30 nV/rtHz. At the worst of the 36 points (slow, band 0, vtune 1.4 V, 2.451 GHz) it comes to the figures below. They were written by `make jitter` at commit 35cf8bb from pnoise runs at commit 5083de6, noise spectra at d3b9577 and `make pushing-ends` at 35cf8bb, all on the extracted blocks.
 
 | Term | L at 1 MHz (dBc/Hz) | Jitter from 1 MHz (fs rms) |
 |---|---|---|
