@@ -5,11 +5,11 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 
 .PHONY: all vco test layout extract layout-png signoff crossings model-params model-test pending clean
 
-all: test extract signoff
+all: test signoff
 
 # VCO at the typical corner: frequency, amplitude and power of every band,
 # buffer swing in band 1 at vtune 0.8 V
-vco:
+vco: extract
 	$(SIGNOFF) sim $(CONFIG) vco swing --corner typical --at band=1 --at vtune=0.8 --samples 0 --out build/vco
 
 test:
@@ -34,7 +34,7 @@ extract: layout
 		[ -e "$$script" ] || continue; \
 		block=$$(basename $$script .tcl); \
 		$(SIGNOFF) extract signoff/$$block.toml $$block || exit 1; \
-		tclsh scripts/merge_fingers.tcl build/extracted/$$block.spice build/merged/$$block.spice || exit 1; \
+		tclsh scripts/merge_fingers.tcl build/extracted/$$block.spice build/merged/$$block.spice cells/$$block.spice || exit 1; \
 	done
 
 # Plots of the drawn blocks for the documents, doc/layout_BLOCK.png
@@ -47,7 +47,7 @@ layout-png: layout
 			-rd png=doc/layout_$$block.png -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp || exit 1; \
 	done
 
-signoff:
+signoff: extract
 	for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue;; esac; \
 		$(SIGNOFF) run $$config || exit 1; \
@@ -66,10 +66,10 @@ crossings: extract
 			--samples 0 --out build/crossings/$$corner/kick || exit 1; \
 	done
 
-# The model's fitted parameters of each corner (after make extract), from the
+# The model's fitted parameters of each corner, from the
 # model bench's own runs. A missed model row still leaves its fit, so the
 # sim's status is not taken, and a missing fit fails in the copy.
-model-params:
+model-params: extract
 	-$(SIGNOFF) sim $(CONFIG) model --corner typical,slow,fast --samples 0 -j 3 --out build/model-params
 	tclsh scripts/model_params.tcl build/model-params model/params typical slow fast
 
@@ -103,7 +103,7 @@ TUNE_SIM = $(SIGNOFF) sim $(SWEEPS) tune_point --corner $$corner --at vtune=$(TU
 # Frequency over the whole tuning range in every band at the three corners,
 # then the same points through the real-number model with each corner's
 # parameter file
-tune-sweep:
+tune-sweep: extract
 	rm -rf build/sweeps/tune
 	mkdir -p build/sweeps/tune
 	tclsh scripts/sweep_stamp.tcl build/sweeps/tune/run.txt \
@@ -119,7 +119,7 @@ tune-sweep:
 # Pair and varactor oxide under 100 mismatch samples at fast process, band 3
 # and vtune 1.4 V, at the corner's own 100 C and at 0 C
 OXIDE_SIM := $(SIGNOFF) sim $(SWEEPS) swing --corner fast --at band=3 --at vtune=1.4 --samples 100 -j 2
-oxide-mismatch:
+oxide-mismatch: extract
 	rm -rf build/sweeps/oxide
 	mkdir -p build/sweeps/oxide
 	tclsh scripts/sweep_stamp.tcl build/sweeps/oxide/run.txt \
@@ -137,7 +137,7 @@ oxide-mismatch:
 VTUNE_MAX_VTUNES := 0,1.4,1.45,1.5,1.55,1.6,1.65,1.7,1.75,1.8,1.85,1.9,1.95,1.98
 VTUNE_MAX_SIM := $(SIGNOFF) sim $(SWEEPS) swing --corner fast --at temp=0 --at band=0,3 --at vtune=$(VTUNE_MAX_VTUNES) \
 	--samples 0 -j 2 --out build/sweeps/vtune_max/fast_cold
-vtune-max:
+vtune-max: extract
 	rm -rf build/sweeps/vtune_max
 	mkdir -p build/sweeps/vtune_max
 	tclsh scripts/sweep_stamp.tcl build/sweeps/vtune_max/run.txt \
@@ -157,7 +157,7 @@ sweeps: tune-sweep oxide-mismatch vtune-max
 PLOTS := build/sweeps/plots
 BUFFER_SIM := $(SIGNOFF) sim $(SWEEPS) buffer_wave --corner typical --at band=1 --at vtune=0.8 --samples 0 -j 1 \
 	--out $(PLOTS)/buffer
-plots:
+plots: extract
 	rm -rf $(PLOTS)
 	mkdir -p $(PLOTS)/core
 	tclsh scripts/sweep_stamp.tcl $(PLOTS)/run.txt \
@@ -198,7 +198,7 @@ jitter-runs: pushing-ends
 		benches/pnoise_flicker.sp
 
 # Pushing over 1.62 to 1.98 V in every band at both tuning ends and mid tuning
-pushing-ends:
+pushing-ends: extract
 	$(JITTER_PUSHING)
 	$(JITTER) stamp build/jitter/pushing "$(JITTER_PUSHING)" $(JITTER_SOURCES) sweeps/jitter.toml \
 		benches/pushing.sp benches/post/pushing.tcl

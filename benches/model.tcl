@@ -26,6 +26,8 @@ proc label {band vtune {vdd {}}} {
 # One ngspice process runs a list of points {band vtune vdd} in turn and
 # leaves one record each, NAME_N.dat. It returns the settled frequencies.
 proc run_points {name points} {
+    global root
+    set losses [file join $root benches rf_losses.inc]
     set text ""
     set index 0
     foreach point $points {
@@ -34,6 +36,7 @@ proc run_points {name points} {
             "alterparam vtune = $vtune\n" \
             "alterparam vsup = $vdd\n" \
             "reset\n" \
+            ".include $losses\n" \
             "tran 2p 40n 0 2p\n" \
             "let vd = v(xdut.d_p) - v(xdut.d_n)\n" \
             "wrdata ${name}_[incr index].dat vd\n" \
@@ -43,6 +46,8 @@ proc run_points {name points} {
     if {[catch {deck::run $name} message]} {
         osc::fail $message
     }
+    global rgate_on
+    lappend rgate_on {*}[deck::printed $name rgate_on]
 
     set frequencies {}
     set index 0
@@ -79,6 +84,8 @@ proc run_model {points params_path} {
     }
     return [fit::read_points $output $points]
 }
+
+set rgate_on {}
 
 osc::main {
     set root [pwd]
@@ -206,5 +213,12 @@ osc::main {
     }
     lassign [fit::worst_error $results] worst where
     osc::figure error_pct $worst
+
+    # RF LOSSES
+    # the least count over every transistor point, each read after its reset
+    if {![llength $rgate_on]} {
+        osc::fail "no deck printed rgate_on"
+    }
+    osc::figure rgate_on [tcl::mathfunc::min {*}$rgate_on]
     puts "worst check point: $where"
 }

@@ -30,6 +30,14 @@ Cpn d_n 0 1p
 xdut d_p d_n g_p g_n s pair
 
 .control
+* RF LOSSES
+* as in rf_losses.inc, on the pair
+alter @m.xdut.xm1.msky130_fd_pr__pfet_01v8[rgatemod]=3
+alter @m.xdut.xm2.msky130_fd_pr__pfet_01v8[rgatemod]=3
+let rgate_on = (@m.xdut.xm1.msky130_fd_pr__pfet_01v8[rgatemod]
++ + @m.xdut.xm2.msky130_fd_pr__pfet_01v8[rgatemod]) / 3
+print rgate_on
+
 op
 let id_ma = 1000 * i(vsp)
 let vs_v = v(s)

@@ -15,13 +15,27 @@ source [file join [file dirname [info script]] lib deck.tcl]
 set root [pwd]
 deck::setup $root [setting SIGNOFF_DIR] [setting SIGNOFF_HEADER] [setting SIGNOFF_NETLIST]
 
+set rgate_on {}
 foreach name {pnoise_open pnoise_loop} {
     deck::write $name $name
-    if {[catch {deck::run $name} message]} {
+    if {[catch {
+        deck::run $name
+        set printed [deck::printed $name rgate_on]
+    } message]} {
         puts stderr "pnoise: $message"
         exit 1
     }
+    if {![llength $printed]} {
+        puts stderr "pnoise: $name printed no rgate_on"
+        exit 1
+    }
+    lappend rgate_on {*}$printed
 }
+
+# RF LOSSES
+# the least count of the pair and varactor devices that carry the intrinsic
+# input resistance, over every analysis of both decks
+puts "rgate_on = [tcl::mathfunc::min {*}$rgate_on]"
 
 # FIGURES
 if {[catch {exec [info nameofexecutable] [file join $root benches post pnoise.tcl] >@stdout 2>@stderr}]} {

@@ -16,6 +16,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
+.include rf_losses.inc
+
 * BIAS NODES
 * Every generator is written (the trailing 1), so that each device's 1/f part
 * can be told from its thermal part. Index 30 of dec 10 from 1 kHz is 1 MHz.

@@ -51,6 +51,25 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
+* RF LOSSES
+* as in rf_losses.inc, on the open-loop core and the replica pairs that load
+* its secondaries. rgate_on counts the core's pair and varactors.
+alter @m.xpairo.xm1.msky130_fd_pr__pfet_01v8[rgatemod]=3
+alter @m.xpairo.xm2.msky130_fd_pr__pfet_01v8[rgatemod]=3
+alter @m.xtanko.xv1.msky130_fd_pr__pfet_01v8[rgatemod]=3
+alter @m.xtanko.xv2.msky130_fd_pr__pfet_01v8[rgatemod]=3
+alter @m.xrepo.xm1.msky130_fd_pr__pfet_01v8[rgatemod]=3
+alter @m.xrepo.xm2.msky130_fd_pr__pfet_01v8[rgatemod]=3
+alter @m.xreps.xm1.msky130_fd_pr__pfet_01v8[rgatemod]=3
+alter @m.xreps.xm2.msky130_fd_pr__pfet_01v8[rgatemod]=3
+alter @m.xrepl.xm1.msky130_fd_pr__pfet_01v8[rgatemod]=3
+alter @m.xrepl.xm2.msky130_fd_pr__pfet_01v8[rgatemod]=3
+let rgate_on = (@m.xpairo.xm1.msky130_fd_pr__pfet_01v8[rgatemod]
++ + @m.xpairo.xm2.msky130_fd_pr__pfet_01v8[rgatemod]
++ + @m.xtanko.xv1.msky130_fd_pr__pfet_01v8[rgatemod]
++ + @m.xtanko.xv2.msky130_fd_pr__pfet_01v8[rgatemod]) / 3
+print rgate_on
+
 * IMPEDANCES
 ac lin 1001 1g 6g
 let zd = mag(v(o_d_p) - v(o_d_n))

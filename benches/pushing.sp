@@ -20,12 +20,14 @@ foreach b 0 1 2 3
   alterparam band = $b
   alterparam supply = 1
   reset
+  .include rf_losses.inc
   tran 2p 40n 0 2p
   let vd = v(xdut.d_p) - v(xdut.d_n)
   wrdata pushing_b{$b}_low.dat vd
   destroy all
   alterparam supply = 2
   reset
+  .include rf_losses.inc
   tran 2p 40n 0 2p
   let vd = v(xdut.d_p) - v(xdut.d_n)
   wrdata pushing_b{$b}_high.dat vd

@@ -28,6 +28,7 @@ save xdut.d_p xdut.d_n
 * 100 ns are kept.
 alterparam ramp0 = 0
 reset
+.include rf_losses.inc
 tran 5p 48u 47.9u 1n
 linearize xdut.d_p xdut.d_n
 let vd = v(xdut.d_p) - v(xdut.d_n)

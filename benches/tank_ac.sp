@@ -29,6 +29,13 @@ let omega = 2*pi*2.5e9
 * The capacitance rises with vtune.
 alterparam vtune = 0.2
 reset
+* RF LOSSES
+* as in rf_losses.inc, on the varactors, after each reset
+alter @m.xdut.xv1.msky130_fd_pr__pfet_01v8[rgatemod]=3
+alter @m.xdut.xv2.msky130_fd_pr__pfet_01v8[rgatemod]=3
+let rgate_on = (@m.xdut.xv1.msky130_fd_pr__pfet_01v8[rgatemod]
++ + @m.xdut.xv2.msky130_fd_pr__pfet_01v8[rgatemod]) / 3
+print rgate_on
 ac lin 1 2.5e9 2.5e9
 let c_low_ff = 1e15*imag(-i(vp))/omega
 set c_low = "$&c_low_ff"
@@ -37,6 +44,12 @@ destroy all
 
 alterparam vtune = 1.4
 reset
+* RF LOSSES, again after the reset
+alter @m.xdut.xv1.msky130_fd_pr__pfet_01v8[rgatemod]=3
+alter @m.xdut.xv2.msky130_fd_pr__pfet_01v8[rgatemod]=3
+let rgate_on = (@m.xdut.xv1.msky130_fd_pr__pfet_01v8[rgatemod]
++ + @m.xdut.xv2.msky130_fd_pr__pfet_01v8[rgatemod]) / 3
+print rgate_on
 ac lin 1 2.5e9 2.5e9
 let c_high_ff = 1e15*imag(-i(vp))/omega
 print c_high_ff

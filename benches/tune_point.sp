@@ -16,6 +16,7 @@ save xdut.d_p xdut.d_n
 foreach b 0 1 2 3
   alterparam band = $b
   reset
+  .include rf_losses.inc
   tran 2p 40n 0 2p
   let vd = v(xdut.d_p) - v(xdut.d_n)
   wrdata tune_point_b{$b}.dat vd

@@ -21,17 +21,19 @@ let error = 1e12
 foreach b 0 1 2 3
   alterparam band = $b
   reset
+  .include rf_losses.inc
   tran 2p 40n 0 2p
   let vd = v(xdut.d_p) - v(xdut.d_n)
   let ivdd = -i(vdd)
   let iref = i(viref)
   wrdata vco_b{$b}.dat vd ivdd iref
   * A dead core has no crossings, and a failed measure keeps the old value,
-  * so the pick starts from a frequency far from any band.
+  * so the pick starts from a frequency far from any band. The measures print
+  * into a file of their own, since ta and tb are not results.
   let ta = 0
   let tb = 1
-  meas tran ta when vd=0 rise=30
-  meas tran tb when vd=0 rise=80
+  meas tran ta when vd=0 rise=30 > vco_pick.txt
+  meas tran tb when vd=0 rise=80 > vco_pick.txt
   let fb = 50 / (tb - ta)
   if abs(fb - 2.5e9) < error
     let error = abs(fb - 2.5e9)
@@ -49,6 +51,7 @@ save xdut.d_p xdut.d_n vdd out_p out_n
 alterparam band = $&best
 alterparam supply = 1
 reset
+.include rf_losses.inc
 tran 2p 40n 0 2p
 let vd = v(xdut.d_p) - v(xdut.d_n)
 let vdrop = v(vdd) - (v(out_p) + v(out_n)) / 2
@@ -56,6 +59,7 @@ wrdata vco_push_low.dat vd vdrop
 destroy all
 alterparam supply = 2
 reset
+.include rf_losses.inc
 tran 2p 40n 0 2p
 let vd = v(xdut.d_p) - v(xdut.d_n)
 let vdrop = v(vdd) - (v(out_p) + v(out_n)) / 2

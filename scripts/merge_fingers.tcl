@@ -1,26 +1,51 @@
 # Merges the parallel fingers of an extracted block
-#   tclsh scripts/merge_fingers.tcl build/extracted/pair.spice build/merged/pair.spice
+#   tclsh scripts/merge_fingers.tcl build/extracted/pair.spice build/merged/pair.spice [cells/pair.spice]
 # Magic extracts one device a finger, which simulates slowly. Fingers of one
 # model, width and length whose gate and bulk nets agree and whose source and
 # drain nets agree in either order become one instance with m and mult set to
 # their count and their mean junction areas and perimeters. m keeps each
 # finger's body-resistance network, which one device of nf fingers would not,
 # and mult scales the mismatch to the whole area. Every other line is kept.
+# Given the schematic, a merged instance takes the name of the one schematic
+# device with the same model, gate, bulk, finger size and source-drain nets,
+# so that benches reach it by the same path on both netlists.
 
 proc fail {message} {
     puts stderr "merge_fingers: $message"
     exit 1
 }
 
-if {[llength $argv] != 2} {
-    fail "usage: tclsh merge_fingers.tcl EXTRACTED MERGED"
+if {[llength $argv] ni {2 3}} {
+    fail "usage: tclsh merge_fingers.tcl EXTRACTED MERGED ?SCHEMATIC?"
 }
-lassign $argv input target
-if {[catch {open $input r} channel]} {
-    fail $channel
+lassign $argv input target schematic
+
+proc read_lines {path} {
+    if {[catch {open $path r} channel]} {
+        fail $channel
+    }
+    set lines [split [read $channel] \n]
+    close $channel
+    return $lines
 }
-set lines [split [read $channel] \n]
-close $channel
+
+proc parameters {path line text} {
+    set values [dict create]
+    foreach field $text {
+        if {![regexp {^(\w+)=(\S+)$} $field -> key value] || ![string is double -strict $value]} {
+            fail "$path: cannot read \"$field\" in \"$line\""
+        }
+        dict set values $key $value
+    }
+    return $values
+}
+
+# Finger widths and lengths are compared to 1 nm.
+proc size_key {width length} {
+    format "%.3f %.3f" $width $length
+}
+
+set lines [read_lines $input]
 
 # DEVICES
 set kept {}
@@ -32,13 +57,7 @@ foreach line $lines {
         lappend kept $line
         continue
     }
-    set values [dict create]
-    foreach field $parameters {
-        if {![regexp {^(\w+)=(\S+)$} $field -> key value] || ![string is double -strict $value]} {
-            fail "$input: cannot read \"$field\" in \"$line\""
-        }
-        dict set values $key $value
-    }
+    set values [parameters $input $line $parameters]
     foreach key {w l ad as pd ps} {
         if {![dict exists $values $key]} {
             fail "$input: no $key in \"$line\""
@@ -51,7 +70,7 @@ foreach line $lines {
     }
 
     # The first finger of a group fixes which net is the drain.
-    set key [list $model $gate $bulk [dict get $values w] [dict get $values l] [lsort [list $drain $source]]]
+    set key [list $model $gate $bulk [size_key [dict get $values w] [dict get $values l]] [lsort [list $drain $source]]]
     if {![dict exists $groups $key]} {
         lappend order $key
         dict set groups $key [dict create name $name drain $drain source $source \
@@ -73,10 +92,41 @@ if {![llength $order]} {
     fail "$input: no MOS device"
 }
 
+# SCHEMATIC NAMES
+if {$schematic ne ""} {
+    set named [dict create]
+    foreach line [read_lines $schematic] {
+        if {![regexp -nocase $mos $line -> name drain gate source bulk model parameters]} {
+            continue
+        }
+        set values [parameters $schematic $line $parameters]
+        foreach key {w l} {
+            if {![dict exists $values $key]} {
+                fail "$schematic: no $key in \"$line\""
+            }
+        }
+        set fingers [expr {[dict exists $values nf] ? [dict get $values nf] : 1}]
+        set size [size_key [expr {[dict get $values w] / $fingers}] [dict get $values l]]
+        dict lappend named [list $model $gate $bulk $size [lsort [list $drain $source]]] $name
+    }
+    set taken [lmap line $lines {lindex $line 0}]
+    foreach key $order {
+        if {![dict exists $named $key] || [llength [dict get $named $key]] != 1} {
+            continue
+        }
+        set name [dict get $named $key]
+        if {[lsearch -exact -nocase $taken $name] >= 0} {
+            fail "$input: the schematic name $name is already an instance"
+        }
+        dict set groups $key name $name
+    }
+}
+
 # NETLIST
 set merged {}
 foreach key $order {
-    lassign $key model gate bulk width length
+    lassign $key model gate bulk size
+    lassign $size width length
     set group [dict get $groups $key]
     set count [dict get $group count]
     set line [format "%s %s %s %s %s %s w=%.6g l=%.6g" [dict get $group name] [dict get $group drain] \

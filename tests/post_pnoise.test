@@ -11,8 +11,9 @@ proc term {sensitivity density} {
 set ::term_gt [term 600e6 3e-9]
 set ::term_ref [term [expr {500e6 * 0.05}] 23e-9]
 set ::term_ct [term 30e6 25e-9]
+set ::term_buf [term 25e6 15e-9]
 set ::term_tail [expr {pow(100e9 * 12.5e-12, 2) / 2e12}]
-set ::pn [expr {10 * log10($::leeson + $::term_gt + $::term_ref + $::term_ct + $::term_tail)}]
+set ::pn [expr {10 * log10($::leeson + $::term_gt + $::term_ref + $::term_ct + $::term_buf + $::term_tail)}]
 
 proc expect_pnoise {result} {
     expect_equal [figure $result peaks_1p5_4p5] 1 peaks_1p5_4p5
@@ -35,6 +36,9 @@ proc expect_pnoise {result} {
     expect_within [figure $result pn_gt_dbc] [expr {10 * log10($::term_gt)}] $::pn_tolerance pn_gt_dbc
     expect_within [figure $result pn_ref_dbc] [expr {10 * log10($::term_ref)}] $::pn_tolerance pn_ref_dbc
     expect_within [figure $result pn_ct_dbc] [expr {10 * log10($::term_ct)}] $::pn_tolerance pn_ct_dbc
+    expect_figure $result k_buf_mhz_per_v -25.0 5e-3
+    expect_figure $result vn_buf_nv 15.0 1e-6
+    expect_within [figure $result pn_buf_dbc] [expr {10 * log10($::term_buf)}] $::pn_tolerance pn_buf_dbc
     expect_figure $result k_tail_mhz_per_ma 100.0 5e-3
     expect_figure $result in_tail_pa 12.5 1e-6
     expect_within [figure $result pn_tail_dbc] [expr {10 * log10($::term_tail)}] $::pn_tolerance pn_tail_dbc

@@ -55,3 +55,19 @@ proc deck::run {name} {
         error "$name failed: [expr {$failed ? $message : $error}] (see $log)"
     }
 }
+
+# Values that a deck printed as "FIGURE = value", in the order printed
+proc deck::printed {name figure} {
+    variable folder
+    set channel [open [file join $folder $name.log] r]
+    set text [read $channel]
+    close $channel
+    set values {}
+    foreach {line value} [regexp -all -inline -line "^$figure\\s*=\\s*(\\S+)\\s*$" $text] {
+        if {![string is double -strict $value]} {
+            error "$name: cannot read \"$line\""
+        }
+        lappend values $value
+    }
+    return $values
+}

@@ -143,8 +143,9 @@ osc::main {
     # runs give K at DC. The step on iref moves the tail gate too, so that run
     # gives both sensitivities. The reference input reaches the core only
     # through the tail gate filter, so its K is scaled by the filter's transfer
-    # at the offset, and its term repeats part of the tail gate's.
-    foreach {node run} {gt ref ref ref ct ct} {
+    # at the offset, and its term repeats part of the tail gate's. The buffer's
+    # node is the mean of its two gates.
+    foreach {node run} {gt ref ref ref ct ct buf buf} {
         osc::attempt pnoise_tran_$run.dat {
             if {![info exists nominal]} {
                 osc::fail "no k_${node}_mhz_per_v without the nominal run"
@@ -204,9 +205,9 @@ osc::main {
     }
 
     # SUM
-    if {[llength $terms] == 5} {
+    if {[llength $terms] == 6} {
         osc::figure pn_1mhz_dbc [expr {10 * log10([tcl::mathop::+ {*}$terms])}]
     } else {
-        osc::void "no pn_1mhz_dbc without the Leeson term, the three bias-node terms and the tail term"
+        osc::void "no pn_1mhz_dbc without the Leeson term, the four bias-node terms and the tail term"
     }
 }

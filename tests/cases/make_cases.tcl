@@ -302,23 +302,24 @@ proc cases::pnoise_folder {folder {resonators {400.0 2.5e9 25.0}} {complex 0} {o
 
     write_table [file join $folder pnoise_filter.dat] {frequency filter} \
         [list {1.0 10.0 100.0 1e3 1e4 1e5 1e6} {1.0 1.0 1.0 0.9999 0.996 0.45 0.05}]
-    foreach {node density} {gt 3e-9 ct 25e-9 ref 23e-9} {
+    foreach {node density} {gt 3e-9 ct 25e-9 ref 23e-9 buf 15e-9} {
         write_table [file join $folder pnoise_vn_$node.dat] {frequency vn} \
             [list {0.99e6 1e6 1.01e6} [list [expr {1.01 * $density}] $density [expr {0.99 * $density}]]]
     }
 
     # The reference step moves gt by -10 mV and iref by -12 mV for +6 MHz, the
-    # centre-tap step moves ct by -10 mV for +0.3 MHz, and 50 uA into s gives
-    # +5 MHz.
-    foreach {run shift gt ct ref current} [list nominal 0.0 0.70 0.29 0.70 0.0 ref 6e6 0.69 0.29 0.688 0.0 \
-            ct 0.3e6 0.70 0.28 0.70 0.0 s 5e6 0.70 0.29 0.70 50e-6] {
+    # centre-tap step moves ct by -10 mV for +0.3 MHz, 50 uA into s gives
+    # +5 MHz, and the buffer step moves its gates by -10 mV for +0.25 MHz.
+    foreach {run shift gt ct ref buf current} [list nominal 0.0 0.70 0.29 0.70 0.52 0.0 \
+            ref 6e6 0.69 0.29 0.688 0.52 0.0 ct 0.3e6 0.70 0.28 0.70 0.52 0.0 \
+            s 5e6 0.70 0.29 0.70 0.52 50e-6 buf 0.25e6 0.70 0.29 0.70 0.51 0.0] {
         set frequency [expr {$oscillation + $shift}]
         set times [cycle_times $frequency 0.0 [expr {66 / $frequency}]]
         set ripple [lmap t $times {expr {1e-3 * sin(4 * $pi * $frequency * $t)}}]
-        write_table [file join $folder pnoise_tran_$run.dat] {time vd v_gt v_ct v_ref v_s i_s} [list $times \
+        write_table [file join $folder pnoise_tran_$run.dat] {time vd v_gt v_ct v_ref v_s v_buf i_s} [list $times \
             [ramped_sine $times $frequency 1.3 0.5 0.8e-9] \
             [lmap r $ripple {expr {$gt + $r}}] [lmap r $ripple {expr {$ct + $r}}] [lmap r $ripple {expr {$ref + $r}}] \
-            [lmap r $ripple {expr {1.14 + 10 * $r}}] [lmap r $ripple {expr {$current}}]]
+            [lmap r $ripple {expr {1.14 + 10 * $r}}] [lmap r $ripple {expr {$buf + $r}}] [lmap r $ripple {expr {$current}}]]
     }
 
     # Noise at s with every device's share: 80 Ohm on s, 0.8 and 0.6 nV/rtHz
