@@ -1,20 +1,24 @@
 .subckt tank d_p d_n vtune b0 b1 vdd vss
 * FIXED CAPACITANCE
-* 0.13 pF a side to vss, not across the tank, so the common mode resonates with
-* the differential mode and not near its second harmonic. The wider pair and
-* the drawn blocks' wiring took the rest of the fixed capacitance.
-XCFP d_p vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-XCFN d_n vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+* About 70 fF a side to vss, not across the tank, so the common mode resonates
+* with the differential mode and not near its second harmonic. The wider pair,
+* the drawn blocks' wiring and the shorter varactors' larger minimum
+* capacitance took the rest of the fixed capacitance.
+XCFP d_p vss sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+XCFN d_n vss sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
 
 * VARACTORS
-* gate on the tank, channel and well on vtune; 36 um2 of gate a side gives about
-* 250 MHz of tuning in each band, L = 0.5 um for the capacitance ratio
-* Eighteen 4 um fingers a side, contacted at both ends: their poly, contacts
-* and rails put about 7 Ohm in series a side (Q near 35), which wire_route
-* holds as a parallel loss. 12 um fingers gave 29 Ohm. m and mult as for the
-* pair.
-XV1 vtune d_p vtune vtune sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=18 mult=18
-XV2 vtune d_n vtune vtune sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=18 mult=18
+* gate on the tank, channel and well on vtune; 40 fingers of 4 um a side give
+* about 250 MHz of tuning in each band.
+* L = 0.25 um: the channel resistance, which BSIM4's intrinsic input
+* resistance carries, falls with L squared. At 0.5 um the varactors' Q was 3
+* to 13 and the tank's R_diff fell to 0.85 kOhm (typical, band 0). At 0.25 um
+* a finger gives half the capacitance swing, so twice the fingers, and the
+* extra minimum capacitance came out of the fixed capacitors. Contacted at
+* both ends: the poly, contacts and rails put a few ohms in series a side,
+* which wire_route holds as a parallel loss. m and mult as for the pair.
+XV1 vtune d_p vtune vtune sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=40 mult=40
+XV2 vtune d_n vtune vtune sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=40 mult=40
 
 * BIT 0
 * 0.1 pF a side in series with the switch, about 120 MHz a step

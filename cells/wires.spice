@@ -50,18 +50,22 @@ Con out_n vss 8f
 * Ohm of distributed poly (1483 Ohm at 48.2 Ohm/sq, a twelfth between two
 * ends) and 101 Ohm of contacts and poly heads, 5.6 Ohm in parallel, and 1 Ohm
 * of rails, stubs and vias.
-* The varactors' gate poly and contacts, about 7 Ohm in series a side with the
-* drawn rails, sit on the tank as their parallel equivalent at vtune 1.4 V,
-* where the varactors are largest and the loss with them: 0.25 pF (255 Ohm at
-* 2.5 GHz) gives 255^2 / 7 = 9.3 kOhm a side. Nearer vtune 0.2 V the loss is
-* smaller than this.
+* The varactors' gate poly and contacts sit on the tank as their parallel
+* equivalent at vtune 1.4 V, where the varactors are largest and the loss with
+* them. BSIM4's gate electrode resistance is negligible in the kit's cards
+* (rshg 0.1 Ohm/sq), so this is not counted twice with the intrinsic input
+* resistance that the benches turn on. Forty 4 um fingers at L = 0.25 um, each
+* 64 Ohm of distributed poly (16 squares at 48.2 Ohm/sq, a twelfth between two
+* ends) and about 100 Ohm of contacts and poly heads, with the rails give about
+* 5 Ohm in series a side. With 0.33 pF (193 Ohm at 2.5 GHz) that is
+* 193^2 / 5 = 7.4 kOhm a side. Nearer vtune 0.2 V the loss is smaller.
 .subckt wire_route pd_p pd_n d_p d_n g_p g_n pg_p pg_n ts s vss
 Rdp pd_p d_p 1.9
 Rdn pd_n d_n 1.9
 Rgp g_p pg_p 6.6
 Rgn g_n pg_n 6.6
-Rvp d_p vss 9.3k
-Rvn d_n vss 9.3k
+Rvp d_p vss 7.4k
+Rvn d_n vss 7.4k
 Cdp1 pd_p vss 10f
 Cdp2 d_p vss 15f
 Cdn1 pd_n vss 10f
