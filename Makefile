@@ -28,12 +28,15 @@ layout:
 
 # Extractions that the VCO's sign-off simulates: Magic's through signoff, one
 # device a finger, then the parallel fingers merged into one instance with m,
-# which simulates several times faster
+# which simulates several times faster. A block whose own sign-off simulates
+# the merged netlist names it in [vars] as netlist, which is emptied here,
+# since signoff extract would otherwise hand back that netlist.
 extract: layout
 	for script in layout/*.tcl; do \
 		[ -e "$$script" ] || continue; \
 		block=$$(basename $$script .tcl); \
-		$(SIGNOFF) extract signoff/$$block.toml $$block || exit 1; \
+		magic=; grep -q '^netlist = ' signoff/$$block.toml && magic='-D netlist='; \
+		$(SIGNOFF) extract $$magic signoff/$$block.toml $$block || exit 1; \
 		tclsh scripts/merge_fingers.tcl build/extracted/$$block.spice build/merged/$$block.spice cells/$$block.spice || exit 1; \
 	done
 
