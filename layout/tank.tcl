@@ -84,79 +84,75 @@ proc via_run {x1 x2 y} {
 }
 
 # VARACTORS
-# Thirty-six 4 um fingers across the axis, ABBA nine times from the bottom
-# (A on d_p, B on d_n): both sides share one centroid, and two neighbouring
-# fingers of a side share a gate stub. Channels, sources, drains and the well
-# are on vtune. Every gate is contacted at both ends, and each side's stubs
-# meet a metal4 rail beside the device at one end and one 1.5 um further out
-# at the other: d_p near on the right and far on the left, d_n the reverse.
-# Against single stubs under metal2 rails 0.3 um apart, the paired stubs and
-# the 1.5 um gap took d_p to d_n from 20 to 7 fF.
-set y_v 4.5
-place XV pfet_01v8 0 $y_v 0 centre w 4 l 0.5 nf 36 viagl 100 viagr 100
+# Eighty 4 um fingers across the axis, A on d_p and B on d_n, BABA up to the
+# middle and ABAB above it, so both sides share one centroid. Channels,
+# sources, drains and the well are on vtune.
+# Below L = 0.26 um the generator contacts each gate at one end only, even
+# fingers on the right and odd ones on the left. In this order each half of
+# each edge carries one net, which took d_p to d_n from 13 fF (ABBA, both nets
+# along each edge) to 5 fF. The lower half meets the far rails, d_p left and
+# d_n right. The upper half meets near rails beside the device, d_p right and
+# d_n left, which reach their far rails over the top and across the middle.
+# y_v keeps the lowest via runs clear of the fixed capacitors' MIM (capm.11).
+set nf_v 80
+set pitch_v 0.54
+set y_v 6.0
+place XV pfet_01v8 0 $y_v 0 centre w 4 l 0.25 nf $nf_v viagl 100 viagr 100
 turn XV
 
-proc side {j} {
-    return [expr {$j % 4 == 1 || $j % 4 == 2 ? "d_n" : "d_p"}]
+proc finger_y {j} {
+    return [expr {$::y_v + ($j - ($::nf_v - 1) / 2.0) * $::pitch_v}]
 }
 
 # via runs under the near and far rails, right of the axis
 set near {2.55 3.55}
 set far {5.05 7.05}
 
-# gate pads, stubs and vias, one group of fingers at a time
-set first 0
-for {set j 1} {$j <= 36} {incr j} {
-    if {$j < 36 && [side $j] eq [side $first]} {
-        continue
+# gate straps and vias, one contact at a time
+for {set j 0} {$j < $nf_v} {incr j} {
+    set s [expr {$j % 2 ? -1 : 1}]
+    set y [finger_y $j]
+    if {$j < $nf_v / 2} {
+        lassign $far r1 r2
+    } else {
+        lassign $near r1 r2
     }
-    set net [side $first]
-    set y1 [expr {$y_v + ($first - 17.5) * 0.79 - 0.23}]
-    set y2 [expr {$y_v + ($j - 1 - 17.5) * 0.79 + 0.23}]
-    set y [expr {($y1 + $y2) / 2}]
-    foreach s {1 -1} {
-        if {($net eq "d_p") == ($s > 0)} {
-            lassign $near r1 r2
-        } else {
-            lassign $far r1 r2
-        }
-        rect m1 [expr {$s * 2.205}] $y1 [expr {$s * 2.435}] $y2
-        rect m1 [expr {$s * 2.205}] [expr {$y - 0.13}] [expr {$s * $r2}] [expr {$y + 0.13}]
-        via_run [expr {$s * $r1}] [expr {$s * $r2}] $y
-    }
-    set first $j
+    rect m1 [expr {$s * 2.205}] [expr {$y - 0.13}] [expr {$s * $r2}] [expr {$y + 0.13}]
+    via_run [expr {$s * $r1}] [expr {$s * $r2}] $y
 }
 
 # sources and drains to the well ring
-rect m1 -0.25 [expr {$y_v - 14.8}] 0.25 [expr {$y_v + 14.8}]
+set ring [expr {$nf_v * $pitch_v / 2 + 0.57}]
+rect m1 -0.25 [expr {$y_v - $ring}] 0.25 [expr {$y_v + $ring}]
 
-# Rails, and the strips that join each side's near rail to its far rail.
-# d_p has the end fingers, so its rails reach further. The far rails and the
-# strips are wider because they feed the near rails too.
-set reach_p [expr {17.5 * 0.79 + 0.45}]
-set reach_n [expr {16 * 0.79 + 0.45}]
-set top [expr {$y_v + $reach_n + 3.5}]
-set bottom [expr {$y_v - $reach_p - 3.5}]
-rect m4 2.55 [expr {$y_v - $reach_p}] 3.55 $top
+# Near rails, the d_p strip over the top and the d_n strip across the middle.
+# The strips are wider because they feed the near rails.
+set upper_start [expr {[finger_y [expr {$nf_v / 2}]] - 0.45}]
+set upper_end [expr {[finger_y [expr {$nf_v - 1}]] + 0.45}]
+set middle [expr {$y_v - 1.0}]
+set top [expr {$upper_end + 3.5}]
+rect m4 2.55 $upper_start 3.55 $top
 rect m4 -9.05 [expr {$top - 2.0}] 3.55 $top
-rect m4 -3.55 $bottom -2.55 [expr {$y_v + $reach_n}]
-rect m4 -3.55 $bottom 9.05 [expr {$bottom + 2.0}]
+rect m4 -3.55 [expr {$middle - 2.0}] -2.55 $upper_end
+rect m4 -3.55 [expr {$middle - 2.0}] 9.05 $middle
 
 # TANK BUSES
 # d_p and d_n run down the two capacitor columns on metal4, 7.5 um wide,
 # over the MIM top plates, and rise 4 um wide as the varactors' far rails.
 # They stay 0.5 um clear of each bottom plate's metal4 strip on the axis side.
+# The d_n far rail also runs up beside the upper half, where no contact
+# needs it, so that d_p and d_n see the same capacitance to vss.
 rect m4 -11.665 -49.0 -4.2 -14.8
 rect m4 -9.05 -14.8 -5.05 $top
 rect m4 4.2 -49.0 11.665 -14.8
-rect m4 5.05 -14.8 9.05 [expr {$y_v + $reach_n}]
+rect m4 5.05 -14.8 9.05 $upper_end
 
 # FIXED CAPACITORS
-place XCFP cap_mim_m3_1 -8.13 -18.6 0 centre w 8 l 8
-place XCFN cap_mim_m3_1 8.13 -18.6 1 centre w 8 l 8
+place XCFP cap_mim_m3_1 -6.93 -19.8 0 centre w 5.6 l 5.6
+place XCFN cap_mim_m3_1 6.93 -19.8 1 centre w 5.6 l 5.6
 
 # bottom plates to the vss spine
-rect m3 -3.2 -21.6 3.2 -15.6
+rect m3 -3.2 -22.2 3.2 -17.4
 rect m3 -0.5 -117.6 0.5 -21.6
 
 # BANK CAPACITORS
