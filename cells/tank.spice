@@ -10,15 +10,17 @@ XCFN d_n vss sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
 * VARACTORS
 * gate on the tank, channel and well on vtune; 40 fingers of 4 um a side give
 * about 250 MHz of tuning in each band.
-* L = 0.25 um: the channel resistance, which BSIM4's intrinsic input
+* L = 0.26 um: the channel resistance, which BSIM4's intrinsic input
 * resistance carries, falls with L squared. At 0.5 um the varactors' Q was 3
-* to 13 and the tank's R_diff fell to 0.85 kOhm (typical, band 0). At 0.25 um
+* to 13 and the tank's R_diff fell to 0.85 kOhm (typical, band 0). At 0.26 um
 * a finger gives half the capacitance swing, so twice the fingers, and the
-* extra minimum capacitance came out of the fixed capacitors. Contacted at
-* both ends: the poly, contacts and rails put a few ohms in series a side,
-* which wire_route holds as a parallel loss. m and mult as for the pair.
-XV1 vtune d_p vtune vtune sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=40 mult=40
-XV2 vtune d_n vtune vtune sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=40 mult=40
+* extra minimum capacitance came out of the fixed capacitors. Below 0.26 um
+* the generator contacts each gate at one end only, which put 12 Ohm of poly
+* and contacts in series a side against about 5 Ohm contacted at both ends.
+* wire_route holds that series loss as a parallel one. m and mult as for the
+* pair.
+XV1 vtune d_p vtune vtune sky130_fd_pr__pfet_01v8 w=4 l=0.26 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=40 mult=40
+XV2 vtune d_n vtune vtune sky130_fd_pr__pfet_01v8 w=4 l=0.26 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=40 mult=40
 
 * BIT 0
 * 0.1 pF a side in series with the switch, about 120 MHz a step

@@ -54,8 +54,8 @@ Con out_n vss 8f
 * equivalent at vtune 1.4 V, where the varactors are largest and the loss with
 * them. BSIM4's gate electrode resistance is negligible in the kit's cards
 * (rshg 0.1 Ohm/sq), so this is not counted twice with the intrinsic input
-* resistance that the benches turn on. Forty 4 um fingers at L = 0.25 um, each
-* 64 Ohm of distributed poly (16 squares at 48.2 Ohm/sq, a twelfth between two
+* resistance that the benches turn on. Forty 4 um fingers at L = 0.26 um, each
+* 62 Ohm of distributed poly (15.4 squares at 48.2 Ohm/sq, a twelfth between two
 * ends) and about 100 Ohm of contacts and poly heads, with the rails give about
 * 5 Ohm in series a side. With 0.33 pF (193 Ohm at 2.5 GHz) that is
 * 193^2 / 5 = 7.4 kOhm a side. Nearer vtune 0.2 V the loss is smaller.
