@@ -74,78 +74,81 @@ proc turn {name} {
     select clear
 }
 
-# Vias from metal1 to metal4 along a horizontal stretch of a gate stub
-proc via_run {x1 x2 y} {
-    set left [expr {min($x1, $x2)}]
-    set right [expr {max($x1, $x2)}]
-    foreach {layer half end} {via1 0.13 0.1 m2 0.2 0 via2 0.14 0.1 m3 0.2 0 via3 0.16 0.1} {
-        rect $layer [expr {$left + $end}] [expr {$y - $half}] [expr {$right - $end}] [expr {$y + $half}]
-    }
-}
-
 # VARACTORS
-# Eighty 4 um fingers across the axis, A on d_p and B on d_n, BABA up to the
-# middle and ABAB above it, so both sides share one centroid. Channels,
-# sources, drains and the well are on vtune.
-# Below L = 0.26 um the generator contacts each gate at one end only, even
-# fingers on the right and odd ones on the left. In this order each half of
-# each edge carries one net, which took d_p to d_n from 13 fF (ABBA, both nets
-# along each edge) to 5 fF. The lower half meets the far rails, d_p left and
-# d_n right. The upper half meets near rails beside the device, d_p right and
-# d_n left, which reach their far rails over the top and across the middle.
-# y_v keeps the lowest via runs clear of the fixed capacitors' MIM (capm.11).
+# Eighty 4 um fingers across the axis in three blocks, twenty on d_p, forty on
+# d_n and twenty on d_p, so both sides share one centroid. Channels, sources,
+# drains and the well are on vtune. At L = 0.26 um every gate is contacted at
+# both ends. Each block's contacts are strapped along both edges and rise on
+# via columns to a metal4 plate over the block, which reaches across to the
+# block's own bus. d_p and d_n then meet only where blocks meet, and no rail
+# of one side runs beside the other side's bus.
 set nf_v 80
-set pitch_v 0.54
-set y_v 6.0
-place XV pfet_01v8 0 $y_v 0 centre w 4 l 0.25 nf $nf_v viagl 100 viagr 100
+set pitch_v 0.55
+set y_v 6.4
+place XV pfet_01v8 0 $y_v 0 centre w 4 l 0.26 nf $nf_v viagl 100 viagr 100
 turn XV
 
 proc finger_y {j} {
     return [expr {$::y_v + ($j - ($::nf_v - 1) / 2.0) * $::pitch_v}]
 }
 
-# via runs under the near and far rails, right of the axis
-set near {2.55 3.55}
-set far {5.05 7.05}
-
-# gate straps and vias, one contact at a time
-for {set j 0} {$j < $nf_v} {incr j} {
-    set s [expr {$j % 2 ? -1 : 1}]
-    set y [finger_y $j]
-    if {$j < $nf_v / 2} {
-        lassign $far r1 r2
-    } else {
-        lassign $near r1 r2
+# Vias from metal1 to metal4 along a vertical strap
+proc via_column {x y1 y2} {
+    foreach {layer half end} {via1 0.13 0.1 m2 0.2 0 via2 0.14 0.1 m3 0.2 0 via3 0.16 0.1} {
+        rect $layer [expr {$x - $half}] [expr {$y1 + $end}] [expr {$x + $half}] [expr {$y2 - $end}]
     }
-    rect m1 [expr {$s * 2.205}] [expr {$y - 0.13}] [expr {$s * $r2}] [expr {$y + 0.13}]
-    via_run [expr {$s * $r1}] [expr {$s * $r2}] $y
+}
+
+# Blocks as first finger, last finger and net. Plates stay 2 um apart where
+# blocks meet. The end plates stop 1.4 um short of the end fingers, which
+# reach them along the edge straps. Plates over the ends of the device couple
+# more to vss than those in the middle, and the shorter end plates even out
+# d_p and d_n to vss.
+set blocks {0 19 d_p 20 59 d_n 60 79 d_p}
+set gap_v 2.0
+set plate_low [expr {[finger_y 0] + 1.4}]
+set plate_high [expr {[finger_y [expr {$nf_v - 1}]] - 1.4}]
+
+foreach {first last net} $blocks {
+    if {$first == 0} {
+        set y1 $plate_low
+    } else {
+        set y1 [expr {([finger_y [expr {$first - 1}]] + [finger_y $first] + $gap_v) / 2}]
+    }
+    if {$last == $nf_v - 1} {
+        set y2 $plate_high
+    } else {
+        set y2 [expr {([finger_y $last] + [finger_y [expr {$last + 1}]] - $gap_v) / 2}]
+    }
+
+    # edge straps and via columns
+    foreach s {1 -1} {
+        rect m1 [expr {$s * 2.205}] [expr {[finger_y $first] - 0.145}] [expr {$s * 2.6}] [expr {[finger_y $last] + 0.145}]
+        via_column [expr {$s * 2.4}] $y1 $y2
+    }
+
+    # plate out to the bus
+    if {$net eq "d_p"} {
+        rect m4 -9.05 $y1 2.625 $y2
+    } else {
+        rect m4 -2.625 $y1 9.05 $y2
+    }
 }
 
 # sources and drains to the well ring
 set ring [expr {$nf_v * $pitch_v / 2 + 0.57}]
 rect m1 -0.25 [expr {$y_v - $ring}] 0.25 [expr {$y_v + $ring}]
 
-# Near rails, the d_p strip over the top and the d_n strip across the middle.
-# The strips are wider because they feed the near rails.
-set upper_start [expr {[finger_y [expr {$nf_v / 2}]] - 0.45}]
-set upper_end [expr {[finger_y [expr {$nf_v - 1}]] + 0.45}]
-set middle [expr {$y_v - 1.0}]
-set top [expr {$upper_end + 3.5}]
-rect m4 2.55 $upper_start 3.55 $top
-rect m4 -9.05 [expr {$top - 2.0}] 3.55 $top
-rect m4 -3.55 [expr {$middle - 2.0}] -2.55 $upper_end
-rect m4 -3.55 [expr {$middle - 2.0}] 9.05 $middle
-
 # TANK BUSES
 # d_p and d_n run down the two capacitor columns on metal4, 7.5 um wide,
-# over the MIM top plates, and rise 4 um wide as the varactors' far rails.
-# They stay 0.5 um clear of each bottom plate's metal4 strip on the axis side.
-# The d_n far rail also runs up beside the upper half, where no contact
+# over the MIM top plates, and rise 4 um wide beside the varactors to the top
+# plate. They stay 0.5 um clear of each bottom plate's metal4 strip on the
+# axis side. The d_n bus also rises beside the upper d_p block, where no plate
 # needs it, so that d_p and d_n see the same capacitance to vss.
 rect m4 -11.665 -49.0 -4.2 -14.8
-rect m4 -9.05 -14.8 -5.05 $top
+rect m4 -9.05 -14.8 -5.05 $plate_high
 rect m4 4.2 -49.0 11.665 -14.8
-rect m4 5.05 -14.8 9.05 $upper_end
+rect m4 5.05 -14.8 9.05 $plate_high
 
 # FIXED CAPACITORS
 place XCFP cap_mim_m3_1 -6.93 -19.8 0 centre w 5.6 l 5.6
