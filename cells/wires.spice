@@ -56,9 +56,10 @@ Con out_n vss 8f
 * (rshg 0.1 Ohm/sq), so this is not counted twice with the intrinsic input
 * resistance that the benches turn on. Forty 4 um fingers at L = 0.26 um, each
 * 62 Ohm of distributed poly (15.4 squares at 48.2 Ohm/sq, a twelfth between two
-* ends) and about 100 Ohm of contacts and poly heads, with the rails give about
-* 5 Ohm in series a side. With 0.33 pF (193 Ohm at 2.5 GHz) that is
-* 193^2 / 5 = 7.4 kOhm a side. Nearer vtune 0.2 V the loss is smaller.
+* contacted ends) and 202 Ohm of contact, poly head and via at each end, give
+* 4.3 Ohm in series a side as drawn, with the kit's typical contact resistance.
+* 5 Ohm is taken, to cover the contacts' spread. With 0.33 pF (193 Ohm at
+* 2.5 GHz) that is 193^2 / 5 = 7.4 kOhm a side. Nearer vtune 0.2 V the loss is smaller.
 .subckt wire_route pd_p pd_n d_p d_n g_p g_n pg_p pg_n ts s vss
 Rdp pd_p d_p 1.9
 Rdn pd_n d_n 1.9
