@@ -5,14 +5,16 @@ Vdd vsup 0 pwl(0 {ramp0*vsup} 1u {vsup})
 Rdd vsup vdd 1
 
 * REFERENCE SINK
-* The 100 uA is drawn by an nfet_01v8 mirror on its own steady bench supply, as
-* a reference circuit would draw it. An ideal current source pulled iref to
-* -11.7 V while vdd was still down and left the tail gate at -0.8 V.
-Vrsup rsup 0 1.8
-Irset rsup rgate 100u
-* 20 um keeps it in saturation down to the 0.43 V that iref reaches at 1.62 V and 0 C.
-XNRD rgate rgate 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-XNRS iref_src rgate 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+* A bench amplifier holds 0.25 V over a res_high_po through an nfet_01v8 whose
+* drain is the pin, as the chip's reference will. The resistor is twenty of
+* the amplitude loop's setpoint units in parallel (2.5 kOhm), so the loop's
+* setpoint sees the bench's V/R cancel. The amplifier runs from its own steady
+* supply and its output is held between 0 and 1.8 V.
+Vrref rref 0 0.25
+Bop rgate 0 v = 0.9 + 0.9*tanh(1000*(v(rref) - v(rtop)))
+* 20 um keeps it in saturation down to 0.45 V on the pin; the pin sits at 0.72 V or more.
+XNRS iref_src rgate rtop 0 sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+XRREF rtop 0 0 sky130_fd_pr__res_high_po w=0.35 l=49.2 m=20 mult=20
 Viref iref iref_src 0
 
 * CONTROLS

@@ -2,8 +2,8 @@
 * REFERENCE
 XPD cd iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=4 nf=50 ad=23.2 as=24.128 pd=174.5 ps=181.48
 XCD iref vcb cd cd sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=50 ad=23.2 as=24.128 pd=174.5 ps=181.48
-XPB nd iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=4 nf=50 ad=23.2 as=24.128 pd=174.5 ps=181.48
-XPT steer iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=4 nf=75 ad=35.264 as=35.264 pd=265.24 ps=265.24
+XPB nd iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=25 ad=12.064 as=12.064 pd=90.74 ps=90.74
+XPT steer iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=4 nf=100 ad=46.4 as=47.328 pd=349.0 ps=355.98
 XPS cs iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.2 l=4 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
 XCS sense vcb cs cs sky130_fd_pr__pfet_01v8_lvt w=3.2 l=1 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
 XPR cr iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.4 l=4 nf=2 ad=0.928 as=1.856 pd=6.98 ps=13.96
@@ -14,12 +14,12 @@ XNC vcb nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=4 ad=0.58 as=0.87 pd=4.
 XPO nbias iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=5 ad=2.784 as=2.784 pd=20.94 ps=20.94
 
 * OUTPUT MIRROR
-XND nd nd vss vss sky130_fd_pr__nfet_01v8 w=45 l=6 nf=3 ad=8.7 as=8.7 pd=61.16 ps=61.16
-XNS im nd vss vss sky130_fd_pr__nfet_01v8 w=45 l=6 nf=3 ad=8.7 as=8.7 pd=61.16 ps=61.16
+XND nd nd vss vss sky130_fd_pr__nfet_01v8 w=90 l=6 nf=6 ad=13.05 as=17.4 pd=91.74 ps=122.32
+XNS im nd vss vss sky130_fd_pr__nfet_01v8 w=90 l=6 nf=6 ad=13.05 as=17.4 pd=91.74 ps=122.32
 
 * ACTUATOR
-XA vss vc steer steer sky130_fd_pr__pfet_01v8_lvt w=28 l=1 nf=7 ad=4.64 as=4.64 pd=34.32 ps=34.32
-XRB steer nd vss sky130_fd_pr__res_high_po w=2.85 l=18.3
+XA vss vc steer steer sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38
+XRB steer nd vss sky130_fd_pr__res_high_po w=2.85 l=12.1
 
 * DETECTOR
 XMP vss d_p det det sky130_fd_pr__pfet_01v8 w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -41,8 +41,8 @@ XNB nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=20 ad=2.9 as=3.19 pd
 XNT tail nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIS ds sense tail vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XIR dr setp tail vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XLS ds ds vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
-XLR dr dr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
+XLS ds ds vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=4 nf=15 ad=4.64 as=4.64 pd=36.64 ps=36.64
+XLR dr dr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=4 nf=15 ad=4.64 as=4.64 pd=36.64 ps=36.64
 XOS vc ds vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XOR mr dr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMR mr mr vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -3,7 +3,8 @@
 
 .subckt kowhai_vco vdd vss iref vtune b0 b1 out_p out_n
 * BLOCKS
-xtail vdd iref ts b0 b1 ibuf ct vss tail
+xloop vdd vss iref im d_p d_n amp_loop
+xtail vdd im ts b0 b1 ibuf ct vss tail
 xpair pd_p pd_n pg_p pg_n s pair
 xbias vdd vss ct gate_bias
 xtank d_p d_n vtune b0 b1 vdd vss tank
