@@ -1,30 +1,80 @@
 .subckt amp_loop vdd vss iref im d_p d_n
 * REFERENCE
+* Every PMOS copy of the pin is built from one lvt finger of 3.2 um at L = 4 um,
+* 2 uA at typical. A single 3.2 um finger copying a diode of 16 um fingers gave
+* 1.4 to 5.5% more current, varying with the corner, and moved the setpoint.
+* lvt because a pfet_01v8 diode needs 1.2 to 1.3 V at 100 uA, which left the
+* pin at 0.3 V at 1.62 V, too low for the reference to sink. The lvt diode
+* puts it at 0.74 V (slow) to 1.33 V (fast).
+* 50 fingers, the pin's 100 uA
 XPD cd iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=4 nf=50 ad=23.2 as=24.128 pd=174.5 ps=181.48
 XCD iref vcb cd cd sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=50 ad=23.2 as=24.128 pd=174.5 ps=181.48
+* 25 fingers, the base current of 0.5 iref. A base of 1 iref held 0.60 V a side
+* at fast process, 0 C, band 3 and vtune 1.4 V with vc at 0 V; 0.5 iref gives
+* 0.32 V, under the setpoint.
 XPB nd iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=25 ad=12.064 as=12.064 pd=90.74 ps=90.74
-XPT steer iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=4 nf=100 ad=46.4 as=47.328 pd=349.0 ps=355.98
+* 100 fingers, the actuator's bounded current of 2 iref. With it the most
+* current gives 0.56 V a side at slow process, 100 C, band 0 and vtune 1.4 V,
+* where iref itself is 13% low.
+XPT steer iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=4 nf=100 ad=46.4 as=47.328 pd=349 ps=355.98
+
+* SETPOINT AND REPLICA CURRENTS
+* Cascoded, so that their main devices sit at the pin diode's source-drain
+* voltage (0.32 to 0.42 V) while sense and setp move with the corner. Plain
+* copies followed vdd and spread the setpoint by 2.6%.
+* one finger, I_b = 2 uA into the setpoint resistor and the followers
 XPS cs iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.2 l=4 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
 XCS sense vcb cs cs sky130_fd_pr__pfet_01v8_lvt w=3.2 l=1 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
+* two fingers, 4 uA into the replica
 XPR cr iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.4 l=4 nf=2 ad=0.928 as=1.856 pd=6.98 ps=13.96
 XCR setp vcb cr cr sky130_fd_pr__pfet_01v8_lvt w=6.4 l=1 nf=2 ad=0.928 as=1.856 pd=6.98 ps=13.96
+
+* CASCODE BIAS
+* At W/L = 1/3 and 2 uA this diode needs 0.32 to 0.42 V more than a cascode,
+* which is the main devices' source-drain voltage
 XB vcb vcb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Noise on vcb reaches every copy through the main devices' output
+* conductance; 1.8 pF holds it
 XCB vcb vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XNC vcb nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=4 ad=0.58 as=0.87 pd=4.58 ps=6.87
+* 4 of the bias diode's 20 fingers, 2 uA
+XNC vcb nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
+* five fingers, 10 uA into the bias diode
 XPO nbias iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=5 ad=2.784 as=2.784 pd=20.94 ps=20.94
 
 * OUTPUT MIRROR
+* 1:1, base and actuator currents into im. W/L = 15 keeps the sink within 5%
+* down to im = 0.28 V (slow) to 0.37 V (fast) at the most current. L = 6 um
+* for flicker: at L = 1 um this pair put 22 pA/rtHz into im at 1 MHz, most of
+* it flicker; at L = 6 um the whole block puts 9.4 to 10.0 pA/rtHz.
 XND nd nd vss vss sky130_fd_pr__nfet_01v8 w=90 l=6 nf=6 ad=13.05 as=17.4 pd=91.74 ps=122.32
 XNS im nd vss vss sky130_fd_pr__nfet_01v8 w=90 l=6 nf=6 ad=13.05 as=17.4 pd=91.74 ps=122.32
 
 * ACTUATOR
+* The 2 iref current splits between XA, which dumps it, and XRB into nd. XA
+* follows vc, so steer rises with vc and I_L is (steer - nd) / XRB, at most
+* the 2 iref and never more. With vc at 0 V (power-up) XA takes nearly all of
+* it.
+* W = 80 um sets XA's Vsg at 2 iref near nd's Vgs at 0.5 iref, so the least
+* current is 43 to 85 uA (fast to slow)
 XA vss vc steer steer sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38
+* 1.5 kOhm: about 270 uA/V from vc to im, and a drop small enough to keep XPT
+* saturated at 1.62 V
 XRB steer nd vss sky130_fd_pr__res_high_po w=2.85 l=12.1
 
 * DETECTOR
+* The followers' sources follow the troughs of d_p and d_n, det sitting near
+* |Vgs| - A. pfet_01v8, not lvt: its 0.78 V or more at 1 uA keeps det near
+* 0.25 V or above at fast process and 100 C, which the followers need to stay
+* saturated. At L = 0.15 um the same device needed only 0.39 V there. Each
+* follower loads its drain with 3.2 to 3.5 fF at 2.5 GHz.
 XMP vss d_p det det sky130_fd_pr__pfet_01v8 w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN vss d_n det det sky130_fd_pr__pfet_01v8 w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 0.2 pF: I_b droops det by 2 mV between troughs
 XCH det vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* SETPOINT
+* I_b through 4 1/3 units of 50 kOhm lifts sense by 0.433 V, which holds the
+* amplitude at 0.470 V with the detector's own 37 mV. The units match those of
+* the chip's reference resistor, so the reference's V/R cancels.
 XRS1 sense r1 vss sky130_fd_pr__res_high_po w=0.35 l=49.2
 XRS2 r1 r2 vss sky130_fd_pr__res_high_po w=0.35 l=49.2
 XRS3 r2 r3 vss sky130_fd_pr__res_high_po w=0.35 l=49.2
@@ -32,23 +82,39 @@ XRS4 r3 r4 vss sky130_fd_pr__res_high_po w=0.35 l=49.2
 XRS5 r4 det vss sky130_fd_pr__res_high_po w=0.35 l=49.2
 XRS6 r4 det vss sky130_fd_pr__res_high_po w=0.35 l=49.2
 XRS7 r4 det vss sky130_fd_pr__res_high_po w=0.35 l=49.2
+* REPLICA
+* A follower's geometry at 4 uA, four times a follower's mean current, since a
+* follower conducts only near its trough and then at several times its mean.
+* Its drain sits at 0.40 V on two units, so its source-drain and gate-drain
+* voltages match a follower's at the trough.
 XRE rd vss setp setp sky130_fd_pr__pfet_01v8 w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRD1 rd rd1 vss sky130_fd_pr__res_high_po w=0.35 l=49.2
 XRD2 rd1 vss vss sky130_fd_pr__res_high_po w=0.35 l=49.2
 
 * ERROR AMPLIFIER
+* NMOS inputs, since sense and setp sit at 0.9 to 1.1 V. Each input side's
+* current is copied to vc at 1/15, which sets the loop's speed: 0.37 uS
+* into 7.2 pF is an integrator of 8.5 kHz at typical, and 33 nA at most slews
+* vc by 4.6 mV/us.
+* 20 fingers at 0.5 uA
 XNB nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=20 ad=2.9 as=3.19 pd=25.8 ps=28.38
+* one finger, the 0.5 uA tail
 XNT tail nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 16 um2 each for offset, in weak inversion at 0.25 uA
 XIS ds sense tail vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XIR dr setp tail vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 15 fingers against one: the 1/15 division
 XLS ds ds vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=4 nf=15 ad=4.64 as=4.64 pd=36.64 ps=36.64
 XLR dr dr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=4 nf=15 ad=4.64 as=4.64 pd=36.64 ps=36.64
 XOS vc ds vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XOR mr dr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 1:1 at about 18 nA, 8 um2 each for offset
 XMR mr mr vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMO vc mr vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * INTEGRATOR
+* 7.2 pF, a plain capacitor node that benches preset with .ic. It starts at
+* 0 V, the least current.
 XC1 vc vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC2 vc vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC3 vc vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
