@@ -24,6 +24,11 @@ xbufo o_d_p o_d_n o_out_p o_out_n o_ibuf o_vdd 0 buffer
 xtro o_d_p o_d_n o_g_p o_g_n o_ct 0 transformer
 xrouteo o_pd_p o_pd_n o_d_p o_d_n o_g_p o_g_n o_pg_p o_pg_n o_ts o_s 0 wire_route
 xwbiaso o_ct 0 wire_gate_bias
+* The amplitude loop loads the drains as in the top. Its im goes to a bench
+* source, so the tail keeps the 100 uA above.
+Ilrefo o_lref 0 100u
+Vlimo o_lim 0 0.5
+xloopo o_vdd 0 o_lref o_lim o_d_p o_d_n amp_loop
 
 * LOOP BREAK
 Ectb o_ctb 0 o_ct 0 1
