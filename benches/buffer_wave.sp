@@ -15,6 +15,8 @@ save xdut.d_p xdut.d_n out_p out_n
 * LAST 30 NS
 * Only the end of the record is kept, since the start-up is not plotted and a
 * full record is ten times the size.
+.include loop_preset.inc
+reset
 .include rf_losses.inc
 tran 2p 60n 30n 2p
 let vd = v(xdut.d_p) - v(xdut.d_n)

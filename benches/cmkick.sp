@@ -13,6 +13,8 @@ Ikcn 0 xdut.d_n pulse(0 70u 1n 20p 20p 100p)
 set wr_singlescale
 set wr_vecnames
 save xdut.d_p xdut.d_n
+.include loop_preset.inc
+reset
 .include rf_losses.inc
 tran 2p 20n 0 2p
 let vd = v(xdut.d_p) - v(xdut.d_n)

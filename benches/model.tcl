@@ -28,6 +28,7 @@ proc label {band vtune {vdd {}}} {
 proc run_points {name points} {
     global root
     set losses [file join $root benches rf_losses.inc]
+    set preset [file join $root benches loop_preset.inc]
     set text ""
     set index 0
     foreach point $points {
@@ -35,6 +36,7 @@ proc run_points {name points} {
         append text "alterparam band = $band\n" \
             "alterparam vtune = $vtune\n" \
             "alterparam vsup = $vdd\n" \
+            ".include $preset\n" \
             "reset\n" \
             ".include $losses\n" \
             "tran 2p 40n 0 2p\n" \

@@ -15,9 +15,19 @@ source [file join [file dirname [info script]] lib deck.tcl]
 set root [pwd]
 deck::setup $root [setting SIGNOFF_DIR] [setting SIGNOFF_HEADER] [setting SIGNOFF_NETLIST]
 
+# The bias deck holds the loop at the preset that the closed-loop deck found.
 set rgate_on {}
-foreach name {pnoise_open pnoise_loop} {
-    deck::write $name $name
+foreach name {pnoise_open pnoise_loop pnoise_bias} {
+    set points ""
+    if {$name eq "pnoise_bias"} {
+        set preset [deck::printed pnoise_loop loop_preset_v]
+        if {[llength $preset] != 1} {
+            puts stderr "pnoise: pnoise_loop printed [llength $preset] loop presets, not one"
+            exit 1
+        }
+        set points ".param vc_preset=[lindex $preset 0]\n"
+    }
+    deck::write $name $name $points
     if {[catch {
         deck::run $name
         set printed [deck::printed $name rgate_on]
@@ -34,7 +44,7 @@ foreach name {pnoise_open pnoise_loop} {
 
 # RF LOSSES
 # the least count of the pair and varactor devices that carry the intrinsic
-# input resistance, over every analysis of both decks
+# input resistance, over every analysis of the three decks
 puts "rgate_on = [tcl::mathfunc::min {*}$rgate_on]"
 
 # FIGURES

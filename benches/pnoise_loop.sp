@@ -1,4 +1,4 @@
-kowhai-tank closed loop: amplitude and bias-node terms of the phase noise
+kowhai-tank closed loop: amplitude and bias-node sensitivities of the phase noise
 .include ../cells/kowhai_vco.spice
 .include fixture.spice
 .param vsup={vdd}
@@ -9,19 +9,15 @@ kowhai-tank closed loop: amplitude and bias-node terms of the phase noise
 Ikick xdut.d_n xdut.d_p pulse(0 2m 0.1n 20p 20p 100p)
 
 * BIAS-NODE STEPS
-* Each current moves its node by about 10 mV at typical. No DC current flows
-* in the tail gate filter, so the step on iref moves the tail gate by the same
-* amount, and one run gives both sensitivities. Iacref carries the filter
-* transfer from the reference input to the tail gate. The tail's own noise is
-* a current into s, so s takes a step of current, and Iacs refers s's noise
-* to a current.
+* Each current moves its node by about 10 mV at typical. The step on iref
+* moves the tail gate too, and one run gives both sensitivities. The loop's
+* integrator stays at its preset over each run, as it does at 1 MHz. The
+* tail's own noise is a current into s, so s takes a step of current.
 Istct xdut.ct 0 dc {step_ct}
 Istbp xdut.xbuf.gp 0 dc {step_buf}
 Istbn xdut.xbuf.gn 0 dc {step_buf}
 Istref iref 0 dc {step_ref}
 Ists 0 xdut.s dc {step_s}
-Iacref iref 0 dc 0 ac 1
-Iacs 0 xdut.s dc 0 ac 1
 
 * BUFFER GATES
 * A common step of both gates moves the buffer's input capacitance and so the
@@ -35,46 +31,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-.include rf_losses.inc
-
-* TAIL GATE FILTER
-ac dec 1 1 1meg
-let filter = mag(v(xdut.xtail.gt)) / mag(v(iref))
-wrdata pnoise_filter.dat filter
-destroy all
-
-* BIAS-NODE NOISE
-noise v(xdut.xtail.gt) iacref lin 3 0.99meg 1.01meg
-setplot previous
-let vn = onoise_spectrum
-wrdata pnoise_vn_gt.dat vn
-destroy all
-noise v(xdut.ct) iacref lin 3 0.99meg 1.01meg
-setplot previous
-let vn = onoise_spectrum
-wrdata pnoise_vn_ct.dat vn
-destroy all
-noise v(iref) iacref lin 3 0.99meg 1.01meg
-setplot previous
-let vn = onoise_spectrum
-wrdata pnoise_vn_ref.dat vn
-destroy all
-noise v(buf_mean) iacref lin 3 0.99meg 1.01meg
-setplot previous
-let vn = onoise_spectrum
-wrdata pnoise_vn_buf.dat vn
-destroy all
-
-* TAIL NOISE AT S
-* Every device's share of s's noise, so that the tail's own can be summed
-noise v(xdut.s) iacs lin 3 0.99meg 1.01meg 1
-setplot previous
-wrdata pnoise_vn_s.dat all
-destroy all
-
 * AMPLITUDE AND BIAS-NODE STEPS
 * The same time step in every run, so that the frequency differences hold
 save xdut.d_p xdut.d_n xdut.xtail.gt xdut.ct iref xdut.s buf_mean
+.include loop_preset.inc
+reset
+.include rf_losses.inc
 tran 2p 34n 0 2p
 let vd = v(xdut.d_p) - v(xdut.d_n)
 let v_gt = v(xdut.xtail.gt)

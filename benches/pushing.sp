@@ -19,6 +19,7 @@ save xdut.d_p xdut.d_n
 foreach b 0 1 2 3
   alterparam band = $b
   alterparam supply = 1
+  .include loop_preset.inc
   reset
   .include rf_losses.inc
   tran 2p 40n 0 2p
@@ -26,6 +27,7 @@ foreach b 0 1 2 3
   wrdata pushing_b{$b}_low.dat vd
   destroy all
   alterparam supply = 2
+  .include loop_preset.inc
   reset
   .include rf_losses.inc
   tran 2p 40n 0 2p

@@ -25,6 +25,8 @@ save xdut.d_p xdut.d_n xdut.pd_p xdut.pd_n xdut.g_p xdut.g_n xdut.s vtune out_p 
 + xdut.xbuf.gp xdut.xbuf.gn xdut.ibuf
 
 * PAIR THRESHOLD AT THE OPERATING POINT
+.include loop_preset.inc
+reset
 .include rf_losses.inc
 op
 let vth = abs(@m.xrep.msky130_fd_pr__pfet_01v8[vth])

@@ -16,6 +16,7 @@ save xdut.d_p xdut.d_n
 foreach b 0 1 2 3
   alterparam band = $b
   alterparam vtune = 0.2
+  .include loop_preset.inc
   reset
   .include rf_losses.inc
   tran 2p 40n 0 2p
@@ -23,6 +24,7 @@ foreach b 0 1 2 3
   wrdata tune_b{$b}_lo.dat vd
   destroy all
   alterparam vtune = 1.4
+  .include loop_preset.inc
   reset
   .include rf_losses.inc
   tran 2p 40n 0 2p

@@ -15,6 +15,7 @@ save xdut.d_p xdut.d_n
 * EVERY BAND
 foreach b 0 1 2 3
   alterparam band = $b
+  .include loop_preset.inc
   reset
   .include rf_losses.inc
   tran 2p 40n 0 2p

@@ -20,6 +20,7 @@ let best = 1
 let error = 1e12
 foreach b 0 1 2 3
   alterparam band = $b
+  .include loop_preset.inc
   reset
   .include rf_losses.inc
   tran 2p 40n 0 2p
@@ -50,6 +51,7 @@ echo $&best > vco_push_band.txt
 save xdut.d_p xdut.d_n vdd out_p out_n
 alterparam band = $&best
 alterparam supply = 1
+.include loop_preset.inc
 reset
 .include rf_losses.inc
 tran 2p 40n 0 2p
@@ -58,6 +60,7 @@ let vdrop = v(vdd) - (v(out_p) + v(out_n)) / 2
 wrdata vco_push_low.dat vd vdrop
 destroy all
 alterparam supply = 2
+.include loop_preset.inc
 reset
 .include rf_losses.inc
 tran 2p 40n 0 2p

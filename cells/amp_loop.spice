@@ -22,12 +22,15 @@ XPT steer iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=4 nf=100 ad=46.4 as=4
 * Cascoded, so that their main devices sit at the pin diode's source-drain
 * voltage (0.32 to 0.42 V) while sense and setp move with the corner. Plain
 * copies followed vdd and spread the setpoint by 2.6%.
-* one finger, I_b = 2 uA into the setpoint resistor and the followers
-XPS cs iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.2 l=4 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
-XCS sense vcb cs cs sky130_fd_pr__pfet_01v8_lvt w=3.2 l=1 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
-* two fingers, 4 uA into the replica
-XPR cr iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.4 l=4 nf=2 ad=0.928 as=1.856 pd=6.98 ps=13.96
-XCR setp vcb cr cr sky130_fd_pr__pfet_01v8_lvt w=6.4 l=1 nf=2 ad=0.928 as=1.856 pd=6.98 ps=13.96
+* four fingers, I_b = 8 uA into the setpoint resistor and the followers.
+* sense settles behind the setpoint resistor and the error amplifier's gate,
+* so R_s is kept low: at 2 uA through 217 kOhm it took 30 ns, which a kick run
+* cannot wait for.
+XPS cs iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12.8 l=4 nf=4 ad=1.856 as=2.784 pd=13.96 ps=20.94
+XCS sense vcb cs cs sky130_fd_pr__pfet_01v8_lvt w=12.8 l=1 nf=4 ad=1.856 as=2.784 pd=13.96 ps=20.94
+* eight fingers, 16 uA into the replica
+XPR cr iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25.6 l=4 nf=8 ad=3.712 as=4.64 pd=27.92 ps=34.9
+XCR setp vcb cr cr sky130_fd_pr__pfet_01v8_lvt w=25.6 l=1 nf=8 ad=3.712 as=4.64 pd=27.92 ps=34.9
 
 * CASCODE BIAS
 * At W/L = 1/3 and 2 uA this diode needs 0.32 to 0.42 V more than a cascode,
@@ -69,27 +72,35 @@ XRB steer nd vss sky130_fd_pr__res_high_po w=2.85 l=12.1
 * follower loads its drain with 3.2 to 3.5 fF at 2.5 GHz.
 XMP vss d_p det det sky130_fd_pr__pfet_01v8 w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN vss d_n det det sky130_fd_pr__pfet_01v8 w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 0.2 pF: I_b droops det by 2 mV between troughs
-XCH det vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* 0.5 pF: I_b droops det by 3 mV between troughs
+XCH det vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+
 * SETPOINT
-* I_b through 4 1/3 units of 50 kOhm lifts sense by 0.433 V, which holds the
-* amplitude at 0.470 V with the detector's own 37 mV. The units match those of
-* the chip's reference resistor, so the reference's V/R cancels.
+* I_b through 13/12 of a 50 kOhm unit (one unit, then twelve in parallel)
+* lifts sense by 0.433 V, which centres the amplitude in its window with the
+* detector's own error. The units match those of the chip's reference
+* resistor, so the reference's V/R cancels.
 XRS1 sense r1 vss sky130_fd_pr__res_high_po w=0.35 l=49.2
-XRS2 r1 r2 vss sky130_fd_pr__res_high_po w=0.35 l=49.2
-XRS3 r2 r3 vss sky130_fd_pr__res_high_po w=0.35 l=49.2
-XRS4 r3 r4 vss sky130_fd_pr__res_high_po w=0.35 l=49.2
-XRS5 r4 det vss sky130_fd_pr__res_high_po w=0.35 l=49.2
-XRS6 r4 det vss sky130_fd_pr__res_high_po w=0.35 l=49.2
-XRS7 r4 det vss sky130_fd_pr__res_high_po w=0.35 l=49.2
+XRS2 r1 det vss sky130_fd_pr__res_high_po w=0.35 l=49.2
+XRS3 r1 det vss sky130_fd_pr__res_high_po w=0.35 l=49.2
+XRS4 r1 det vss sky130_fd_pr__res_high_po w=0.35 l=49.2
+XRS5 r1 det vss sky130_fd_pr__res_high_po w=0.35 l=49.2
+XRS6 r1 det vss sky130_fd_pr__res_high_po w=0.35 l=49.2
+XRS7 r1 det vss sky130_fd_pr__res_high_po w=0.35 l=49.2
+XRS8 r1 det vss sky130_fd_pr__res_high_po w=0.35 l=49.2
+XRS9 r1 det vss sky130_fd_pr__res_high_po w=0.35 l=49.2
+XRS10 r1 det vss sky130_fd_pr__res_high_po w=0.35 l=49.2
+XRS11 r1 det vss sky130_fd_pr__res_high_po w=0.35 l=49.2
+XRS12 r1 det vss sky130_fd_pr__res_high_po w=0.35 l=49.2
+XRS13 r1 det vss sky130_fd_pr__res_high_po w=0.35 l=49.2
+
 * REPLICA
-* A follower's geometry at 4 uA, four times a follower's mean current, since a
-* follower conducts only near its trough and then at several times its mean.
-* Its drain sits at 0.40 V on two units, so its source-drain and gate-drain
+* A follower's geometry at 16 uA, four times a follower's mean current, since
+* a follower conducts only near its trough and then at several times its mean.
+* Its drain sits at 0.40 V on 25 kOhm, so its source-drain and gate-drain
 * voltages match a follower's at the trough.
 XRE rd vss setp setp sky130_fd_pr__pfet_01v8 w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRD1 rd rd1 vss sky130_fd_pr__res_high_po w=0.35 l=49.2
-XRD2 rd1 vss vss sky130_fd_pr__res_high_po w=0.35 l=49.2
+XRD rd vss vss sky130_fd_pr__res_high_po w=0.35 l=24.5
 
 * ERROR AMPLIFIER
 * NMOS inputs, since sense and setp sit at 0.9 to 1.1 V. Each input side's

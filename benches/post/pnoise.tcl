@@ -41,6 +41,28 @@ proc sensitivity {nominal stepped column low high unit} {
     expr {($f_stepped - $f_nominal) / $step}
 }
 
+# The tail gate's noise density at the offset, without and with only the
+# amplitude loop's devices (each device's total, resistors' bodies and heads)
+proc loop_share {} {
+    global offset
+    set table [osc::load pnoise_vn_gt.dat 1]
+    set frequency [osc::scale $table]
+    set total [osc::value_at $frequency [osc::column $table onoise_spectrum] $offset]
+    set names [lsearch -all -inline -regexp [dict keys $table] \
+        {^onoise(\.m\.xdut\.xloop\..+\.msky130_fd_pr__[pn]fet_01v8(_lvt)?|_r\.xdut\.xloop\..+\.r(body|head))$}]
+    if {![llength $names]} {
+        osc::fail "pnoise_vn_gt.dat has no device of the amplitude loop"
+    }
+    set power 0.0
+    foreach name $names {
+        set power [expr {$power + pow([osc::value_at $frequency [osc::column $table $name] $offset], 2)}]
+    }
+    if {!($power < $total * $total)} {
+        osc::fail "the loop's share of the tail gate's noise is not less than the whole"
+    }
+    list [expr {sqrt($total * $total - $power)}] [expr {sqrt($power)}]
+}
+
 osc::main {
     # TANK
     osc::attempt pnoise_ac.dat {
@@ -144,7 +166,9 @@ osc::main {
     # gives both sensitivities. The reference input reaches the core only
     # through the tail gate filter, so its K is scaled by the filter's transfer
     # at the offset, and its term repeats part of the tail gate's. The buffer's
-    # node is the mean of its two gates.
+    # node is the mean of its two gates. The amplitude loop's devices reach the
+    # core through the tail gate, so their share of the tail gate's noise is a
+    # term of its own, and the tail gate's term holds the rest.
     foreach {node run} {gt ref ref ref ct ct buf buf} {
         osc::attempt pnoise_tran_$run.dat {
             if {![info exists nominal]} {
@@ -152,8 +176,19 @@ osc::main {
             }
             set sensitivity [sensitivity $nominal [step_run $run] v_$node 1e-3 50e-3 1e-3]
             osc::figure k_${node}_mhz_per_v [expr {$sensitivity / 1e6}]
-            set table [osc::load pnoise_vn_$node.dat]
-            set density [osc::value_at [osc::scale $table] [osc::column $table vn] $offset]
+            if {$node eq "gt"} {
+                lassign [loop_share] density loop_density
+                osc::figure vn_loop_nv [expr {$loop_density * 1e9}]
+                set term [expr {pow($sensitivity * $loop_density, 2) / (2 * $offset * $offset)}]
+                if {!($term > 0)} {
+                    osc::fail "the loop term is $term, not a positive noise power"
+                }
+                osc::figure pn_loop_dbc [expr {10 * log10($term)}]
+                lappend terms $term
+            } else {
+                set table [osc::load pnoise_vn_$node.dat]
+                set density [osc::value_at [osc::scale $table] [osc::column $table vn] $offset]
+            }
             osc::figure vn_${node}_nv [expr {$density * 1e9}]
             if {$node eq "ref"} {
                 if {![info exists filter]} {
@@ -205,9 +240,9 @@ osc::main {
     }
 
     # SUM
-    if {[llength $terms] == 6} {
+    if {[llength $terms] == 7} {
         osc::figure pn_1mhz_dbc [expr {10 * log10([tcl::mathop::+ {*}$terms])}]
     } else {
-        osc::void "no pn_1mhz_dbc without the Leeson term, the four bias-node terms and the tail term"
+        osc::void "no pn_1mhz_dbc without the Leeson term, the four bias-node terms, the loop term and the tail term"
     }
 }
