@@ -40,3 +40,19 @@ case "a missing source deck or a deck that ngspice rejects fails" {
         "ngspice error: [expr {[info exists message] ? $message : {}}]"
     expect_equal [pwd] $::project "working folder kept"
 }
+
+case "printed values are read in order, and a garbled one fails" {
+    lassign [setup_root] root folder
+    deck::setup $root $folder /models/header.spice /run/cells.spice
+    set channel [open [file join $folder printed.log] w]
+    puts $channel "rgate_on = 4.000000e+00\nother = 1\nrgate_on_open = 9\n  rgate_on = 2\nrgate_on = 3.000000e+00"
+    close $channel
+    expect_equal [deck::printed printed rgate_on] {4.000000e+00 3.000000e+00} "values"
+    expect_equal [deck::printed printed absent] {} "a name never printed"
+    set channel [open [file join $folder garbled.log] w]
+    puts $channel "rgate_on = 4\nrgate_on = four"
+    close $channel
+    expect_true {[catch {deck::printed garbled rgate_on} message] && [string match "*cannot read*four*" $message]} \
+        "garbled: [expr {[info exists message] ? $message : {}}]"
+    expect_true {[catch {deck::printed missing rgate_on}]} "missing log"
+}

@@ -8,12 +8,13 @@ set ::pn_tolerance 0.05
 proc term {sensitivity density} {
     expr {pow($sensitivity * $density, 2) / 2e12}
 }
-set ::term_gt [term 600e6 3e-9]
+set ::term_gt [term 600e6 [expr {sqrt(9e-18 - 1.44e-18)}]]
+set ::term_loop [term 600e6 1.2e-9]
 set ::term_ref [term [expr {500e6 * 0.05}] 23e-9]
 set ::term_ct [term 30e6 25e-9]
 set ::term_buf [term 25e6 15e-9]
 set ::term_tail [expr {pow(100e9 * 12.5e-12, 2) / 2e12}]
-set ::pn [expr {10 * log10($::leeson + $::term_gt + $::term_ref + $::term_ct + $::term_buf + $::term_tail)}]
+set ::pn [expr {10 * log10($::leeson + $::term_gt + $::term_ref + $::term_ct + $::term_buf + $::term_loop + $::term_tail)}]
 
 proc expect_pnoise {result} {
     expect_equal [figure $result peaks_1p5_4p5] 1 peaks_1p5_4p5
@@ -30,7 +31,9 @@ proc expect_pnoise {result} {
     expect_figure $result k_gt_mhz_per_v -600.0 5e-3
     expect_figure $result k_ref_mhz_per_v -500.0 5e-3
     expect_figure $result k_ct_mhz_per_v -30.0 5e-3
-    expect_figure $result vn_gt_nv 3.0 1e-6
+    expect_figure $result vn_gt_nv [expr {sqrt(9.0 - 1.44)}] 1e-6
+    expect_figure $result vn_loop_nv 1.2 1e-6
+    expect_within [figure $result pn_loop_dbc] [expr {10 * log10($::term_loop)}] $::pn_tolerance pn_loop_dbc
     expect_figure $result vn_ref_nv 23.0 1e-6
     expect_figure $result vn_ct_nv 25.0 1e-6
     expect_within [figure $result pn_gt_dbc] [expr {10 * log10($::term_gt)}] $::pn_tolerance pn_gt_dbc
@@ -248,4 +251,33 @@ case "a current step of the wrong size" {
     set result [run_post pnoise $folder]
     expect_voided $result "*i_s step moved i_s by 0 uA, outside 1 to 500 uA*"
     expect_no_figure $result k_tail_mhz_per_ma pn_tail_dbc pn_1mhz_dbc
+}
+
+proc read_file {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+case "tail gate noise without the loop's devices" {
+    set folder [copy_case pnoise]
+    set path [file join $folder pnoise_vn_gt.dat]
+    set text [string map {xdut.xloop. xdut.xbias.} [read_file $path]]
+    cases::write_text $path $text
+    set result [run_post pnoise $folder]
+    expect_voided $result "*no device of the amplitude loop*"
+    expect_no_figure $result vn_loop_nv pn_loop_dbc pn_gt_dbc pn_1mhz_dbc
+    expect_within [figure $result pn_ct_dbc] [expr {10 * log10($::term_ct)}] $::pn_tolerance pn_ct_dbc
+}
+
+case "loop share larger than the whole" {
+    set folder [copy_case pnoise]
+    set path [file join $folder pnoise_vn_gt.dat]
+    set text [string map {9.60000000e-10 3.10000000e-09} [read_file $path]]
+    expect_true {$text ne [read_file $path]} "the loop column was rewritten"
+    cases::write_text $path $text
+    set result [run_post pnoise $folder]
+    expect_voided $result "*not less than the whole*"
+    expect_no_figure $result pn_loop_dbc pn_1mhz_dbc
 }

@@ -302,7 +302,7 @@ proc cases::pnoise_folder {folder {resonators {400.0 2.5e9 25.0}} {complex 0} {o
 
     write_table [file join $folder pnoise_filter.dat] {frequency filter} \
         [list {1.0 10.0 100.0 1e3 1e4 1e5 1e6} {1.0 1.0 1.0 0.9999 0.996 0.45 0.05}]
-    foreach {node density} {gt 3e-9 ct 25e-9 ref 23e-9 buf 15e-9} {
+    foreach {node density} {ct 25e-9 ref 23e-9 buf 15e-9} {
         write_table [file join $folder pnoise_vn_$node.dat] {frequency vn} \
             [list {0.99e6 1e6 1.01e6} [list [expr {1.01 * $density}] $density [expr {0.99 * $density}]]]
     }
@@ -321,6 +321,19 @@ proc cases::pnoise_folder {folder {resonators {400.0 2.5e9 25.0}} {complex 0} {o
             [lmap r $ripple {expr {$gt + $r}}] [lmap r $ripple {expr {$ct + $r}}] [lmap r $ripple {expr {$ref + $r}}] \
             [lmap r $ripple {expr {1.14 + 10 * $r}}] [lmap r $ripple {expr {$buf + $r}}] [lmap r $ripple {expr {$current}}]]
     }
+
+    # Noise at the tail gate with every device's share: 3 nV/rtHz in all, of
+    # which the amplitude loop's devices give 1.2 nV/rtHz (0.96 from its
+    # integrator's mirror, 0.72 from its setpoint resistor's body). The
+    # devices' generator columns and other blocks' devices are not the loop's.
+    set sweep {0.99e6 1e6 1.01e6}
+    write_table [file join $folder pnoise_vn_gt.dat] \
+        {frequency inoise_spectrum onoise_spectrum frequency onoise.m.xdut.xloop.xmo.msky130_fd_pr__nfet_01v8
+            onoise.m.xdut.xloop.xmo.msky130_fd_pr__nfet_01v8.id onoise_r.xdut.xloop.xrs.rbody
+            onoise_r.xdut.xloop.xrs.rbody_thermal onoise.m.xdut.xtail.xmd.msky130_fd_pr__pfet_01v8
+            onoise_r.xdut.xtail.xrf4.rbody} \
+        [list $sweep {1e-9 1e-9 1e-9} {3e-9 3e-9 3e-9} $sweep {0.96e-9 0.96e-9 0.96e-9} {0.9e-9 0.9e-9 0.9e-9} \
+            {0.72e-9 0.72e-9 0.72e-9} {0.7e-9 0.7e-9 0.7e-9} {1e-9 1e-9 1e-9} {2.5e-9 2.5e-9 2.5e-9}]
 
     # Noise at s with every device's share: 80 Ohm on s, 0.8 and 0.6 nV/rtHz
     # from two tail devices (12.5 pA/rtHz), 10 nV/rtHz from elsewhere. ngspice
