@@ -9,6 +9,10 @@ kowhai-tank gate oxide over a supply step
 * its value for vdd_low, which it cannot follow within the record
 .param step_up={vdd_high-vdd_low} step_at=20n
 
+* START KICK
+* 0.2 pC across the tank, so the core has settled well before the step
+Ikick xdut.d_n xdut.d_p pulse(0 2m 0.1n 20p 20p 100p)
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -18,7 +22,8 @@ save xdut.d_p xdut.d_n xdut.pd_p xdut.pd_n xdut.g_p xdut.g_n xdut.s vtune vdd ou
 + xdut.xbuf.gp xdut.xbuf.gn
 reset
 .include rf_losses.inc
-tran 2p 1.02u 0 2p
+* 80 points a cycle, which takes each peak to within 0.1%
+tran 5p 1.02u 0 5p
 let vd = v(xdut.d_p) - v(xdut.d_n)
 let supply = v(vdd)
 
