@@ -215,3 +215,82 @@ The model was planned as a quadratic in vtune fitted through 0.2, 0.8 and 1.4 V,
      - ``make tune-sweep``.
 
 The reviewer did not check the peak positions and the lock range at the crossings or under mismatch, vtune below 0.2 V, or a lock held across a temperature drift.
+
+Review of the drawn core
+------------------------
+
+The drawn and extracted core was reviewed after it signed off at the three corners. A reviewer who had no part in it read the netlists, benches and documents and worked cases with short simulations, with the intrinsic input resistance of the pair and varactors turned on and the transformer's resistance following its metal. The repairs are below. The present results are from the runs named in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Repair
+     - Test or run, and present result
+   * - 16
+     - The kit's pfet cards leave rgatemod at 0, so the varactors' channel resistance and the pair's gate resistance were never simulated. With them, typical, band 0, vtune 1.4 V fell from 0.497 to 0.29 V a side.
+     - high
+     - Every bench and command bench turns on BSIM4's intrinsic input resistance (rgatemod 3, the cards' own xrcrg1 and xrcrg2) on the pair and varactors after each reset (benches/rf_losses.inc), on schematic and extracted netlists alike, since the merged extractions carry the schematic's device names. The varactors went to L = 0.26 um, 40 fingers a side, contacted at both ends.
+     - Each bench prints rgate_on, held at 4 by a project row on every bench. See the sign-off run in the README for R_diff and Q_L in every band at vtune 0.2 and 1.4 V.
+   * - 17
+     - The transformer's series resistors were fixed, while its windings' metal spans -18% to +26% over the corners and rises 0.35% a kelvin.
+     - high
+     - The primary (met5) and secondary (met4) resistors follow rm5 and rm4 of the corner's rescap file and the kit's tc1 and tc2 for each metal, at Q of 10 and 7 at 2.5 GHz, typical and 27 C. The amplitude is held in closed loop.
+     - The window rows at the three corners and at both crossings (amplitude_window, amplitude_slow_hot, amplitude_fast_cold).
+   * - 18
+     - No fixed tail current holds the window once the tank's loss moves by 2 to 1, and the slow, hot row had no mismatch samples.
+     - medium
+     - The amplitude loop below. Ten-sample rows at slow, 1.62 V, 100 C and at fast, 1.98 V, 0 C.
+     - amplitude_slow_hot_mismatch, buffer_swing_slow_hot_mismatch, amplitude_fast_cold_mismatch and oxide_fast_cold_mismatch; ``make oxide-mismatch`` over 100 samples.
+   * - 19
+     - The phase-noise estimate left out the buffer's bias nodes.
+     - low
+     - pnoise steps both buffer gates and takes their mean's noise density, a term of its own.
+     - pn_buf_dbc at every pnoise point, -126.7 dBc/Hz at typical, band 0, vtune 1.4 V (``signoff sim ... pnoise`` at commit 27544d0).
+   * - 20
+     - The model has an enable input and the circuit has no power-down.
+     - low
+     - Not repaired here. The power-down mode is a later change.
+     - Listed in signoff/pending.
+
+Amplitude loop
+--------------
+
+The loop (cells/amp_loop.spice) holds the drain amplitude a side. Two small pfet_01v8 followers with their gates on d_p and d_n pull a held node, det, to the troughs. A replica follower with its gate on vss, at four times the followers' mean current, gives setp. The detector's bias current I_b flows through a setpoint resistor of 13/12 of a res_high_po unit from sense to det, so at regulation sense equals setp and the troughs sit I_b times that resistor below the replica's level. An NMOS-input error amplifier copies its side currents to vc at 1/15 and integrates them on 7.2 pF. vc steers a bounded current of 2 iref between a dump and the output mirror, which sinks 0.5 iref plus the steered part out of the tail's mirror input. The tail gate filter (27 kHz) lies inside the loop. At power-up vc starts at 0 V and the loop at its least current.
+
+The reference tracks what the window needs. The chip's reference current is a fixed voltage over a res_high_po of the same units (the bench holds 0.25 V over twenty units in parallel), and I_b is a copy of it, so I_b times the setpoint resistor does not follow the resistors' corner or temperature. The datasheet states that as a requirement on iref.
+
+Window budget
+~~~~~~~~~~~~~
+
+The window is 0.40 to 0.55 V a side, a ratio of 1.375. Each part below is taken from the runs named, at the commit given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 44
+
+   * - Part
+     - Spread
+     - Run
+   * - Reference: I_b times the setpoint resistor over the three corners at 0 and 100 C
+     - 0.4234 to 0.4356 V, +-1.4%
+     - loop_det (block alone, antiphase sinusoids on the drains) at commit 27544d0
+   * - Detector: its error and its change over amplitude, process, temperature, band and vtune, on the drawn tank
+     - regulated amplitude 0.450 to 0.472 V a side, +-2.4% (this includes the reference's spread)
+     - swing at the three corners and both crossings, bands 0 and 3, vtune 0.2 and 1.4 V, loop preset at regulation, at commit 27544d0
+   * - Offset under mismatch, 3 sigma
+     - sigma 8.2 to 8.8 mV of regulated amplitude, +-5.7% at 3 sigma, of which the error amplifier's input offset is sigma 5 mV
+     - loop_det with 10 samples at each corner, at commit 27544d0
+   * - Loop error: the integrator leaves no static error; the error amplifier's systematic offset
+     - 0.5 to 1.6 mV, +-0.3%
+     - loop_det
+   * - Product
+     - 0.424 to 0.499 V a side, a ratio of 1.18 against 1.375
+     -
+
+The kick runs preset the loop at the point where the detector's error is zero, which leaves out the error amplifier's own input offset. The ten-sample rows therefore carry the detector's, replica's and setpoint's mismatch and not that offset, which the budget above counts.
+
+Loop dynamics and noise: crossover 6.5 to 11.0 kHz, phase margin 68 to 74 degrees, gain margin 38.7 to 43.0 dB over the three corners, bands 0 and 3, vtune 0.2 and 1.4 V (loop_gain at commit 27544d0). The loop's devices add 0.23 nV/rtHz to the tail gate at 1 MHz, a term of -140.4 dBc/Hz at typical, band 0, vtune 1.4 V, against -124.3 for the rest of the tail gate (pnoise at commit 27544d0).
