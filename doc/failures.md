@@ -139,3 +139,28 @@ The second attempt meets both with about 5 and 13 mV to spare. It needs the tail
 ## No margin above vtune 1.4 V
 
 The highest vtune that keeps every gate oxide at or under 1.98 V at fast process, 1.98 V and 0 C is 1.40 V (`make vtune-max` at commit 35cf8bb). Band 3 crosses 1.98 V near 1.425 V and band 0 near 1.467 V, and the varactor oxide rises about 1 V for each volt of vtune, to 2.53 V at the 1.98 V rail. A charge pump that reaches its rail while the loop acquires would overstress the varactors. The datasheet rates vtune at 1.40 V absolute maximum, so the PLL must clamp it there. The design was not changed for it.
+
+## The tank lost half its amplitude to losses the cards leave out
+
+With BSIM4's intrinsic input resistance turned on for the pair and varactors, and the transformer's resistance following its metal, the drawn core's amplitude at a fixed tail current fell from 0.50 to 0.29 V a side at typical, band 0, vtune 1.4 V, and spread 2.5 to 1 over the corners and crossings at 1.5 times the old current (0.31 V at slow process, 1.62 V, 100 C, band 0 to 0.79 V at fast process, 1.98 V, 0 C, band 3). The varactors at L = 0.5 um had a Q of 3 to 13.
+
+Fix:
+- varactors at L = 0.26 um, 40 fingers a side, with the fixed capacitors cut by the varactors' larger minimum capacitance; R_diff rose by about 15% and Q_L by 12% (schematic tank, typical);
+- the amplitude held in closed loop (cells/amp_loop.spice).
+
+## Varactors contacted at one end
+
+The first redraw at L = 0.25 um came out with about 12 Ohm of gate poly and contacts in series a side, against the 5 Ohm assumed, because below L = 0.26 um the kit's generator contacts each gate at one end only. That would have put 3.1 kOhm a side across the tank at vtune 1.4 V, against 7.4 kOhm.
+
+Fix: L = 0.26 um, where the generator contacts both ends, drawn as three blocks of fingers (d_p, d_n, d_p) so that each block's straps reach only its own bus. The drawn fingers give 4.3 Ohm a side.
+
+## The loop's preset missed the regulated amplitude
+
+The kick runs preset the loop's integrator by a short search. The first search read the error amplifier's input, sense, over 9 to 16 ns, but sense sat behind 217 kOhm of setpoint resistor and the amplifier's 0.14 pF gate, a lag of about 30 ns, and the detector's hold node was pulled along with it. The runs then regulated at 0.55 to 0.58 V a side against 0.47 V, and a 70 ns run ended 54 mV away from balance.
+
+Three attempts were made:
+- an extrapolation of sense to its final value from three windows (Aitken's), which was erratic, 0.34 to 0.81 V a side;
+- the error taken as det plus the setpoint resistor's drop at the operating point, which misread at slow process and 1.62 V, where without oscillation det sits near 1.0 V and the setpoint current's cascode leaves saturation, so the drop read 0.389 V against 0.427 V;
+- the same with the drop read at an operating point with the supply lifted by 0.4 V, which held, but still left 12 mV of error at slow process and 100 C because det settled over about 25 ns.
+
+Fix: the detector runs at 8 uA through 13/12 of a setpoint unit (54 kOhm), so sense settles in about 15 ns, and the search's third run lasts 48 ns. A 150 ns run at slow process, 1.62 V, 100 C, band 3, vtune 1.4 V from the found preset ends within 0.2 mV of balance.
