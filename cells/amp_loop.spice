@@ -17,6 +17,11 @@ XPB nd iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=25 ad=12.064 as=12.0
 * current gives 0.56 V a side at slow process, 100 C, band 0 and vtune 1.4 V,
 * where iref itself is 13% low.
 XPT steer iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=4 nf=100 ad=46.4 as=47.328 pd=349 ps=355.98
+* End dummies of the one array row that ends on drain columns, since XPB and
+* XPO have odd finger counts. Each is off, gate on vdd, and shares the end
+* drain column of XPB or XPO, so it is drawn and kept by LVS.
+XDB nd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.2 l=4 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
+XDO nbias vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.2 l=4 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
 
 * SETPOINT AND REPLICA CURRENTS
 * Cascoded, so that their main devices sit at the pin diode's source-drain
