@@ -97,7 +97,7 @@ proc spine {x y1 y2} {
 # guard ring metal along the bottom, where the source columns join it. Its
 # columns alternate source and drain. The generator's corner contacts clash
 # when the ring has metal on a side as well, so rings are joined by hand.
-# The offsets below are those of the generator's cells: the diffusion and the
+# The offsets below are those of the generator's cells, whose diffusion and
 # gate pads sit at fixed distances from the half height h of FIXED_BBOX.
 proc row {name device x y w l nf args} {
     global rows
@@ -183,7 +183,7 @@ proc dummy_gate {name side} {
 # Rows 1 to 3 start and end on source columns, and their end fingers are
 # dummies with every terminal on vdd. XPB and XPO have an odd finger count,
 # so row 0 ends on a drain column of each, and its end dummies XDB and XDO
-# share those drains; they are in the schematic.
+# share those drains, so the schematic has them too.
 set array_x 116.0
 set array_y {-2.84 -8.04 -13.24 -18.44}
 set array_rows {
@@ -279,8 +279,8 @@ row XCR pfet_01v8_lvt 96.65 $cascode_y 3.2 1 10
 row XB pfet_01v8_lvt 108.055 $cascode_y 1 3 1
 row XA pfet_01v8_lvt 127.2 $cascode_y 4 1 22
 
-# cascodes: drains (iref, sense, setp) on the lower track, sources (cd, cs,
-# cr) on the upper one and the ring
+# cascode drains (iref, sense, setp) on the lower track, sources (cd, cs, cr)
+# on the upper one and the ring
 foreach name {XCD XCS XCR} {
     set nf [row_get $name nf]
     set lower [expr {$cascode_y - 0.85}]
@@ -319,7 +319,7 @@ set xb_ring [expr {$cascode_y - [row_get XB h]}]
 rect m1 [expr {108.055 + [row_get XB half] - 0.215}] $xb_ring [expr {108.055 + [row_get XB half] + 0.015}] \
     [expr {[lindex $array_y 3] - [row_get reference3 h]}]
 
-# actuator: vss drains on the lower track, steer sources on the upper one
+# actuator drains on vss along the lower track, steer sources on the upper one
 set vss_actuator [expr {$cascode_y - 1.5}]
 set steer_actuator [expr {$cascode_y + 0.6}]
 track $vss_actuator [expr {[column XA 1] - 0.2}] [expr {[column XA 21] + 0.2}]
@@ -397,8 +397,9 @@ foreach f {2 8 14 20} {
 
 # OTA LOADS
 # Two rows of 2 um fingers at L = 4 um in one well on vdd. The upper row is
-# XLS (15 fingers) and XOS at its east end, gates on ds; the lower row XLR
-# and XOR, gates on dr. Every drain column of the diode joins the gate strap.
+# XLS (15 fingers) and XOS at its east end, gates on ds, and the lower row
+# XLR and XOR, gates on dr. Every drain column of the diode joins the gate
+# strap.
 set load_x 146.3
 row load_ds pfet_01v8_lvt $load_x -37.0 2 4 16
 row load_dr pfet_01v8_lvt $load_x -41.0 2 4 16
@@ -437,7 +438,7 @@ tap vc_mirror 2 $mr_y
 to_gate vc_mirror 2
 strap vc_mirror 0 1
 
-# inputs: ds, tail, dr; gates sense and setp apart
+# input columns on ds, tail and dr, gates apart
 tap inputs 0 $ds_y
 tap inputs 1 $tail_y
 tap inputs 2 $dr_y
@@ -503,7 +504,7 @@ tap followers 0 $vss_followers
 tap followers 2 $vss_followers
 to_ring followers 1
 
-# replica: drain rd, source and well setp, gate to vss
+# replica drain on rd, source and well on setp, gate on vss
 set setp_replica -54.9
 set rd_replica -56.2
 to_ring XRE 1
@@ -524,7 +525,7 @@ spine $vss_west -53.3 -66.8
 
 # SETPOINT RESISTOR
 # Thirteen straight units of 49.2 um side by side, turned to run east. The
-# top unit is setpoint1 from sense (east end) to r1 (west end); the other twelve
+# top unit is XRS1 from sense (east end) to r1 (west end); the other twelve
 # join r1 to det.
 set setpoint_x 57.0
 set setpoint_y -56.0
@@ -537,7 +538,7 @@ set east_end [expr {$setpoint_x + 25.6}]
 rect m1 [expr {$west_end - 0.8}] [expr {[unit_y 12] - 0.125}] [expr {$west_end + 0.8}] [expr {[unit_y 0] + 0.125}]
 rect m1 [expr {$east_end - 0.8}] [expr {[unit_y 12] - 0.125}] [expr {$east_end + 0.8}] [expr {[unit_y 1] + 0.125}]
 
-# sense from its spine on to setpoint1
+# sense from its spine on to XRS1
 stack [expr {$east_end + 0.55}] $sense_x [unit_y 0]
 
 # det from the east bar to the detector's ring and the hold capacitor
@@ -573,12 +574,12 @@ track $actuator_res_y $nd_x 112.46
 stack 127.3 126.725 $actuator_res_y
 
 # CAPACITORS
-# One row of MIM units, bottom plates on metal3 and top plates on metal4:
-# the hold capacitor XCH, two integrator units, the cascode bias XCB and two
-# more integrator units. Units whose bottom plates share a net abut, and XCB
-# stands 1.4 um clear of its neighbours' plates, as unrelated metal3 must.
-# The integrator's top plates reach a metal4 bus under the row, and the vss
-# bottom plates a metal3 bus below that.
+# One row of MIM units, bottom plates on metal3 and top plates on metal4,
+# with the hold capacitor XCH, two integrator units, the cascode bias XCB
+# and two more integrator units. Units whose bottom plates share a net abut,
+# and XCB stands 1.4 um clear of its neighbours' plates, as unrelated metal3
+# must. The integrator's top plates reach a metal4 bus under the row, and the
+# vss bottom plates a metal3 bus below that.
 set cap_y -82.0
 set caps {XC1 34.26 XC2 66.12 XCB 99.2 XC3 132.3 XC4 164.16}
 place XCH cap_mim_m3_1 9.4 -75.0 0 w 16 l 16
@@ -586,7 +587,6 @@ foreach {name x} $caps {
     place $name cap_mim_m3_1 $x $cap_y 0 w 30 l 30
 }
 
-set vss_bus -100.1
 rect m3 18.33 -100.5 180.09 -99.7
 set vc_bus -99.0
 rect m4 19.0 -99.5 182.4 -98.5
