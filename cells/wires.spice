@@ -71,6 +71,9 @@ Cdp1 pd_p vss 10f
 Cdp2 d_p vss 15f
 Cdn1 pd_n vss 10f
 Cdn2 d_n vss 15f
+* about 60 um of metal2 from the tank's bus to the amplitude loop's followers
+Cdl d_p vss 4f
+Cdm d_n vss 4f
 Cgp g_p vss 8f
 Cgn g_n vss 8f
 Rs ts s 2
