@@ -38,7 +38,7 @@ alterparam preset_kick = 1
 alterparam vc_preset = $preset_a
 reset
 .include rf_losses.inc
-tran 2p 24n 0 2p
+tran 5p 24n 0 5p
 let preset_error = v(xdut.xloop.det) + $preset_drop - v(xdut.xloop.setp)
 meas tran preset_err avg preset_error from=16n to=24n > loop_preset.txt
 set preset_err_a = "$&preset_err"
@@ -47,7 +47,7 @@ destroy all
 alterparam vc_preset = $preset_b
 reset
 .include rf_losses.inc
-tran 2p 24n 0 2p
+tran 5p 24n 0 5p
 let preset_error = v(xdut.xloop.det) + $preset_drop - v(xdut.xloop.setp)
 meas tran preset_err avg preset_error from=16n to=24n > loop_preset.txt
 set preset_err_b = "$&preset_err"
@@ -75,7 +75,7 @@ destroy all
 alterparam vc_preset = $preset_c
 reset
 .include rf_losses.inc
-tran 2p 48n 0 2p
+tran 5p 48n 0 5p
 let preset_error = v(xdut.xloop.det) + $preset_drop - v(xdut.xloop.setp)
 meas tran preset_err avg preset_error from=40n to=48n > loop_preset.txt
 set preset_err_c = "$&preset_err"

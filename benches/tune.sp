@@ -13,10 +13,14 @@ set wr_vecnames
 save xdut.d_p xdut.d_n
 
 * BOTH TUNING ENDS OF EVERY BAND
+* The loop's preset moves by about 20 mV over a band's tuning range, which
+* moves the frequency by under 0.1%, so it is searched once a band, at
+* vtune 0.8 V.
 foreach b 0 1 2 3
   alterparam band = $b
-  alterparam vtune = 0.2
+  alterparam vtune = 0.8
   .include loop_preset.inc
+  alterparam vtune = 0.2
   reset
   .include rf_losses.inc
   tran 2p 40n 0 2p
@@ -24,7 +28,6 @@ foreach b 0 1 2 3
   wrdata tune_b{$b}_lo.dat vd
   destroy all
   alterparam vtune = 1.4
-  .include loop_preset.inc
   reset
   .include rf_losses.inc
   tran 2p 40n 0 2p
