@@ -211,6 +211,29 @@ jitter:
 	$(JITTER) budget build/jitter doc/jitter.md build/jitter/plot
 	gnuplot -e "folder='build/jitter/plot'" scripts/plot_phase_noise.gp
 
+# CLOSED-LOOP TRANSIENTS
+# The amplitude loop settles over about 100 us, so its closed-loop runs take
+# over an hour of CPU each and are run here, outside CI, and recorded:
+# power-up from the supply ramp at the three corners and at fast process, 0 C
+# (band 3, vtune 1.4 V), and a step of the tank's loss at typical.
+.PHONY: loop-runs
+LOOP_RUNS := build/loop_runs
+LOOP_RAMP = $(SIGNOFF) sim $(CONFIG) loop_ramp --samples 0 -j 3 --corner typical,slow,fast --out $(LOOP_RUNS)/ramp
+LOOP_RAMP_COLD = $(SIGNOFF) sim $(CONFIG) loop_ramp --samples 0 -j 1 --corner fast --at temp=0 --out $(LOOP_RUNS)/ramp_cold
+LOOP_STEP = $(SIGNOFF) sim $(CONFIG) loop_step --samples 0 -j 1 --corner typical --out $(LOOP_RUNS)/step
+loop-runs: extract
+	rm -rf $(LOOP_RUNS)
+	mkdir -p $(LOOP_RUNS)
+	tclsh scripts/sweep_stamp.tcl $(LOOP_RUNS)/run.txt \
+		"cells layout benches/fixture.spice benches/loop_ramp.sp benches/loop_step.sp benches/loop_preset.inc \
+		benches/rf_losses.inc $(CONFIG) scripts/loop_runs.tcl" '$(LOOP_RAMP)' '$(LOOP_RAMP_COLD)' '$(LOOP_STEP)'
+	( /usr/bin/time -a -o $(LOOP_RUNS)/time.txt -f "ramp %x %e %U %S" $(LOOP_RAMP) >$(LOOP_RUNS)/ramp.log 2>&1 & \
+	  /usr/bin/time -a -o $(LOOP_RUNS)/time.txt -f "ramp_cold %x %e %U %S" $(LOOP_RAMP_COLD) >$(LOOP_RUNS)/ramp_cold.log 2>&1 & \
+	  /usr/bin/time -a -o $(LOOP_RUNS)/time.txt -f "step %x %e %U %S" $(LOOP_STEP) >$(LOOP_RUNS)/step.log 2>&1 & \
+	  wait )
+	tclsh scripts/loop_runs.tcl --out $(LOOP_RUNS) --runs ramp,loop_ramp,ramp_cold,loop_ramp,step,loop_step \
+		--results $(LOOP_RUNS)/results.md
+
 pending:
 	@cat signoff/pending
 
