@@ -18,7 +18,7 @@ save xdut.d_p xdut.d_n out_p out_n
 .include loop_preset.inc
 reset
 .include rf_losses.inc
-tran 2p 60n 30n 2p
+tran 4p 60n 30n 4p
 let vd = v(xdut.d_p) - v(xdut.d_n)
 let outp = v(out_p)
 let outn = v(out_n)

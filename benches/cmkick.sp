@@ -16,7 +16,7 @@ save xdut.d_p xdut.d_n
 .include loop_preset.inc
 reset
 .include rf_losses.inc
-tran 2p 20n 0 2p
+tran 4p 20n 0 4p
 let vd = v(xdut.d_p) - v(xdut.d_n)
 let vc = (v(xdut.d_p) + v(xdut.d_n)) / 2
 let vc = vc - vc[0]

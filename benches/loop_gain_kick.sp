@@ -22,7 +22,7 @@ alterparam preset_kick = 1
 alterparam vc_preset = $slope_lo
 reset
 .include rf_losses.inc
-tran 2p 48n 0 2p
+tran 4p 48n 0 4p
 let slope_error = v(xdut.xloop.det) + $preset_drop - v(xdut.xloop.setp)
 meas tran slope_err avg slope_error from=40n to=48n > loop_gain.txt
 set slope_err_lo = "$&slope_err"
@@ -31,7 +31,7 @@ destroy all
 alterparam vc_preset = $slope_hi
 reset
 .include rf_losses.inc
-tran 2p 48n 0 2p
+tran 4p 48n 0 4p
 let slope_error = v(xdut.xloop.det) + $preset_drop - v(xdut.xloop.setp)
 meas tran slope_err avg slope_error from=40n to=48n > loop_gain.txt
 set slope_err_hi = "$&slope_err"

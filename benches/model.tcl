@@ -46,7 +46,7 @@ proc run_points {name points} {
         }
         append text "reset\n" \
             ".include $losses\n" \
-            "tran 2p 40n 0 2p\n" \
+            "tran 4p 40n 0 4p\n" \
             "let vd = v(xdut.d_p) - v(xdut.d_n)\n" \
             "wrdata ${name}_[incr index].dat vd\n" \
             "destroy all\n"

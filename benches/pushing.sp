@@ -22,7 +22,7 @@ foreach b 0 1 2 3
   .include loop_preset.inc
   reset
   .include rf_losses.inc
-  tran 2p 40n 0 2p
+  tran 4p 40n 0 4p
   let vd = v(xdut.d_p) - v(xdut.d_n)
   wrdata pushing_b{$b}_low.dat vd
   destroy all
@@ -30,7 +30,7 @@ foreach b 0 1 2 3
   .include loop_preset.inc
   reset
   .include rf_losses.inc
-  tran 2p 40n 0 2p
+  tran 4p 40n 0 4p
   let vd = v(xdut.d_p) - v(xdut.d_n)
   wrdata pushing_b{$b}_high.dat vd
   destroy all

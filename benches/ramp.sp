@@ -7,12 +7,12 @@ kowhai-tank start-up from a supply ramp
 * TANK NOISE
 * Seeded, so runs repeat. 0.13 uA rms over 500 MHz is the thermal noise of
 * 500 Ohm a side. It goes into one drain, so it seeds the common mode too.
-Inoise 0 xdut.d_p trrandom(2 1n 47.5u 0.13u 0)
+Inoise 0 xdut.d_p trrandom(2 1n 47.7u 0.13u 0)
 
 * FINE STEPS
-* Breakpoints every 5 ps over the last 0.5 us. The record is linearized onto
-* the 5 ps grid, since a breakpoint can repeat a time point.
-Vtick tick 0 pulse(0 1 47.5u 5p 5p 5p 20p)
+* Breakpoints every 10 ps over the last 0.3 us. The record is linearized onto
+* the 10 ps grid, since a breakpoint can repeat a time point.
+Vtick tick 0 pulse(0 1 47.7u 10p 10p 10p 40p)
 Rtick tick 0 1k
 
 .control
@@ -22,14 +22,16 @@ save xdut.d_p xdut.d_n
 
 * SUPPLY RAMP
 * Nothing kicks the tank: it must start from the ramp and the tank's noise.
-* The tail gate filter takes about 40 us to settle after the ramp. Until
-* 47.5 us the steps are too coarse to carry an oscillation, which then starts
-* from the noise and settles in the fine-stepped last 0.5 us. Only the last
-* 100 ns are kept.
+* The amplitude loop starts at its least current, under what the core needs
+* to start, and raises it at about 5 mV/us of vc, so the core starts after
+* some 30 us. Until 47.7 us the steps are 1 ns or less, and the oscillation
+* then starts from the noise and settles in the fine-stepped last 0.3 us. Only the last
+* 100 ns are kept. The loop's own power-up, resolved throughout, is make
+* loop-runs.
 alterparam ramp0 = 0
 reset
 .include rf_losses.inc
-tran 5p 48u 47.9u 1n
+tran 10p 48u 47.9u 1n
 linearize xdut.d_p xdut.d_n
 let vd = v(xdut.d_p) - v(xdut.d_n)
 wrdata ramp.dat vd

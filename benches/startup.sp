@@ -16,7 +16,7 @@ save xdut.d_p xdut.d_n
 .include loop_preset.inc
 reset
 .include rf_losses.inc
-tran 2p 100n 0 2p
+tran 4p 100n 0 4p
 let vd = v(xdut.d_p) - v(xdut.d_n)
 wrdata startup_dm.dat vd
 .endc

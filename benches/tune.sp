@@ -23,14 +23,14 @@ foreach b 0 1 2 3
   alterparam vtune = 0.2
   reset
   .include rf_losses.inc
-  tran 2p 40n 0 2p
+  tran 4p 40n 0 4p
   let vd = v(xdut.d_p) - v(xdut.d_n)
   wrdata tune_b{$b}_lo.dat vd
   destroy all
   alterparam vtune = 1.4
   reset
   .include rf_losses.inc
-  tran 2p 40n 0 2p
+  tran 4p 40n 0 4p
   let vd = v(xdut.d_p) - v(xdut.d_n)
   wrdata tune_b{$b}_hi.dat vd
   destroy all

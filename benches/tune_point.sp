@@ -18,7 +18,7 @@ foreach b 0 1 2 3
   .include loop_preset.inc
   reset
   .include rf_losses.inc
-  tran 2p 40n 0 2p
+  tran 4p 40n 0 4p
   let vd = v(xdut.d_p) - v(xdut.d_n)
   wrdata tune_point_b{$b}.dat vd
   destroy all

@@ -23,7 +23,7 @@ foreach b 0 1 2 3
   .include loop_preset.inc
   reset
   .include rf_losses.inc
-  tran 2p 40n 0 2p
+  tran 4p 40n 0 4p
   let vd = v(xdut.d_p) - v(xdut.d_n)
   let ivdd = -i(vdd)
   let iref = i(viref)
@@ -54,7 +54,7 @@ alterparam supply = 1
 .include loop_preset.inc
 reset
 .include rf_losses.inc
-tran 2p 40n 0 2p
+tran 4p 40n 0 4p
 let vd = v(xdut.d_p) - v(xdut.d_n)
 let vdrop = v(vdd) - (v(out_p) + v(out_n)) / 2
 wrdata vco_push_low.dat vd vdrop
@@ -63,7 +63,7 @@ alterparam supply = 2
 .include loop_preset.inc
 reset
 .include rf_losses.inc
-tran 2p 40n 0 2p
+tran 4p 40n 0 4p
 let vd = v(xdut.d_p) - v(xdut.d_n)
 let vdrop = v(vdd) - (v(out_p) + v(out_n)) / 2
 wrdata vco_push_high.dat vd vdrop
