@@ -25,9 +25,9 @@ save xdut.d_p xdut.d_n
 * The amplitude loop starts at its least current, under what the core needs
 * to start, and raises it at about 5 mV/us of vc, so the core starts after
 * some 30 us. Until 47.7 us the steps are 1 ns or less, and the oscillation
-* then starts from the noise and settles in the fine-stepped last 0.3 us. Only the last
-* 100 ns are kept. The loop's own power-up, resolved throughout, is make
-* loop-runs.
+* then starts from the noise and settles in the fine-stepped last 0.3 us.
+* Only the last 100 ns are kept. The loop's own power-up, resolved
+* throughout, is make loop-runs.
 alterparam ramp0 = 0
 reset
 .include rf_losses.inc
