@@ -38,7 +38,7 @@ alterparam preset_kick = 1
 alterparam vc_preset = $preset_a
 reset
 .include rf_losses.inc
-tran 5p 24n 0 5p
+tran 8p 24n 0 8p
 let preset_error = v(xdut.xloop.det) + $preset_drop - v(xdut.xloop.setp)
 meas tran preset_err avg preset_error from=16n to=24n > loop_preset.txt
 set preset_err_a = "$&preset_err"
@@ -47,7 +47,7 @@ destroy all
 alterparam vc_preset = $preset_b
 reset
 .include rf_losses.inc
-tran 5p 24n 0 5p
+tran 8p 24n 0 8p
 let preset_error = v(xdut.xloop.det) + $preset_drop - v(xdut.xloop.setp)
 meas tran preset_err avg preset_error from=16n to=24n > loop_preset.txt
 set preset_err_b = "$&preset_err"

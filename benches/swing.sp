@@ -31,7 +31,7 @@ reset
 op
 let vth = abs(@m.xrep.msky130_fd_pr__pfet_01v8[vth])
 
-tran 4p 70n 0 4p
+tran 4p 50n 0 4p
 let vd = v(xdut.d_p) - v(xdut.d_n)
 let vout = v(out_p) - v(out_n)
 
