@@ -20,11 +20,9 @@ Benvin envin 0 v = abs(v(xdut.d_p) - v(xdut.d_n))*0.785398
 Renv envin env 1k
 Cenv env 0 50p
 
-* VARACTOR OXIDE PEAK
-* an ideal peak hold of vtune - v(d), so the record need not keep the carrier
+* VARACTOR OXIDE
+* vtune - v(d) at the deeper trough
 Boxin oxin 0 v = v(vtune) - min(v(xdut.d_p), v(xdut.d_n))
-Bhold 0 oxpk i = max(v(oxin) - v(oxpk), 0)
-Chold oxpk 0 1p
 
 .control
 set num_threads=1
@@ -33,7 +31,7 @@ save xdut.d_p xdut.d_n
 reset
 .include rf_losses.inc
 * reset drops a save list, so it comes after
-save env oxpk xdut.xloop.vc
+save env oxin xdut.xloop.vc
 * Steps of 20 ps carry the carrier all through, which the detector needs.
 tran 20p 100u 0 20p
 
@@ -41,7 +39,7 @@ tran 20p 100u 0 20p
 meas tran step_amp_before_v avg env from=3u to=5u
 meas tran step_amp_after_v avg env from=90u to=100u
 meas tran step_amp_peak_v max env from=5u to=100u
-meas tran step_vox_peak_v max v(oxpk)
+meas tran step_vox_peak_v max v(oxin)
 let step_overshoot_pct = 100 * (step_amp_peak_v / step_amp_after_v - 1)
 let deviation = abs(env / step_amp_after_v - 1)
 meas tran t_settle when deviation=0.02 cross=last
