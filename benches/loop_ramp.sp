@@ -1,7 +1,7 @@
 kowhai-tank amplitude loop closed from a supply ramp
 .include ../cells/kowhai_vco.spice
 .include fixture.spice
-.param band=3 vtune=1.4 vsup={vdd} tstop=160u
+.param band=3 vtune=1.4 vsup={vdd}
 .param bit0={band-2*floor(band/2)} bit1={floor(band/2)}
 
 * TANK NOISE
@@ -14,42 +14,40 @@ Benvin envin 0 v = abs(v(xdut.d_p) - v(xdut.d_n))*0.785398
 Renv envin env 1k
 Cenv env 0 50p
 
-* VARACTOR OXIDE PEAK
-* Ideal peak holds of vtune - v(d), one over the whole record and one over
-* its last 10 us, so that the record need not keep the carrier.
+* VARACTOR OXIDE
+* vtune - v(d) at the deeper trough; the loop holds that trough
 Boxin oxin 0 v = v(vtune) - min(v(xdut.d_p), v(xdut.d_n))
-Bhold 0 oxpk i = max(v(oxin) - v(oxpk), 0)
-Chold oxpk 0 1p
-Bholdl 0 oxlate i = (time > tstop - 10u)*max(v(oxin) - v(oxlate), 0)
-Choldl oxlate 0 1p
 
 .control
-save env oxpk oxlate xdut.xloop.vc xdut.im
-
 * SUPPLY RAMP
 * The supply and bits ramp from 0 V over 1 us with the integrator at 0 V.
 * Steps of 20 ps carry the carrier all through, which the detector needs;
-* against 2 ps they read the amplitude 0.6% high. tstop above must match.
+* against 2 ps they read the amplitude 0.6% high. The loop settles in about
+* 50 us and the record runs to 120 us.
 alterparam ramp0 = 0
 reset
 .include rf_losses.inc
-tran 20p 160u 0 20p
+* reset drops a save list, so it comes after, or every node is kept
+save env oxin vtune xdut.xloop.vc xdut.im
+tran 20p 120u 0 20p
 
 * FIGURES
-meas tran loop_amp_v avg env from=150u to=160u
-meas tran loop_vc_v avg v(xdut.xloop.vc) from=150u to=160u
-meas tran loop_im_v avg v(xdut.im) from=150u to=160u
-meas tran vox_peak_v max v(oxpk)
-meas tran vox_settled_v max v(oxlate)
+meas tran loop_amp_v avg env from=110u to=120u
+meas tran loop_vc_v avg v(xdut.xloop.vc) from=110u to=120u
+meas tran loop_im_v avg v(xdut.im) from=110u to=120u
+meas tran vox_peak_v max v(oxin)
+meas tran vox_settled_v max v(oxin) from=110u to=120u
+meas tran vtune_v avg v(vtune) from=110u to=120u
+let trough_v = vox_settled_v - vtune_v
 meas tran amp_peak_v max env
 let deviation = abs(env/loop_amp_v - 1)
 meas tran t_settle when deviation=0.02 cross=last
 let t_settle_us = t_settle*1e6
-print loop_amp_v loop_vc_v loop_im_v vox_peak_v vox_settled_v amp_peak_v t_settle_us
+print loop_amp_v trough_v loop_vc_v loop_im_v vox_peak_v vox_settled_v amp_peak_v t_settle_us
 
 * TRAJECTORY
 * every 10 us, as text with no equals sign so that it is not read as a figure
-foreach t 10e-6 20e-6 30e-6 40e-6 50e-6 60e-6 70e-6 80e-6 90e-6 100e-6 110e-6 120e-6 130e-6 140e-6 150e-6 160e-6
+foreach t 10e-6 20e-6 30e-6 40e-6 50e-6 60e-6 70e-6 80e-6 90e-6 100e-6 110e-6 120e-6
   meas tran env_at find env at=$t
   meas tran vc_at find v(xdut.xloop.vc) at=$t
   echo "trajectory at $t s: amplitude $&env_at V, vc $&vc_at V"
