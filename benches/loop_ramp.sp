@@ -44,6 +44,12 @@ let deviation = abs(env/loop_amp_v - 1)
 meas tran t_settle when deviation=0.02 cross=last
 let t_settle_us = t_settle*1e6
 print loop_amp_v trough_v loop_vc_v loop_im_v vox_peak_v vox_settled_v amp_peak_v t_settle_us
+let overshoot_pct = 100 * (amp_peak_v / loop_amp_v - 1)
+echo "amp_settled_v = $&loop_amp_v" > loop_figures.txt
+echo "amp_peak_v = $&amp_peak_v" >> loop_figures.txt
+echo "overshoot_pct = $&overshoot_pct" >> loop_figures.txt
+echo "vox_peak_v = $&vox_peak_v" >> loop_figures.txt
+echo "settle_us = $&t_settle_us" >> loop_figures.txt
 
 * TRAJECTORY
 * every 10 us, as text with no equals sign so that it is not read as a figure
