@@ -37,7 +37,7 @@ save xdut.d_p xdut.d_n xdut.xtail.gt xdut.ct iref xdut.s buf_mean
 .include loop_preset.inc
 reset
 .include rf_losses.inc
-tran 4p 28n 0 4p
+tran 4p 34n 0 4p
 let vd = v(xdut.d_p) - v(xdut.d_n)
 let v_gt = v(xdut.xtail.gt)
 let v_ct = v(xdut.ct)
@@ -51,7 +51,7 @@ destroy all
 alterparam step_ref = 10u
 reset
 .include rf_losses.inc
-tran 4p 28n 0 4p
+tran 4p 34n 0 4p
 let vd = v(xdut.d_p) - v(xdut.d_n)
 let v_gt = v(xdut.xtail.gt)
 let v_ct = v(xdut.ct)
@@ -65,7 +65,7 @@ alterparam step_ref = 0
 alterparam step_ct = 0.27u
 reset
 .include rf_losses.inc
-tran 4p 28n 0 4p
+tran 4p 34n 0 4p
 let vd = v(xdut.d_p) - v(xdut.d_n)
 let v_gt = v(xdut.xtail.gt)
 let v_ct = v(xdut.ct)
@@ -79,7 +79,7 @@ alterparam step_ct = 0
 alterparam step_s = 50u
 reset
 .include rf_losses.inc
-tran 4p 28n 0 4p
+tran 4p 34n 0 4p
 let vd = v(xdut.d_p) - v(xdut.d_n)
 let v_gt = v(xdut.xtail.gt)
 let v_ct = v(xdut.ct)
@@ -94,7 +94,7 @@ alterparam step_s = 0
 alterparam step_buf = 0.5u
 reset
 .include rf_losses.inc
-tran 4p 28n 0 4p
+tran 4p 34n 0 4p
 let vd = v(xdut.d_p) - v(xdut.d_n)
 let v_gt = v(xdut.xtail.gt)
 let v_ct = v(xdut.ct)
