@@ -256,6 +256,41 @@ The drawn and extracted core was reviewed after it signed off at the three corne
      - Not repaired here. The power-down mode is a later change.
      - Listed in signoff/pending.
 
+Review of the amplitude-loop plan
+---------------------------------
+
+The plan of the losses and the closed amplitude loop was reviewed before the work began. The reviewer's four findings and the repairs made are below. The present results are from the sign-off in ``.ci/run`` at commit f370843 and from the recorded closed-loop runs (``make loop-runs``) at commit f370843.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Repair
+     - Test or run, and present result
+   * - 21
+     - A reference of 100 uA times a res_high_po spreads 1.41 to 1 between the two crossings, more than the window's 1.375.
+     - high
+     - The loop is designed to the window budget below. Its reference is a copy of iref through a setpoint resistor of the same res_high_po units over which the chip makes iref from a fixed voltage, so their product does not follow the resistors. The datasheet states this as a requirement on iref.
+     - The budget below. Rows amplitude_window (0.451 to 0.501 V a side over the swing grid), amplitude_slow_hot (0.457 V), amplitude_fast_cold (0.449 V) and their ten-sample rows (0.438 and 0.448 V at worst), all met.
+   * - 22
+     - A loop that starts from a railed integrator winds the tail to its top, which at fast, 1.98 V, 0 C puts about 2.35 V on the varactor oxide.
+     - high
+     - The integrator starts at 0 V, where the output mirror sinks only its base current of 0.5 iref, and rises only while the detector sees less than the setpoint. The steered part is bounded at 2 iref, so the tail's range is 0.5 to 2.5 iref. Held at its least current the core gives 0.32 V a side at fast, 1.98 V, 0 C, band 3, vtune 1.4 V, and at its most 0.56 V at slow, 1.62 V, 100 C, band 0, vtune 1.4 V, with iref 13% low there (loop_range).
+     - POWERUP_RESULT
+   * - 23
+     - A loop slow enough for the phase noise takes tens of microseconds to settle, too long for a sign-off run, while a fast loop passes the reference's noise at 1 MHz.
+     - high
+     - The loop crosses over near 10 kHz. In the sign-off its stability is a gain and phase margin composed from short runs (loop_gain), and every kick run starts with the integrator preset at its regulated value by a short search in the same deck. The closed-loop transients are make targets whose results are recorded.
+     - Rows loop_gain_margin and loop_phase_margin at the three corners: crossover 6.9 to 9.7 kHz, phase margin 69.4 to 71.3 degrees, gain margin 38.4 to 41.8 dB. The loop's own noise term (pn_loop_dbc) is printed at every pnoise point.
+   * - 24
+     - A step of iref moves the setpoint and the actuator together and shows nothing of the loop's margin.
+     - medium
+     - The recorded step run steps a loss across the tank instead.
+     - STEP_RESULT
+
 Amplitude loop
 --------------
 

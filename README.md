@@ -1,13 +1,15 @@
 # kowhai-tank
 
-kowhai-tank is a 2.5 GHz differential LC VCO, delivered as hard IP on SKY130, for the clock PLL of a 5 Gb/s serial-link transceiver. The core is an all-PMOS common-source transformer-feedback pair: each drain sits on one end of the transformer primary, whose centre tap is grounded, and each gate on the matching end of the secondary. The drains idle at 0 V and swing about 0.5 V either side of ground. A pfet_01v8 varactor pair and a 2-bit cap_mim_m3_1 bank tune four overlapping bands, and an AC-coupled common-source buffer drives the divider.
+kowhai-tank is a 2.5 GHz differential LC VCO, delivered as hard IP on SKY130, for the clock PLL of a 5 Gb/s serial-link transceiver. The core is an all-PMOS common-source transformer-feedback pair: each drain sits on one end of the transformer primary, whose centre tap is grounded, and each gate on the matching end of the secondary. The drains idle at 0 V and swing about 0.47 V either side of ground. A pfet_01v8 varactor pair and a 2-bit cap_mim_m3_1 bank tune four overlapping bands, and an AC-coupled common-source buffer drives the divider. An amplitude loop holds the swing at 0.45 to 0.50 V a side over process, supply, temperature, band and vtune by steering the tail's mirror current.
 
 The datasheet is doc/datasheet.md.
 
 ```
             vdd
              |
-  iref --> tail (PMOS mirror, RC filter, band-selected fingers) --> ibuf
+  iref --> amp_loop (reference copies, trough detector, error amplifier, integrator)
+             | im (0.5 to 2.5 iref)              ^ d_p, d_n
+  tail (PMOS mirror, RC filter, band-selected fingers) --> ibuf
              | s
         +----+----+
         |  pair   |            gate_bias (res_high_po divider) --> ct
@@ -18,7 +20,9 @@ The datasheet is doc/datasheet.md.
    d_p, d_n -- buffer (MIM coupling, CS stage, bias from ibuf) -- out_p, out_n
 ```
 
-Pair, tail, tank and buffer are drawn in Magic from the kit's device generators (layout/*.tcl), pass DRC and netgen LVS, and are simulated from their extractions. gate_bias is not drawn and is simulated from its schematic. The transformer is a lumped model (cells/transformer.spice) with Q of 10 on the primary and 7 on the secondary, not a drawn coil. The routing between blocks is held in `wire_route` (cells/wires.spice) as computed wire and poly resistance and capacitance.
+Pair, tail, tank, buffer and amp_loop are drawn in Magic from the kit's device generators (layout/*.tcl), pass DRC and netgen LVS, and are simulated from their extractions. gate_bias is not drawn and is simulated from its schematic. The transformer is a lumped model (cells/transformer.spice) with Q of 10 on the primary (met5) and 7 on the secondary (met4) at 2.5 GHz, typical metal and 27 C. Its series resistors follow the corner's sheet resistance of each metal and the kit's temperature coefficients. It is not a drawn coil. The routing between blocks is held in `wire_route` (cells/wires.spice) as computed wire and poly resistance and capacitance.
+
+The kit's pfet cards leave BSIM4's intrinsic input resistance off (rgatemod = 0), which makes the pair's gates and the varactors lossless capacitors at RF. Every bench turns it on for the pair and varactors (rgatemod = 3 with the cards' own xrcrg1 and xrcrg2) by an instance `alter` after each reset, in benches/rf_losses.inc, and prints how many devices carry it (rgate_on). A project row holds that count on every bench. With it the tank's loaded Q falls to 6 to 8 (below), and the varactors are 0.26 um long, contacted at both ends, to keep their channel resistance low.
 
 ## Pins
 
@@ -26,107 +30,121 @@ Subcircuit `kowhai_vco vdd vss iref vtune b0 b1 out_p out_n` in `cells/kowhai_vc
 
 | Pin | Direction | Use |
 |---|---|---|
-| vdd | supply | 1.62 to 1.98 V, core and buffer |
+| vdd | supply | 1.62 to 1.98 V, core, buffer and amplitude loop |
 | vss | ground | substrate and primary centre tap |
-| iref | input | 100 uA drawn out of the pin by the reference. The pin sits at 0.38 V at the slow corner, so the reference must sink down to 0.35 V |
+| iref | input | 100 uA drawn out of the pin by the reference, made on chip as a fixed voltage over res_high_po (see below). The pin sits at 0.72 V or more, so the reference must sink down to 0.7 V |
 | vtune | input | 0.2 to 1.4 V. Frequency falls as vtune rises |
 | b1, b0 | input | band code at CMOS levels. Band 0 is the highest band, band 3 the lowest |
 | out_p, out_n | output | buffer outputs, each into a 50 fF divider input |
 
-The tail gate filter (200 kOhm, 29 pF, a time constant of 5.8 us) takes about 30 us to settle after power-up or a band change. A band-select loop must wait that long a step.
+The amplitude loop's setpoint is a copy of iref through a resistor of res_high_po units (50 kOhm each, 0.35 um by 49.2 um). iref must therefore be made as a fixed voltage over a res_high_po of the same units, as the bench makes it (0.25 V over twenty units in parallel), so that the product of current and resistance does not follow the resistor's corner or temperature. A reference that is constant in current would move the amplitude with the resistors, by up to +19% and -16% at the specification's crossings.
+
+After power-up the loop starts at its least current and settles in about SETTLE_US us. The tail gate filter (200 kOhm, 29 pF) and the loop both act after a band change, so a band-select loop must wait for the amplitude to settle before it reads the frequency.
+
+## Amplitude loop
+
+cells/amp_loop.spice holds the drain amplitude a side. Two small pfet_01v8 followers with their gates on d_p and d_n hold a node, det, at the troughs, and a replica follower gives the level that det would sit at with no swing. The detector's bias current flows through the setpoint resistor to det, and an NMOS-input error amplifier compares the node above it (sense) with the replica and integrates the difference on 7.2 pF (vc). vc steers up to 2 iref into the output mirror, which sinks 0.5 iref plus the steered part from the tail's mirror input (im). The loop crosses over at 7 to 10 kHz, behind the tail gate filter, so its own noise at 1 MHz is far under the tail's. At power-up vc starts at 0 V, the least current, and rises only while the detector sees less than the setpoint.
+
+The window budget, the loop's dynamics and the reviews of the loop are in doc/design_review.rst.
 
 ## Results
 
-All figures are from `.ci/run` in a clean clone at commit f0b56db, whose `signoff run signoff/kowhai_tank.toml` simulated pair, tail, tank and buffer from their extractions and gate_bias from its schematic, at the three corners of the locked limits: typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 100 C, low R and C). The worst value over each row's grid is given. signoff marks every row 'met on the schematic', since gate_bias is not drawn. The circuit figures are the same as in the sign-off run at commit 4058619, since the circuits have not changed.
+The figures are from `.ci/run` in a clean clone at commit f370843, whose `signoff run signoff/kowhai_tank.toml` simulated pair, tail, tank, buffer and amp_loop from their extractions and gate_bias from its schematic, at the three corners of the locked limits: typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 100 C, low R and C). That run failed on pnoise alone: at 13 of the 36 points its step runs of 28 ns held fewer than the 50 settled cycles the measure needs. The step runs are 34 ns from commit 0604323, and the phase-noise figures below are from `make jitter-runs` at that commit, which runs the same pnoise bench at the three corners. The worst value over each row's grid is given. signoff marks every row 'met on the schematic', since gate_bias is not drawn.
 
 | Row | Worst | Limit | Bench | Where |
 |---|---|---|---|---|
-| Frequency at vtune 0.8 V, band nearest 2.5 GHz | 2.453 GHz (2.453 to 2.512) | 2.35 to 2.65 GHz | vco | typical (band 2) |
-| Lowest frequency of all bands | 2.297 GHz | at most 2.35 GHz | tune | fast |
-| Highest frequency of all bands | 2.668 GHz | at least 2.65 GHz | tune | slow |
-| Least overlap of adjacent bands | 76.4 MHz | at least 0 | tune | slow |
-| Start-up to 90% after a 10 mV kick | 9.92 ns | at most 150 ns | startup | slow, band 3, vtune 1.4 V |
-| Buffer output | 1312 mVpp | at least 600 mVpp | swing | fast, band 0, vtune 1.4 V |
-| Gate oxide, pair and varactors | 1.917 V | at most 1.98 V | swing | fast, band 3, vtune 1.4 V |
-| Gate oxide, 10 mismatch samples | 1.928 V | at most 1.98 V | swing | fast, band 3, vtune 1.4 V |
-| Pushing over 1.62 to 1.98 V | 12.4 MHz/V | at most 40 MHz/V | vco | fast |
-| Core and buffer power | 3.58 mW | at most 14 mW | vco | typical (band 3) |
-| Phase noise at 1 MHz, estimate | -114.36 dBc/Hz | at most -108 dBc/Hz | pnoise | typical, band 0, vtune 1.4 V |
-| Phase noise at 1 MHz, typical, estimate | -114.36 dBc/Hz | at most -114 dBc/Hz (stretch) | pnoise | typical, band 0, vtune 1.4 V |
-| Drain-source and junction peak of the pair | 1.783 V | reported only | swing | every grid point |
-| Model against transistors | 0.240% | at most 1% | model | typical, band 0, vtune 1.1 V, 1.62 V |
+| Frequency at vtune 0.8 V, band nearest 2.5 GHz | 2.486 GHz (2.486 to 2.505) | 2.35 to 2.65 GHz | vco | slow (typical 2.505, band 1) |
+| Lowest frequency of all bands | 2.262 GHz | at most 2.35 GHz | tune | fast |
+| Highest frequency of all bands | 2.685 GHz | at least 2.65 GHz | tune | slow |
+| Least overlap of adjacent bands | 104.7 MHz | at least 0 | tune | slow |
+| Start-up to 90% after a 10 mV kick | 8.71 ns | at most 150 ns | startup | slow, band 3, vtune 1.4 V |
+| Buffer output | 1248 mVpp | at least 600 mVpp | swing | fast, band 0, vtune 0.2 V |
+| Gate oxide, pair and varactors | 1.862 V | at most 1.98 V | swing | slow, band 2, vtune 1.4 V |
+| Gate oxide, 10 mismatch samples | 1.872 V | at most 1.98 V | swing | fast, band 0, vtune 1.4 V |
+| Pushing over 1.62 to 1.98 V | 12.2 MHz/V | at most 40 MHz/V | vco | slow |
+| Core, buffer and loop power | 4.63 mW | at most 14 mW | vco | typical (band 3) |
+| Phase noise at 1 MHz, estimate | PN_WORST dBc/Hz | at most -108 dBc/Hz | pnoise | PN_WORST_WHERE |
+| Phase noise at 1 MHz, typical, estimate | PN_TYP dBc/Hz | at most -114 dBc/Hz (stretch) | pnoise | PN_TYP_WHERE |
+| Drain-source and junction peak of the pair | 1.751 V | reported only | swing | every grid point |
+| Model against transistors | 0.554% | at most 1% | model | slow |
 
 The project's own rows in the same run:
 
 | Row | Worst | Limit | Where |
 |---|---|---|---|
-| Least amplitude a side, four bands at vtune 0.8 V | 0.539 V | at least 0.40 V | slow |
-| Amplitude at slow process, 1.62 V and 100 C, vtune 1.4 V | 0.426 V | at least 0.40 V | band 3 |
-| Buffer output at slow process, 1.62 V and 100 C | 1144 mVpp | at least 600 mVpp | band 0 |
-| Varactor oxide at fast process, 1.98 V and 0 C | 1.955 V | at most 1.98 V | band 3, vtune 1.4 V |
-| Same, 10 mismatch samples | 1.968 V | at most 1.98 V | band 3, vtune 1.4 V |
-| Bank switch oxide | 1.835 V | at most 1.98 V | fast, band 3, vtune 0.8 V |
-| Buffer oxide | 1.345 V | at most 1.98 V | fast, band 3, vtune 1.4 V |
-| Pair margin to triode | 0.180 V | at least 0.1 V | fast, band 3, vtune 0.2 V |
-| Same, 10 mismatch samples | 0.158 V | at least 0.1 V | fast, band 3, vtune 0.2 V |
-| Start-up, 10 mismatch samples | 10.2 ns | at most 150 ns | slow, band 3, vtune 1.4 V |
-| Common-mode growth after a common-mode kick | -769/us | negative | fast, band 3, vtune 1.4 V |
-| Same, 10 mismatch samples | -876/us | negative | typical, band 3, vtune 1.4 V |
-| Settled common mode after a one-sided kick | 0.053 | at most 0.1 of the differential amplitude | slow, band 3, vtune 0.2 V |
-| Same, 10 mismatch samples | 0.049 | at most 0.1 | typical, band 3, vtune 0.2 V |
-| Amplitude after a 1 us supply ramp, no kick | 0.547 V | at least 0.3 V | slow |
+| Least amplitude a side, four bands at vtune 0.8 V | 0.480 V | at least 0.40 V | fast |
+| Amplitude a side held by the loop, swing grid of the three corners | 0.451 to 0.501 V | 0.40 to 0.55 V | slow, band 3, vtune 0.8 V (top) |
+| Same at slow process, 1.62 V and 100 C, bands 0 and 3, vtune 0.2 and 1.4 V | 0.457 to 0.464 V | 0.40 to 0.55 V | band 0, vtune 0.2 V |
+| Same, 10 mismatch samples, band 0, vtune 1.4 V | 0.438 to 0.480 V | 0.40 to 0.55 V | sample 1 |
+| Same at fast process, 1.98 V and 0 C | 0.449 to 0.472 V | 0.40 to 0.55 V | band 0, vtune 0.2 V |
+| Same, 10 mismatch samples, band 3, vtune 1.4 V | 0.448 to 0.491 V | 0.40 to 0.55 V | sample 1 |
+| Buffer output at slow process, 1.62 V and 100 C | 1297 mVpp | at least 600 mVpp | band 0, vtune 0.2 V |
+| Same, 10 mismatch samples | 1335 mVpp | at least 600 mVpp | band 0, vtune 1.4 V |
+| Varactor oxide at fast process, 1.98 V and 0 C | 1.864 V | at most 1.98 V | band 3, vtune 1.4 V |
+| Same, 10 mismatch samples | 1.882 V | at most 1.98 V | band 3, vtune 1.4 V |
+| Every gate oxide over 1 us after the supply steps from 1.62 to 1.98 V in 1 ns | 1.873 V | at most 1.98 V | fast, 0 C, band 3, vtune 1.4 V |
+| Gain margin of the amplitude loop | 38.4 dB | at least 10 dB | fast, band 3, vtune 1.4 V |
+| Phase margin of the amplitude loop | 69.4 degrees | at least 45 degrees | typical, band 3, vtune 1.4 V |
+| Bank switch oxide | 1.829 V | at most 1.98 V | fast, band 3, vtune 0.8 V |
+| Buffer oxide | 1.325 V | at most 1.98 V | fast, band 3, vtune 1.4 V |
+| Pair margin to triode | 0.368 V | at least 0.1 V | fast, band 3, vtune 0.8 V |
+| Same, 10 mismatch samples | 0.375 V | at least 0.1 V | fast, band 3, vtune 0.2 V |
+| Start-up, 10 mismatch samples | 9.11 ns | at most 150 ns | slow, band 3, vtune 1.4 V |
+| Common-mode growth after a common-mode kick | -631/us | negative | fast, band 3, vtune 1.4 V |
+| Same, 10 mismatch samples | -846/us | negative | typical, band 3, vtune 1.4 V |
+| Settled common mode after a one-sided kick | 0.042 | at most 0.1 of the differential amplitude | slow, band 3, vtune 0.2 V |
+| Same, 10 mismatch samples | 0.040 | at most 0.1 | typical, band 3, vtune 0.2 V |
+| Amplitude after a 1 us supply ramp, no kick, loop at its least current | 0.357 V | at least 0.3 V | fast |
 | Open-loop peaks between 1.5 and 4.5 GHz | exactly 1 | exactly 1 | every band and vtune |
-| Secondary resonance | 4.563 GHz | at least 4.5 GHz | slow, band 3, vtune 0.2 V |
-| Highest frequency at vtune 0.5 V, the lock range's floor | 2.690 GHz | at least 2.65 GHz | slow, band 0 |
-| Least overlap of adjacent bands over vtune 0.5 to 1.4 V | 91.3 MHz | at least 0 | slow |
-| Greatest Kvco at vtune 0.5 V | -33 MHz/V | at most 0 | slow, band 3 |
+| Secondary resonance | SEC_RES GHz | at least 4.5 GHz | SEC_RES_WHERE |
+| Highest frequency at vtune 0.5 V, the lock range's floor | 2.665 GHz | at least 2.65 GHz | fast |
+| Least overlap of adjacent bands over vtune 0.5 to 1.4 V | 98.4 MHz | at least 0 | fast |
+| Greatest Kvco at vtune 0.5 V | -74.7 MHz/V | at most 0 | slow |
+| Pair and varactor devices with the intrinsic input resistance on | 4 | exactly 4 | every bench |
 
-The planted circuit faults are both caught. The secondary wound in phase with the primary (tests/faults/secondary_polarity.patch) fails the amplitude row at 1.8e-14 V. Bank bit 1 built from bit 0's MIM unit in schematic and layout alike (tests/faults/bank_bit1_unit.patch, rebuilt by `make extract` in the copy) moves the band steps that the model fits and fails cover_low at 2.405 GHz at fast. The run ended SIGNOFF PASS for kowhai_tank and for each drawn block. The project's own open items, listed in signoff/pending, are not rows of the run.
+The loop's window rows at slow, 100 C and fast, 0 C are the specification's crossings where the tank's loss is highest and lowest. The supply ramp's row runs with the loop at its least current, since the 1 us ramp is far shorter than the loop's settling, and its recorded run from the ramp to regulation is below.
 
-The drawn blocks are signed off on their own in the same way (`signoff run signoff/BLOCK.toml`: DRC, LVS, extraction and one row each), all SIGNOFF PASS in the same CI run:
+The planted circuit faults are both caught in that run. The secondary wound in phase with the primary (tests/faults/secondary_polarity.patch) fails the amplitude row. Bank bit 1 built from bit 0's MIM unit in schematic and layout alike (tests/faults/bank_bit1_unit.patch, rebuilt by `make extract` in the copy) fails cover_low. The run ended SIGNOFF FAIL on the pnoise error above. The project's own open items, listed in signoff/pending, are not rows of the run.
+
+The drawn blocks are signed off on their own in the same way (`signoff run signoff/BLOCK.toml`: DRC, LVS, extraction and one or two rows each). amp_loop and buffer ended SIGNOFF PASS in the CI run at f370843, and pair, tail and tank in `signoff run -j 1 signoff/BLOCK.toml` at commit 0604323, after that CI run had stopped at kowhai_tank:
 
 | Block | Row | Worst | Limit | Area |
 |---|---|---|---|---|
 | pair | differential gm at 0.6 mA a device | 6.63 mS (fast) | at least 6 mS | 948 um2 |
 | tail | tail current over half the reference for each finger on | 98.97 to 101.53% (slow, band 0) | 90 to 110% | 25516 um2 |
-| tank | capacitance ratio over vtune, bands 0 and 3 | 1.270 (slow, band 3) | at least 1.22 | 3664 um2 |
+| tank | capacitance ratio over vtune, bands 0 and 3 | 1.327 (slow, band 3) | at least 1.22 | 3821 um2 |
 | buffer | output into 50 fF a side | 992 mVpp (fast) | at least 900 mVpp | 1361 um2 |
+| amp_loop | sink current into im over iref with vc at the supply | 2.508 to 2.554 (fast) | 2.375 to 2.625 | 22449 um2 |
 
-Most of the tail's area is its 16 filter capacitors. Plots are in doc/layout_pair.png, doc/layout_tail.png, doc/layout_tank.png and doc/layout_buffer.png, written by `make layout-png`.
+The pair and tank sign-offs also hold the count of devices that carry the intrinsic input resistance at 2. Most of the tail's area is its 16 filter capacitors, and most of the loop's its 7.2 pF integrator and the reference copies. The planted layout fault (tank switch drawn with half its fingers) is caught by the tank's LVS. Plots are in doc/layout_pair.png, doc/layout_tail.png, doc/layout_tank.png, doc/layout_buffer.png and doc/layout_amp_loop.png, written by `make layout-png`.
 
 ### Per band
 
-At the typical corner, from the same run (vco at vtune 0.8 V, tune at 0.2 and 1.4 V, pnoise open-loop AC and .noise at vtune 0.8 V):
+At the typical corner, from the same run (vco at vtune 0.8 V with the loop preset at regulation, tune at 0.2 and 1.4 V). R_diff and Q_L are from the open-loop tank in pnoise at commit 0604323, with the losses on:
 
-| Band | f at 0.8 V (GHz) | Range over vtune (GHz) | Amplitude a side (V) | Power (mW) | R_diff (kOhm) | Q_L | L_eff a side (nH) |
-|---|---|---|---|---|---|---|---|
-| 0 | 2.657 | 2.483 to 2.722 | 0.571 | 3.16 | 1.36 | 9.5 | 5.18 |
-| 1 | 2.551 | 2.397 to 2.607 | 0.590 | 3.36 | 1.28 | 9.2 | 5.08 |
-| 2 | 2.453 | 2.314 to 2.504 | 0.570 | 3.39 | 1.20 | 8.9 | 4.99 |
-| 3 | 2.370 | 2.245 to 2.416 | 0.585 | 3.58 | 1.13 | 8.7 | 4.93 |
+| Band | f at 0.8 V (GHz) | Range over vtune (GHz) | Amplitude a side (V) | Power (mW) | R_diff at 0.2 / 1.4 V (Ohm) | Q_L at 0.2 / 1.4 V |
+|---|---|---|---|---|---|---|
+| 0 | 2.604 | 2.456 to 2.719 | 0.492 | 4.58 | 1002 / 1041 | 6.7 / 7.7 |
+| 1 | 2.505 | 2.370 to 2.607 | 0.493 | 4.55 | 987 / 998 | 6.9 / 7.7 |
+| 2 | 2.413 | 2.290 to 2.505 | 0.494 | 4.62 | 962 / 953 | 6.9 / 7.5 |
+| 3 | 2.335 | 2.221 to 2.418 | 0.495 | 4.63 | 936 / 914 | 7.0 / 7.5 |
 
-Over the swing grid of the three corners and the two binding crossings the amplitude spans 0.43 to 0.61 V a side, and 0.62 V under mismatch. The four other crossings of the specification's ranges are in doc/crossings.md. The architecture's window of 0.40 to 0.55 V is exceeded at its top, at vtune 0.2 V where the varactor oxide is low, and that stands in signoff/pending.
+RDIFF_OTHER_CORNERS
 
 ### Phase noise
 
-The estimate is the power sum of five terms at 1 MHz, each printed by pnoise:
+The estimate is the power sum of eight terms at 1 MHz, each printed by pnoise:
 
 - Leeson's relation with the loaded Q from open-loop AC, the differential drain noise from .noise and the amplitude from a transient;
-- the tail gate (gt), the reference input and the centre tap (ct), each as the node's noise density from .noise times the frequency's sensitivity to that node, measured by two short transients that step it;
+- the tail gate (gt), the reference input, the centre tap (ct) and the buffer's gates, each as the node's noise density from .noise times the frequency's sensitivity to that node, measured by two short transients that step it;
+- the amplitude loop's own devices, as their share of the noise on the tail gate;
 - the tail devices' own drain noise on s times the frequency's sensitivity to the tail current.
 
-It leaves out flicker upconversion. At typical, band 0:
+The step runs hold the loop's integrator at its preset, as it is at 1 MHz. The estimate leaves out flicker upconversion. At typical, band 0:
 
-| Term (dBc/Hz) | vtune 0.2 V | vtune 0.8 V | vtune 1.4 V |
-|---|---|---|---|
-| Leeson | -117.6 | -118.0 | -117.8 |
-| Tail gate | -130.2 | -137.6 | -120.8 |
-| Reference input | -139.3 | -146.7 | -129.9 |
-| Centre tap | -128.5 | -128.4 | -129.2 |
-| Tail drain noise | -131.5 | -134.9 | -120.2 |
-| Sum | -116.8 | -117.4 | -114.4 |
+PN_TABLE
 
-At vtune 1.4 V the frequency moves by -845 MHz/V of tail gate voltage. The tail current sets the amplitude, and the amplitude the varactors' mean capacitance, which is most sensitive at the tuning ends. The tail gate carries 1.5 nV/rtHz at 1 MHz behind its 27 kHz filter. The Leeson term and the two tail terms set the worst point, which meets the -114 dBc/Hz stretch by 0.36 dB. Over all 36 points the estimate lies between -118.8 and -114.4 dBc/Hz.
+PN_TEXT
 
 ### Model
 
@@ -136,15 +154,15 @@ model/kowhai_vco.sv is a real-number SystemVerilog model of the VCO for the PLL'
 
 and gives out_p and out_n as edges at that frequency and the frequency as a real. vtune outside 0.2 to 1.4 V, vdd outside 1.62 to 1.98 V, or an X or Z on enable, b1 or b0 gives a message and X outputs. vtune below 0.5 V gives a warning, once an excursion, since the tuning curve can rise with vtune there.
 
-The model bench (benches/model.tcl) simulates the transistors at each corner at vtune 0.2, 0.35, 0.8 and 1.4 V in every band, and at 1.62 and 1.98 V in the band nearest 2.5 GHz at vtune 0.8 V, and fits the cubic and KP. It then runs the model in Icarus at vtune 0.5 and 1.1 V in every band and at one supply point two bands away, and compares with transistor runs there. A quadratic through three points missed the model row by 0.08% (see doc/failures.md). `make model-params` writes each corner's fit to model/params/CORNER.svh.
+The model bench (benches/model.tcl) simulates the transistors at each corner at vtune 0.2, 0.35, 0.8 and 1.4 V in every band, and at 1.62 and 1.98 V in the band nearest 2.5 GHz at vtune 0.8 V, and fits the cubic and KP. It then runs the model in Icarus at vtune 0.5 and 1.1 V in every band and at one supply point two bands away, and compares with transistor runs there. `make model-params` writes each corner's fit to model/params/CORNER.svh.
 
-| Corner | Worst check | Where | Lock range top | Least overlap over 0.5 to 1.4 V | Greatest Kvco at 0.5 V |
-|---|---|---|---|---|---|
-| typical | 0.240% | band 0, vtune 1.1 V, 1.62 V | 2.726 GHz | 105.0 MHz | -74 MHz/V |
-| slow | 0.234% | band 2, vtune 1.1 V | 2.690 GHz | 91.3 MHz | -33 MHz/V |
-| fast | 0.169% | band 0, vtune 1.1 V, 1.62 V | 2.732 GHz | 105.1 MHz | -140 MHz/V |
+MODEL_TABLE
 
-These are from the CI run at f0b56db, and `make model-params` at commit 7c55115 gave the same. The last three columns are the project's rows lock_high, lock_overlap and lock_kvco. Below about 0.42 V the tuning curve rises with vtune (0.36 V at typical, 0.42 V at slow, 0.22 V at fast), so the datasheet holds vtune between 0.5 and 1.4 V while the loop runs, and the rows check that the bands still cover the window there. Kvco at the floor is the slope between runs at 0.45 and 0.5 V.
+### Closed-loop runs
+
+The sign-off runs the loop's stability as margins composed from short runs, and every kick run starts with the loop's integrator preset at its regulated value. The closed-loop transients take over an hour of CPU each, so `make loop-runs` runs them outside CI and records them in build/loop_runs/results.md with their command and commit: power-up from the supply ramp at the three corners and at fast, 0 C, and a step of the tank's loss at typical (band 3, vtune 1.4 V).
+
+LOOP_TABLE
 
 ## Use
 

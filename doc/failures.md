@@ -164,3 +164,9 @@ Three attempts were made:
 - the same with the drop read at an operating point with the supply lifted by 0.4 V, which held, but still left 12 mV of error at slow process and 100 C because det settled over about 25 ns.
 
 Fix: the detector runs at 8 uA through 13/12 of a setpoint unit (54 kOhm), so sense settles in about 15 ns, and the search's third run lasts 48 ns. A 150 ns run at slow process, 1.62 V, 100 C, band 3, vtune 1.4 V from the found preset ends within 0.2 mV of balance.
+
+## pnoise's step runs too short for the low bands
+
+To save CPU the step runs of pnoise were cut from 34 to 28 ns (commit c0efe63), and the cut was not run at the low bands before CI. In CI at commit f370843, 13 of the 36 points (bands 1 to 3 at vtune 1.4 V, and band 3 at 0.8 V at every corner) held only 43 to 49 settled cycles at the end of the nominal run, against the 50 the measure needs, so pnoise printed no estimate there and the sign-off failed.
+
+Fix: back to 34 ns, which gave an estimate at slow and typical, band 3, vtune 1.4 V, the two points with the fewest cycles (`signoff sim ... pnoise` at commit 0604323).
