@@ -234,6 +234,22 @@ loop-runs: extract
 	tclsh scripts/loop_runs.tcl --out $(LOOP_RUNS) --runs ramp,loop_ramp,ramp_cold,loop_ramp,step,loop_step \
 		--results $(LOOP_RUNS)/results.md
 
+# Power-up at slow process, 1.62 V and 100 C, band 0, vtune 1.4 V, where the
+# core needs the most current and does not start at the loop's least: the
+# integrator must slew up first, so the record runs to 240 us
+.PHONY: loop-slow-hot
+LOOP_SLOW_HOT := build/loop_slow_hot
+LOOP_RAMP_SLOW_HOT := $(SIGNOFF) sim $(CONFIG) loop_ramp --samples 0 -j 1 --corner slow --at temp=100 --at band=0 \
+	--at vtune=1.4 --at tstop=240e-6 --out $(LOOP_SLOW_HOT)/ramp
+loop-slow-hot: extract
+	rm -rf $(LOOP_SLOW_HOT)
+	mkdir -p $(LOOP_SLOW_HOT)
+	tclsh scripts/sweep_stamp.tcl $(LOOP_SLOW_HOT)/run.txt \
+		"cells layout benches/fixture.spice benches/loop_ramp.sp benches/rf_losses.inc $(CONFIG) scripts/loop_runs.tcl" \
+		'$(LOOP_RAMP_SLOW_HOT)'
+	/usr/bin/time -a -o $(LOOP_SLOW_HOT)/time.txt -f "ramp %x %e %U %S" $(LOOP_RAMP_SLOW_HOT) >$(LOOP_SLOW_HOT)/ramp.log 2>&1 || true
+	tclsh scripts/loop_runs.tcl --out $(LOOP_SLOW_HOT) --runs ramp,loop_ramp --results $(LOOP_SLOW_HOT)/results.md
+
 pending:
 	@cat signoff/pending
 

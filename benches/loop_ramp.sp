@@ -1,12 +1,16 @@
 kowhai-tank amplitude loop closed from a supply ramp
 .include ../cells/kowhai_vco.spice
 .include fixture.spice
-.param band=3 vtune=1.4 vsup={vdd}
+.param band=3 vtune=1.4 vsup={vdd} tstop=120u
 .param bit0={band-2*floor(band/2)} bit1={floor(band/2)}
 
 * TANK NOISE
 * seeded, as in the ramp bench, over the whole record
 Inoise 0 xdut.d_p trrandom(2 1n 0 0.13u 0)
+
+* RECORD LENGTH
+* read back as a voltage, since the control block cannot read a parameter
+Vtstop tstop_node 0 {tstop}
 
 * ENVELOPE
 * the mean of |d_p - d_n| times pi/4 is the amplitude a side of a sinusoid
@@ -23,21 +27,28 @@ Boxin oxin 0 v = v(vtune) - min(v(xdut.d_p), v(xdut.d_n))
 * The supply and bits ramp from 0 V over 1 us with the integrator at 0 V.
 * Steps of 20 ps carry the carrier all through, which the detector needs;
 * against 2 ps they read the amplitude 0.6% high. The loop settles in about
-* 50 us and the record runs to 120 us.
+* 50 us at band 3, vtune 1.4 V, and the record runs to 120 us unless tstop
+* sets it longer.
+op
+let record_end = v(tstop_node)
+let window_start = record_end - 10u
+set record_end = "$&record_end"
+set window_start = "$&window_start"
+destroy all
 alterparam ramp0 = 0
 reset
 .include rf_losses.inc
 * reset drops a save list, so it comes after, or every node is kept
 save env oxin vtune xdut.xloop.vc xdut.im
-tran 20p 120u 0 20p
+tran 20p $record_end 0 20p
 
 * FIGURES
-meas tran loop_amp_v avg env from=110u to=120u
-meas tran loop_vc_v avg v(xdut.xloop.vc) from=110u to=120u
-meas tran loop_im_v avg v(xdut.im) from=110u to=120u
+meas tran loop_amp_v avg env from=$window_start to=$record_end
+meas tran loop_vc_v avg v(xdut.xloop.vc) from=$window_start to=$record_end
+meas tran loop_im_v avg v(xdut.im) from=$window_start to=$record_end
 meas tran vox_peak_v max v(oxin)
-meas tran vox_settled_v max v(oxin) from=110u to=120u
-meas tran vtune_v avg v(vtune) from=110u to=120u
+meas tran vox_settled_v max v(oxin) from=$window_start to=$record_end
+meas tran vtune_v avg v(vtune) from=$window_start to=$record_end
 let trough_v = vox_settled_v - vtune_v
 meas tran amp_peak_v max env
 let deviation = abs(env/loop_amp_v - 1)
@@ -53,10 +64,13 @@ echo "settle_us = $&t_settle_us" >> loop_figures.txt
 
 * TRAJECTORY
 * every 10 us, as text with no equals sign so that it is not read as a figure
-foreach t 10e-6 20e-6 30e-6 40e-6 50e-6 60e-6 70e-6 80e-6 90e-6 100e-6 110e-6 120e-6
-  meas tran env_at find env at=$t
-  meas tran vc_at find v(xdut.xloop.vc) at=$t
-  echo "trajectory at $t s: amplitude $&env_at V, vc $&vc_at V"
+let t_at = 10u
+while t_at le $record_end + 1n
+  set t_at = "$&t_at"
+  meas tran env_at find env at=$t_at
+  meas tran vc_at find v(xdut.xloop.vc) at=$t_at
+  echo "trajectory at $t_at s: amplitude $&env_at V, vc $&vc_at V"
+  let t_at = $t_at + 10u
 end
 .endc
 .end
