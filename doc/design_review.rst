@@ -294,14 +294,16 @@ The plan of the losses and the closed amplitude loop was reviewed before the wor
 Amplitude loop
 --------------
 
-The loop (cells/amp_loop.spice) holds the drain amplitude a side. Two small pfet_01v8 followers with their gates on d_p and d_n pull a held node, det, to the troughs. A replica follower with its gate on vss, at four times the followers' mean current, gives setp. The detector's bias current I_b flows through a setpoint resistor of 13/12 of a res_high_po unit from sense to det, so at regulation sense equals setp and the troughs sit I_b times that resistor below the replica's level. An NMOS-input error amplifier copies its side currents to vc at 1/15 and integrates them on 7.2 pF. vc steers a bounded current of 2 iref between a dump and the output mirror, which sinks 0.5 iref plus the steered part out of the tail's mirror input. The tail gate filter (27 kHz) lies inside the loop. At power-up vc starts at 0 V and the loop at its least current.
+The loop (cells/amp_loop.spice) holds the drain amplitude a side. Two small pfet_01v8 followers with their gates on d_p and d_n pull a held node, det, to the troughs. A replica follower with its gate on vss, at four times the followers' mean current, gives setp. The detector's bias current I_b flows through a setpoint resistor of 13/12 of a res_high_po unit from sense to det, so at regulation sense equals setp and the troughs sit I_b times that resistor below the replica's level. An NMOS-input error amplifier copies its side currents to vc at 1/15 and integrates them on 7.2 pF. vc steers a bounded current of 2 iref between a dump and the output mirror, which sinks 0.5 iref plus the steered part out of the tail's mirror input. The tail gate filter (27 kHz) lies inside the loop.
+
+At power-up vc starts at 0 V, the least current. The soft start is the integrator's own slew: while the detector sees less than the setpoint, the error amplifier's output saturates at about 33 nA and raises vc by 3.6 to 6.3 mV/us, so the current rises over tens of microseconds and the loop takes over as the amplitude reaches the setpoint, without a wound-up integrator to overshoot. vc is not held at its least current until the detector sees amplitude, because at slow process, 1.62 V and 100 C in band 0 the least current does not start the core, and a hold there would leave it dead. The cost is power-up time at that corner (see the review of the loop change).
 
 The reference tracks what the window needs. The chip's reference current is a fixed voltage over a res_high_po of the same units (the bench holds 0.25 V over twenty units in parallel), and I_b is a copy of it, so I_b times the setpoint resistor does not follow the resistors' corner or temperature. The datasheet states that as a requirement on iref.
 
 Window budget
 ~~~~~~~~~~~~~
 
-The window is 0.40 to 0.55 V a side, a ratio of 1.375. Each part below is taken from the runs named, at the commit given.
+The window is 0.40 to 0.55 V a side, a ratio of 1.375. The parts below are from runs on the drawn loop's extraction.
 
 .. list-table::
    :header-rows: 1
@@ -311,21 +313,26 @@ The window is 0.40 to 0.55 V a side, a ratio of 1.375. Each part below is taken 
      - Spread
      - Run
    * - Reference: I_b times the setpoint resistor over the three corners at 0 and 100 C
-     - 0.4234 to 0.4356 V, +-1.4%
-     - loop_det (block alone, antiphase sinusoids on the drains) at commit 27544d0
+     - 0.4242 to 0.4349 V, +-1.3%
+     - loop_det (block alone, antiphase sinusoids on the drains) at commit 0604323
    * - Detector: its error and its change over amplitude, process, temperature, band and vtune, on the drawn tank
-     - regulated amplitude 0.450 to 0.472 V a side, +-2.4% (this includes the reference's spread)
-     - swing at the three corners and both crossings, bands 0 and 3, vtune 0.2 and 1.4 V, loop preset at regulation, at commit 27544d0
+     - regulated amplitude 0.451 to 0.501 V a side over the swing grid, 0.449 to 0.472 V at fast, 0 C and 0.457 to 0.464 V at slow, 100 C, +-5.5% in all (this includes the reference's spread)
+     - swing in the sign-off of ``.ci/run`` at commit f370843, loop preset at regulation
    * - Offset under mismatch, 3 sigma
-     - sigma 8.2 to 8.8 mV of regulated amplitude, +-5.7% at 3 sigma, of which the error amplifier's input offset is sigma 5 mV
-     - loop_det with 10 samples at each corner, at commit 27544d0
-   * - Loop error: the integrator leaves no static error; the error amplifier's systematic offset
-     - 0.5 to 1.6 mV, +-0.3%
-     - loop_det
+     - sigma 13.7 mV (typical), 15.0 mV (slow) and 14.2 mV (fast) of regulated amplitude, +-9.6% at 3 sigma, of which the error amplifier's input offset is sigma 5 mV
+     - loop_det with the sign-off's 10 fixed-seed samples at each corner, at commit 0604323
+   * - Loop error: the integrator leaves no static error, but the error amplifier's own systematic offset
+     - 0.4 to 1.6 mV (+-0.3%) with vc at 0.35 V, and -9 to -15 mV where the loop regulates at fast process and 0 C (vc 0.035 to 0.05 V), which holds the amplitude 11 to 18 mV higher there
+     - loop_det, and the review of the loop change below
+   * - Reference voltage: the chip's fixed voltage and its resistor against the setpoint units
+     - not part of the IP, and every bench holds 0.25 V exactly
+     - a requirement in the datasheet
    * - Product
-     - 0.424 to 0.499 V a side, a ratio of 1.18 against 1.375
+     - 0.406 to 0.547 V a side, a ratio of 1.35 against 1.375: the swing grid's 0.451 V less 3 sigma and its 0.501 V plus 3 sigma. At fast process and 0 C the systematic offset lifts 0.472 V to at most 0.490 V, and 0.533 V at 3 sigma
      -
 
-The kick runs preset the loop at the point where the detector's error is zero, which leaves out the error amplifier's own input offset. The ten-sample rows therefore carry the detector's, replica's and setpoint's mismatch and not that offset, which the budget above counts.
+The budget closes at 3 sigma with 1.5% to spare at the bottom and 0.6% at the top, so the chip's reference voltage must hold within about +-0.6% of its value over process, supply and temperature for the product to stay inside the window. That leaves no margin for an untrimmed reference, and stands open in signoff/pending. The largest part is the detector's own spread with the waveform over band and vtune, and the next the mismatch of the followers, replica and setpoint copies.
 
-Loop dynamics and noise: crossover 6.5 to 11.0 kHz, phase margin 68 to 74 degrees, gain margin 38.7 to 43.0 dB over the three corners, bands 0 and 3, vtune 0.2 and 1.4 V (loop_gain at commit 27544d0). The loop's devices add 0.23 nV/rtHz to the tail gate at 1 MHz, a term of -140.4 dBc/Hz at typical, band 0, vtune 1.4 V, against -124.3 for the rest of the tail gate (pnoise at commit 27544d0).
+The kick runs preset the loop where the detector's error is zero, which leaves out the error amplifier's input offset and its systematic offset at low vc. The ten-sample rows therefore carry the detector's, replica's and setpoint's mismatch and not those offsets, which the budget above counts.
+
+Loop dynamics and noise: at band 3, vtune 1.4 V the loop crosses over at 6.9 to 9.7 kHz over the three corners, with a phase margin of 69.4 to 71.3 degrees and a gain margin of 38.4 to 41.8 dB (loop_gain in the sign-off at commit f370843). At fast process, 1.98 V and 0 C, where the loop regulates with vc lowest and its gain is highest, it crosses over at 16.6 kHz with 60.9 degrees and 35.4 dB (loop_gain at commit 0604323), and two rows hold that point. The loop's devices add 0.22 nV/rtHz to the tail gate at 1 MHz, a term of -140.6 dBc/Hz at typical, band 0, vtune 1.4 V, against -124.4 for the rest of the tail gate (pnoise in the sign-off at commit f370843).
