@@ -109,13 +109,16 @@ XRD rd vss vss sky130_fd_pr__res_high_po w=0.35 l=24.5
 
 * ERROR AMPLIFIER
 * NMOS inputs, since sense and setp sit at 0.9 to 1.1 V. Each input side's
-* current is copied to vc at 1/15, which sets the loop's speed: 0.37 uS
-* into 7.2 pF is an integrator of 8.5 kHz at typical, and 33 nA at most slews
-* vc by 4.6 mV/us.
-* 20 fingers at 0.5 uA
+* current is copied to vc at 1/15, which sets the loop's speed and its slew.
+* The slew is the soft start: from power-up vc rises at the amplifier's full
+* output current while the tail filter settles and the core starts, so it must
+* stay under the regulated vc of fast process, 0 C until the core oscillates.
 XNB nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=20 ad=2.9 as=3.19 pd=25.8 ps=28.38
-* one finger, the 0.5 uA tail
-XNT tail nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* One finger at L = 12 um, about a third of the 0.5 uA that L = 4 um gave.
+* With 0.5 uA vc slewed at 6 to 9 mV/us at fast process, 0 C, reached three
+* times its regulated value before the core started, and the amplitude
+* overshot by 27% with 1.987 V on the varactor oxide.
+XNT tail nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 16 um2 each for offset, in weak inversion at 0.25 uA
 XIS ds sense tail vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XIR dr setp tail vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
