@@ -5,6 +5,13 @@ kowhai-tank bias-node and tail noise from 1 kHz to 100 MHz, generator by generat
 .param vsup={vdd}
 .param bit0={band-2*floor(band/2)} bit1={floor(band/2)}
 
+* LOOP HELD AT ITS PRESET
+* As in pnoise's bias-node deck: without oscillation the amplitude loop would
+* sit at the top of its range, so a 1 H choke holds its integrator at the
+* preset that the search below finds, and is open at the offsets of interest.
+Lhold xdut.xloop.vc vc_hold 1
+Vhold vc_hold 0 {vc_preset}
+
 * NOISE INPUTS
 * As in the closed-loop deck of pnoise: iacref refers the bias nodes' noise,
 * iacs refers s's noise to a current into s.
@@ -16,6 +23,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
+save xdut.d_p xdut.d_n
+.include loop_preset.inc
+reset
 .include rf_losses.inc
 
 * BIAS NODES
