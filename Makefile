@@ -235,12 +235,14 @@ loop-runs: extract
 		--results $(LOOP_RUNS)/results.md
 
 # Power-up at slow process, 1.62 V and 100 C, band 0, vtune 1.4 V, where the
-# core needs the most current and does not start at the loop's least: the
-# integrator must slew up first, so the record runs to 240 us
+# core needs the most current and does not start at the loop's least. The
+# integrator must slew up first, for some hundreds of microseconds, which at
+# 20 ps steps is beyond a recorded run, so the record takes the first 40 us,
+# whose trajectory gives vc's slew with the core still dead.
 .PHONY: loop-slow-hot
 LOOP_SLOW_HOT := build/loop_slow_hot
 LOOP_RAMP_SLOW_HOT := $(SIGNOFF) sim $(CONFIG) loop_ramp --samples 0 -j 1 --corner slow --at temp=100 --at band=0 \
-	--at vtune=1.4 --at tstop=240e-6 --out $(LOOP_SLOW_HOT)/ramp
+	--at vtune=1.4 --at tstop=40e-6 --out $(LOOP_SLOW_HOT)/ramp
 loop-slow-hot: extract
 	rm -rf $(LOOP_SLOW_HOT)
 	mkdir -p $(LOOP_SLOW_HOT)
