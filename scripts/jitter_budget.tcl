@@ -13,16 +13,17 @@ namespace eval jitter {
     variable corners {typical slow fast}
     variable bands {0 1 2 3}
     variable vtunes {0.2 0.8 1.4}
-    variable terms {leeson floor gt ref ct tail pair supply}
+    variable terms {leeson floor gt ref ct tail pair buf loop supply}
     variable labels {
         leeson Leeson floor "Leeson floor beyond f_osc / (2 QL)" gt "Tail gate (gt)" ref "Reference input"
-        ct "Centre tap (ct)" tail "Tail drain noise" pair "Pair common mode, through k_ct" supply "Supply through pushing"
+        ct "Centre tap (ct)" tail "Tail drain noise" pair "Pair common mode, through k_ct" buf "Buffer gates"
+        loop "Amplitude loop" supply "Supply through pushing"
     }
     variable sensitivities {gt k_gt_mhz_per_v ref k_ref_mhz_per_v ct k_ct_mhz_per_v tail k_tail_mhz_per_ma pair k_ct_mhz_per_v}
     variable pnoise_names {
         ql f_osc_ghz pn_leeson_dbc filter_1mhz pn_1mhz_dbc k_gt_mhz_per_v vn_gt_nv pn_gt_dbc
         k_ref_mhz_per_v vn_ref_nv pn_ref_dbc k_ct_mhz_per_v vn_ct_nv pn_ct_dbc
-        k_tail_mhz_per_ma in_tail_pa pn_tail_dbc
+        k_tail_mhz_per_ma in_tail_pa pn_tail_dbc pn_buf_dbc pn_loop_dbc
     }
 }
 
@@ -239,6 +240,11 @@ proc jitter::point_terms {figures spectra pushing} {
     set gain [expr {pow([dict get $figures k_ct_mhz_per_v] * 1e6 / $offset, 2) / 2}]
     dict set terms pair [list [expr {$gain * [at [dict get $spectra pair] white $offset]}] \
         [expr {$gain * [at [dict get $spectra pair] flicker $offset]}] 0.0]
+    # The buffer's gates and the loop's devices have no spectra of their own,
+    # so their terms fall as 1/f^2 from the estimate's figure.
+    foreach node {buf loop} {
+        dict set terms $node [list [expr {pow(10, [dict get $figures pn_${node}_dbc] / 10)}] 0.0 0.0]
+    }
     dict set terms supply [list [expr {pow($pushing * $supply_density / $offset, 2) / 2}] 0.0 0.0]
     return $terms
 }
@@ -347,7 +353,10 @@ proc jitter::spectral_variance {terms curve low order} {
     set last [lindex $frequency end]
     set values [lmap f $frequency value [dict get $curve level] {
         set weight [expr {$order == 2 ? pow($f, 4) / (pow($f, 4) + pow($low, 4)) : 1.0}]
-        expr {($value + [level [dict get $terms supply] $f] + [level [dict get $terms floor] $f]) * $weight}
+        set flat [tcl::mathop::+ {*}[lmap name {supply floor buf loop} {
+            expr {[dict exists $terms $name] ? [level [dict get $terms $name] $f] : 0.0}
+        }]]
+        expr {($value + $flat) * $weight}
     }]
     set beyond [expr {([lindex $values end] - [level [dict get $terms floor] $last]) * pow($last / $offset, 2)}]
     expr {2 * [powerlaw_integral $frequency $values [expr {$order == 2 ? [lindex $frequency 0] : $low}] $last]
@@ -541,7 +550,7 @@ proc jitter::block_flicker {context} {
     foreach corner $corners {
         set key [dict get $worst $corner]
         set levels [dict get $points $key terms]
-        set white [tcl::mathop::+ {*}[lmap name {leeson gt ref ct tail pair} {lindex [dict get $levels $name] 0}]]
+        set white [tcl::mathop::+ {*}[lmap name {leeson gt ref ct tail pair buf loop} {lindex [dict get $levels $name] 0}]]
         set cells [list [where $key] [dbc [flicker_level $levels]] [hertz [expr {$offset * [flicker_level $levels] / $white}]]]
         foreach low $bandwidths {
             lappend cells [fs [dict get $results $key $low flicker] [dict get $points $key carrier]]
@@ -596,7 +605,7 @@ proc jitter::block_pushing {context} {
     }
     set most_at [worst $magnitudes]
     set most [expr {[dict get $magnitudes $most_at] * 1e6}]
-    set device [tcl::mathop::+ {*}[lmap name {leeson gt ref ct tail pair} {level [dict get $points $top terms $name] $offset}]]
+    set device [tcl::mathop::+ {*}[lmap name {leeson gt ref ct tail pair buf loop} {level [dict get $points $top terms $name] $offset}]]
     concat [table [list Corner {*}[lmap vtune $vtunes {format "vtune %.1f V" $vtune}]] $rows] [list "" \
         [format "The worst is %.1f MHz/V at %s, %s the 40 MHz/V that the specification sets at vtune 0.8 V in the band nearest 2.5 GHz. With %.0f nV/rtHz on the supply it gives %s dBc/Hz at 1 MHz. At that pushing, %.0f nV/rtHz would equal the device noise of the worst point at 1 MHz and add 3 dB to it." \
         [expr {$most / 1e6}] $most_at [expr {$most <= 40e6 ? "under" : "over"}] [expr {$supply_density * 1e9}] [dbc [expr {pow($most * $supply_density / $offset, 2) / 2}]] \

@@ -2,7 +2,7 @@
 
 # Jitter budget
 
-In the clock PLL of the 5 Gb/s link, kowhai-tank's phase noise outside the loop bandwidth becomes random jitter. We build that jitter from the pnoise estimate (Leeson's term and the four bias-node terms), the flicker upconversion that the estimate leaves out and the supply's noise through pushing. We then set it against the random-jitter share of 1 ps rms that the link's architecture gives the VCO.
+In the clock PLL of the 5 Gb/s link, kowhai-tank's phase noise outside the loop bandwidth becomes random jitter. We build that jitter from the pnoise estimate (Leeson's term, the bias-node terms, the buffer's gates, the amplitude loop and the tail's drain noise), the flicker upconversion that the estimate leaves out and the supply's noise through pushing. We then set it against the random-jitter share of 1 ps rms that the link's architecture gives the VCO.
 
 <!-- BEGIN summary -->
 The worst of the 36 points is slow, band 0, vtune 1.4 V, at 2.451 GHz. Outside a PLL bandwidth of 1 MHz it adds 179 fs rms (0.00090 UI at 5 Gb/s), which meets the allowance of 1 ps rms with a factor of 5.6 to spare.
