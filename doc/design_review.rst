@@ -336,3 +336,51 @@ The budget closes at 3 sigma with 1.5% to spare at the bottom and 0.6% at the to
 The kick runs preset the loop where the detector's error is zero, which leaves out the error amplifier's input offset and its systematic offset at low vc. The ten-sample rows therefore carry the detector's, replica's and setpoint's mismatch and not those offsets, which the budget above counts.
 
 Loop dynamics and noise: at band 3, vtune 1.4 V the loop crosses over at 6.9 to 9.7 kHz over the three corners, with a phase margin of 69.4 to 71.3 degrees and a gain margin of 38.4 to 41.8 dB (loop_gain in the sign-off at commit f370843). At fast process, 1.98 V and 0 C, where the loop regulates with vc lowest and its gain is highest, it crosses over at 16.6 kHz with 60.9 degrees and 35.4 dB (loop_gain at commit 0604323), and two rows hold that point. The loop's devices add 0.22 nV/rtHz to the tail gate at 1 MHz, a term of -140.6 dBc/Hz at typical, band 0, vtune 1.4 V, against -124.4 for the rest of the tail gate (pnoise in the sign-off at commit f370843).
+
+Review of the amplitude-loop change
+-----------------------------------
+
+The loop, its budget and its description were given to one reviewer who had no part in them, with the specification, at commit f370843. The reviewer read the loop's cell, the top cell, the loop benches, the fixture and this document, and worked cases on the extracted blocks with ``signoff sim`` and small ngspice decks: the loop block alone over corners and temperature, with the bench's reference and with a fixed current, 20 and 10 fixed-seed samples of the detector and the error amplifier, the loop gain at fast process and 0 C, the actuator's range at its ends, a band change with the integrator left at the old band's value, the supply step, and one closed-loop run of 40 us at fast process, 0 C. The reviewer did not run pnoise, a closed-loop power-up or a loss step, nor check the loop's layout. The findings and what was done about them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Repair or reason for none
+     - Test or run, and present result
+   * - The datasheet did not state the requirement on iref that the setpoint relies on. With a fixed 100 uA instead of a fixed voltage over res_high_po, the setpoint spans 0.377 to 0.496 V over the corners and temperatures, +-14%.
+     - medium
+     - The datasheet's pin table and operating conditions state the form of the reference, its resistor and its tolerance.
+     - By reading.
+   * - The budget left out the chip's reference voltage, which every bench holds at exactly 0.25 V, and the match between the chip's reference resistor and the setpoint units.
+     - medium
+     - The budget now carries it as a requirement. With the mismatch found below it closes with 0.6% to spare at the top, so the reference voltage must hold within about +-0.6%, which leaves no room for an untrimmed reference.
+     - Listed in signoff/pending (amplitude_budget).
+   * - At fast process, 1.98 V and 0 C the loop regulates with vc at 0.05 V, where its gain is highest: crossover 16.6 kHz, phase margin 60.9 degrees, outside the range stated for the three corners, and no row held that point.
+     - low
+     - Rows loop_gain_margin_fast_cold and loop_phase_margin_fast_cold. After the slower error amplifier below, that point crosses over at 7.8 kHz with 75.0 degrees and 36.1 dB.
+     - loop_gain at commit 97d57b2, and the rows in CI.
+   * - There is no hold on vc. At slow process, 1.62 V and 100 C in band 0 the core does not start at the least current, so power-up waits for vc to slew to about 0.2 V, and the ramp bench, which waits 48 us, sees no oscillation at that crossing. The power-up time there was estimated at about 150 us.
+     - high
+     - The soft start is the integrator's slew, and a hold would leave that corner dead (see the description above). The slew was then cut to a third for the fast corner's overshoot (next row), which lengthens this power-up. The datasheet gives the power-up time, and the ramp bench's row stays at the three corners.
+     - POWERUP_SLOW_HOT
+   * - The loop was never shown closed in a recorded run, and the budget's runs predated the drawn loop.
+     - medium
+     - ``make loop-runs`` was run and recorded. At commit f370843 it found the power-up at fast process, 0 C overshooting by 27% with 1.987 V on the varactor oxide (the design failures). The error amplifier's tail then went to a third of its current (commit 97d57b2), and the runs were made again. The budget was rerun on the drawn loop.
+     - LOOPRUNS_NEW
+   * - The regulated amplitude's sigma under mismatch is 12.8 mV at typical over 20 samples, about 1.5 times the budget's.
+     - medium
+     - The budget takes 13.7 to 15.0 mV from the sign-off's ten samples at each corner.
+     - loop_det with 10 samples at each corner at commit 0604323 (the budget above).
+   * - A band change leaves vc at the old band's value. At fast process, 0 C a change from band 0 to band 3 starts band 3 at 0.573 V a side with 1.957 V on the varactor oxide at vtune 1.4 V, and at 0.591 V at vtune 0.2 V, until the loop recovers over some 15 to 20 us.
+     - medium
+     - None in this change. The band-select loop is the next piece of work, and its sequence must change bands at a vtune that leaves room, or the tail's band fingers must track the bands more closely at fast process and 0 C.
+     - Listed in signoff/pending (band_change).
+   * - Where the loop regulates with vc under 0.1 V (fast process, 0 C), the error amplifier's output sink leaves saturation, and the amplifier balances 9 to 15 mV away from sense = setp. The closed loop then holds the amplitude 11 to 18 mV above what the kick runs' preset reads.
+     - medium
+     - None in the circuit. The closed-loop power-up at fast process, 0 C records the amplitude and oxide that the loop really holds there, and the budget counts the offset.
+     - OFFSET_RUN Listed in signoff/pending (loop_offset_low_vc).
+
+The cases that found no fault were the supply step (1.873 V on the oxide, amplitude 0.434 to 0.462 V), the same step held longer with the loop frozen (0.440 V), vtune moved from 0.5 to 1.4 V faster than the loop at fast process, 0 C (0.502 V), the least current at fast process, 0 C, band 3, vtune 0.2 V (0.341 V, under the setpoint), the most current at slow process, 1.62 V, 100 C, band 0 (0.632 to 0.637 V, im above the sink's knee), a band change at slow process, 100 C (the band fingers track there), the kick runs' preset against sense = setp, the error amplifier's input offset (sigma 3.97 mV over 20 samples) and the reference tracking with the bench's reference (0.431 to 0.435 V). The loop's own gate oxides were read from the netlist and not simulated.

@@ -170,3 +170,9 @@ Fix: the detector runs at 8 uA through 13/12 of a setpoint unit (54 kOhm), so se
 To save CPU the step runs of pnoise were cut from 34 to 28 ns (commit c0efe63), and the cut was not run at the low bands before CI. In CI at commit f370843, 13 of the 36 points (bands 1 to 3 at vtune 1.4 V, and band 3 at 0.8 V at every corner) held only 43 to 49 settled cycles at the end of the nominal run, against the 50 the measure needs, so pnoise printed no estimate there and the sign-off failed.
 
 Fix: back to 34 ns, which gave an estimate at slow and typical, band 3, vtune 1.4 V, the two points with the fewest cycles (`signoff sim ... pnoise` at commit 0604323).
+
+## The loop overshot at power-up when cold
+
+The first recorded power-up from the supply ramp (`make loop-runs` at commit f370843) overshot by 27% at fast process, 1.98 V, 0 C, band 3, vtune 1.4 V, to 0.598 V a side with 1.987 V on the varactor oxide. The integrator starts at 0 V, but the core does not oscillate until the tail gate filter has settled, some 20 us after the ramp, and meanwhile the error amplifier slewed vc at its full 33 nA, 6 to 9 mV/us, to 0.145 V against the 0.052 V it regulates at. At the three corners the overshoot was 0.5 to 6.6%.
+
+Fix: the error amplifier's tail at L = 12 um instead of 4 um, a third of the current, so that vc stays under its regulated value until the core starts. FIX_RESULT The cost is a longer power-up where the core needs the most current (slow process, 1.62 V, 100 C), since vc must slew further there before the core starts.
