@@ -49,7 +49,7 @@ The window budget, the loop's dynamics and the reviews of the loop are in doc/de
 
 ## Results
 
-The figures are from `.ci/run` in a clean clone at commit f370843, whose `signoff run signoff/kowhai_tank.toml` simulated pair, tail, tank, buffer and amp_loop from their extractions and gate_bias from its schematic, at the three corners of the locked limits: typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 100 C, low R and C). That run failed on pnoise alone: at 13 of the 36 points its step runs of 28 ns held fewer than the 50 settled cycles the measure needs. The step runs are 34 ns from commit 0604323, and the phase-noise figures below are from `make jitter-runs` at that commit, which runs the same pnoise bench at the three corners. The worst value over each row's grid is given. signoff marks every row 'met on the schematic', since gate_bias is not drawn.
+The figures are from `.ci/run` in a clean clone at commit f370843, whose `signoff run signoff/kowhai_tank.toml` simulated pair, tail, tank, buffer and amp_loop from their extractions and gate_bias from its schematic, at the three corners of the locked limits: typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 100 C, low R and C). That run failed on pnoise alone: at 13 of the 36 points its step runs of 28 ns held fewer than the 50 settled cycles the measure needs. The step runs are 34 ns from commit 0604323, and the phase-noise figures below are from `make jitter-runs` at commit 3ddb34f, which runs the same pnoise bench at the three corners. The error amplifier's tail changed at commit 97d57b2, which slows the loop and moves no figure of a kick run, since every kick run starts with the integrator preset at its regulated value. The worst value over each row's grid is given. signoff marks every row 'met on the schematic', since gate_bias is not drawn.
 
 | Row | Worst | Limit | Bench | Where |
 |---|---|---|---|---|
@@ -63,8 +63,8 @@ The figures are from `.ci/run` in a clean clone at commit f370843, whose `signof
 | Gate oxide, 10 mismatch samples | 1.872 V | at most 1.98 V | swing | fast, band 0, vtune 1.4 V |
 | Pushing over 1.62 to 1.98 V | 12.2 MHz/V | at most 40 MHz/V | vco | slow |
 | Core, buffer and loop power | 4.63 mW | at most 14 mW | vco | typical (band 3) |
-| Phase noise at 1 MHz, estimate | PN_WORST dBc/Hz | at most -108 dBc/Hz | pnoise | PN_WORST_WHERE |
-| Phase noise at 1 MHz, typical, estimate | PN_TYP dBc/Hz | at most -114 dBc/Hz (stretch) | pnoise | PN_TYP_WHERE |
+| Phase noise at 1 MHz, estimate | -114.26 dBc/Hz | at most -108 dBc/Hz | pnoise | fast, band 0, vtune 0.2 V |
+| Phase noise at 1 MHz, typical, estimate | -114.57 dBc/Hz | at most -114 dBc/Hz (stretch) | pnoise | typical, band 0, vtune 0.2 V |
 | Drain-source and junction peak of the pair | 1.751 V | reported only | swing | every grid point |
 | Model against transistors | 0.554% | at most 1% | model | slow |
 
@@ -96,7 +96,7 @@ The project's own rows in the same run:
 | Same, 10 mismatch samples | 0.040 | at most 0.1 | typical, band 3, vtune 0.2 V |
 | Amplitude after a 1 us supply ramp, no kick, loop at its least current | 0.357 V | at least 0.3 V | fast |
 | Open-loop peaks between 1.5 and 4.5 GHz | exactly 1 | exactly 1 | every band and vtune |
-| Secondary resonance | SEC_RES GHz | at least 4.5 GHz | SEC_RES_WHERE |
+| Secondary resonance | 4.571 GHz | at least 4.5 GHz | slow, band 3, vtune 0.8 V |
 | Highest frequency at vtune 0.5 V, the lock range's floor | 2.665 GHz | at least 2.65 GHz | fast |
 | Least overlap of adjacent bands over vtune 0.5 to 1.4 V | 98.4 MHz | at least 0 | fast |
 | Greatest Kvco at vtune 0.5 V | -74.7 MHz/V | at most 0 | slow |
@@ -120,7 +120,7 @@ The pair and tank sign-offs also hold the count of devices that carry the intrin
 
 ### Per band
 
-At the typical corner, from the same run (vco at vtune 0.8 V with the loop preset at regulation, tune at 0.2 and 1.4 V). R_diff and Q_L are from the open-loop tank in pnoise at commit 0604323, with the losses on:
+At the typical corner, from the same run (vco at vtune 0.8 V with the loop preset at regulation, tune at 0.2 and 1.4 V). R_diff and Q_L are from the open-loop tank in pnoise (`make jitter-runs` at commit 3ddb34f), with the losses on:
 
 | Band | f at 0.8 V (GHz) | Range over vtune (GHz) | Amplitude a side (V) | Power (mW) | R_diff at 0.2 / 1.4 V (Ohm) | Q_L at 0.2 / 1.4 V |
 |---|---|---|---|---|---|---|
@@ -129,7 +129,7 @@ At the typical corner, from the same run (vco at vtune 0.8 V with the loop prese
 | 2 | 2.413 | 2.290 to 2.505 | 0.494 | 4.62 | 962 / 953 | 6.9 / 7.5 |
 | 3 | 2.335 | 2.221 to 2.418 | 0.495 | 4.63 | 936 / 914 | 7.0 / 7.5 |
 
-RDIFF_OTHER_CORNERS
+Over the three corners, bands 0 to 3 and vtune 0.2 and 1.4 V, R_diff lies between 840 and 1041 Ohm and Q_L between 6.5 and 7.7, against 1130 to 1360 Ohm and 8.7 to 9.5 before the losses were simulated. The loss is largest near vtune 0.8 V, where the varactors cross their threshold (870 Ohm and Q_L 6.0 at typical, band 0).
 
 ### Phase noise
 
@@ -142,9 +142,18 @@ The estimate is the power sum of eight terms at 1 MHz, each printed by pnoise:
 
 The step runs hold the loop's integrator at its preset, as it is at 1 MHz. The estimate leaves out flicker upconversion. At typical, band 0:
 
-PN_TABLE
+| Term (dBc/Hz) | vtune 0.2 V | vtune 0.8 V | vtune 1.4 V |
+|---|---|---|---|
+| Leeson | -115.4 | -116.8 | -117.3 |
+| Tail gate | -131.8 | -127.9 | -124.4 |
+| Reference input | -154.1 | -150.2 | -146.6 |
+| Centre tap | -127.6 | -128.4 | -129.5 |
+| Buffer gates | -125.7 | -126.8 | -126.8 |
+| Amplitude loop | -148.1 | -144.3 | -140.6 |
+| Tail drain noise | -130.1 | -126.8 | -123.4 |
+| Sum | -114.6 | -115.5 | -115.2 |
 
-PN_TEXT
+Leeson's term sets the estimate, with a loaded Q of 6 to 8 against 9 to 10 before the losses were simulated. The worst point is now at vtune 0.2 V, where the amplitude a side is held near 0.45 V and Q_L is lowest, and meets the -114 dBc/Hz stretch at typical by 0.57 dB. At vtune 1.4 V the frequency moves by -592 MHz/V of tail gate voltage, which makes the tail terms the next largest. The loop's own devices add 0.22 nV/rtHz to the tail gate's 1.44 nV/rtHz at 1 MHz. Over the 36 points of the three corners the estimate lies between -117.6 and -114.26 dBc/Hz (`make jitter-runs` at commit 3ddb34f).
 
 ### Model
 

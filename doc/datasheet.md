@@ -1,11 +1,13 @@
 # kowhai-tank datasheet
 
-kowhai-tank is a 2.5 GHz differential LC VCO, delivered as hard IP on SKY130 (sky130A), for the clock PLL of a 5 Gb/s serial-link transceiver. Four overlapping bands cover 2.35 to 2.65 GHz at every corner, tuned by a single vtune input. The core is an all-PMOS common-source pair with transformer feedback, so the tank idles at 0 V and swings about 0.5 V either side of ground. A PMOS tail with an RC-filtered mirror sets the current, pfet_01v8 varactors and a 2-bit MIM bank tune the tank, and an AC-coupled common-source buffer drives the divider.
+kowhai-tank is a 2.5 GHz differential LC VCO, delivered as hard IP on SKY130 (sky130A), for the clock PLL of a 5 Gb/s serial-link transceiver. Four overlapping bands cover 2.35 to 2.65 GHz at every corner, tuned by a single vtune input. The core is an all-PMOS common-source pair with transformer feedback, so the tank idles at 0 V and swings about 0.47 V either side of ground. A PMOS tail with an RC-filtered mirror sets the current, pfet_01v8 varactors and a 2-bit MIM bank tune the tank, and an AC-coupled common-source buffer drives the divider. An amplitude loop holds the swing in its window over process, supply, temperature, band and vtune by steering the tail's mirror current.
 
 ```
             vdd
              |
-  iref --> tail (PMOS mirror, 200 kOhm / 29 pF filter, band-selected fingers) --> ibuf
+  iref --> amp_loop (reference copies, trough detector, error amplifier, 7.2 pF integrator)
+             | im (0.5 to 2.5 iref)                ^ d_p, d_n
+  tail (PMOS mirror, 200 kOhm / 29 pF filter, band-selected fingers) --> ibuf
              | s
         +----+----+
         |  pair   |            gate_bias (res_high_po divider, 0.16 vdd) --> ct
@@ -16,7 +18,7 @@ kowhai-tank is a 2.5 GHz differential LC VCO, delivered as hard IP on SKY130 (sk
    d_p, d_n -- buffer (MIM coupling, CS stage, bias from ibuf) -- out_p, out_n
 ```
 
-The transformer is a lumped model with k of 0.6 and Q of 10 on the primary and 7 on the secondary at 2.5 GHz. It is not drawn. Pair, tail, tank and buffer are drawn and every figure below comes from their extracted netlists unless it says otherwise. gate_bias is simulated from its schematic.
+The transformer is a lumped model with k of 0.6 and Q of 10 on the primary (met5) and 7 on the secondary (met4) at 2.5 GHz, typical metal and 27 C, whose resistance follows each metal's corner and temperature. It is not drawn. Pair, tail, tank, buffer and amp_loop are drawn, and every figure below comes from their extracted netlists unless it says otherwise. gate_bias is simulated from its schematic. Every bench turns on BSIM4's intrinsic input resistance of the pair and varactors, which the kit's cards leave off.
 
 ## Pins
 
@@ -26,7 +28,7 @@ Subcircuit `kowhai_vco vdd vss iref vtune b0 b1 out_p out_n` (cells/kowhai_vco.s
 |---|---|---|
 | vdd | supply | core and buffer supply |
 | vss | ground | substrate and primary centre tap |
-| iref | input | reference current, 100 uA drawn out of the pin. The pin sits at 0.38 V at the slow corner, so the reference must sink down to 0.35 V |
+| iref | input | reference current, 100 uA drawn out of the pin, made as a fixed voltage over res_high_po (below). The pin sits at 0.72 V or more, so the reference must sink down to 0.7 V |
 | vtune | input | tuning voltage from the loop filter. Frequency falls as vtune rises in the lock range |
 | b1, b0 | input | band code at CMOS levels. Band 0 (00) is the highest band and band 3 (11) the lowest |
 | out_p, out_n | output | buffer outputs, each into a 50 fF divider input |
@@ -40,9 +42,16 @@ Subcircuit `kowhai_vco vdd vss iref vtune b0 b1 out_p out_n` (cells/kowhai_vco.s
 | vtune, specified range | 0.2 | | 1.4 | V |
 | vtune while the loop runs | 0.5 | | 1.4 | V |
 | Reference current | | 100 | | uA |
+| Reference voltage error, over process, supply and temperature | -0.6 | | +0.6 | % |
 | Load on out_p, out_n | | 50 | | fF |
 
-The tail gate filter (200 kOhm and 29 pF, 5.8 us) takes about 30 us to settle after power-up or a band change. A band-select loop must wait that long a step.
+The amplitude loop's setpoint is a copy of iref through a resistor of res_high_po units (50 kOhm each, 0.35 um by 49.2 um). iref must therefore be made as a fixed voltage over a res_high_po of the same units, so that the product of current and resistance does not follow the resistor's corner or temperature. The benches hold 0.25 V over twenty units in parallel. A reference that is constant in current would move the setpoint by +-14% over the corners and temperatures. The reference voltage's own error moves the amplitude one for one, and the window budget leaves it about +-0.6% (doc/design_review.rst, window budget).
+
+## Power-up and band changes
+
+At power-up the loop's integrator starts at 0 V, the least current, and rises at its slew rate until the core oscillates and the amplitude reaches the setpoint. POWERUP_TABLE
+
+The tail gate filter (200 kOhm and 29 pF) and the loop both act after a band change. The integrator starts from the old band's value, so at fast process and 0 C a change from band 0 to band 3 starts 20% above the setpoint and recovers over 15 to 20 us. A band-select loop must wait for the amplitude to settle before it reads the frequency, and should change bands with vtune near the middle of its range.
 
 ## Tuning
 
@@ -77,66 +86,66 @@ No gate oxide may see more than 1.98 V. The varactor oxide is vtune plus the tan
 
 ## Results
 
-The figures below are from the sign-off in CI at commit f0b56db (`.ci/run` in a clean clone, whose `signoff run signoff/kowhai_tank.toml` ended SIGNOFF PASS) at the three corners of the locked limits: typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 100 C, low R and C). Pair, tail, tank and buffer are simulated from their extracted netlists and gate_bias from its schematic, so signoff marks the rows 'met on the schematic'. The figures are the same as in the sign-off run at commit 4058619, since the circuits have not changed, and the model bench's figures are the same as in `make model-params` at commit 7c55115. The worst value over each row's grid is given.
+The figures below are from the sign-off in CI at commit f370843 (`.ci/run` in a clean clone, `signoff run signoff/kowhai_tank.toml`) at the three corners of the locked limits: typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 100 C, low R and C). Pair, tail, tank, buffer and amp_loop are simulated from their extracted netlists and gate_bias from its schematic, so signoff marks the rows 'met on the schematic'. That run failed on pnoise alone, whose step runs were too short at 13 points (see the design failures), and the phase noise is from `make jitter-runs` at commit 3ddb34f. The error amplifier's tail changed at commit 97d57b2, which slows the loop and moves no figure of a kick run, since every kick run starts with the integrator preset at its regulated value. The worst value over each row's grid is given.
 
 | Parameter | Worst | Limit | Bench | Corner and point |
 |---|---|---|---|---|
-| Frequency at vtune 0.8 V, band nearest 2.5 GHz | 2.453 GHz (2.453 to 2.512) | 2.35 to 2.65 GHz | vco | typical, band 2 |
-| Lowest frequency of all bands | 2.297 GHz | at most 2.35 GHz | tune | fast, band 3, vtune 1.4 V |
-| Highest frequency of all bands | 2.668 GHz | at least 2.65 GHz | tune | slow, band 0, vtune 0.2 V |
-| Least overlap of adjacent bands | 76.4 MHz | at least 0 | tune | slow |
-| Highest frequency at vtune 0.5 V | 2.690 GHz | at least 2.65 GHz | model | slow, band 0 |
-| Least overlap over vtune 0.5 to 1.4 V | 91.3 MHz | at least 0 | model | slow |
-| Greatest Kvco at vtune 0.5 V | -33 MHz/V | at most 0 | model | slow, band 3 |
-| Start-up to 90% after a 10 mV kick | 9.92 ns | at most 150 ns | startup | slow, band 3, vtune 1.4 V |
-| Buffer output | 1312 mVpp | at least 600 mVpp | swing | fast, band 0, vtune 1.4 V |
-| Gate oxide, pair and varactors | 1.917 V | at most 1.98 V | swing | fast, band 3, vtune 1.4 V |
-| Gate oxide, 10 mismatch samples | 1.928 V | at most 1.98 V | swing | fast, band 3, vtune 1.4 V |
-| Pushing over 1.62 to 1.98 V | 12.4 MHz/V | at most 40 MHz/V | vco | fast, band 2, vtune 0.8 V |
-| Core and buffer power | 3.58 mW | at most 14 mW | vco | typical, band 3 |
-| Phase noise at 1 MHz, estimate | -114.36 dBc/Hz | at most -108 dBc/Hz | pnoise | typical, band 0, vtune 1.4 V |
-| Phase noise at 1 MHz, typical, estimate (stretch) | -114.36 dBc/Hz | at most -114 dBc/Hz | pnoise | typical, band 0, vtune 1.4 V |
-| Model against transistors | 0.240% | at most 1% | model | typical, band 0, vtune 1.1 V, 1.62 V |
+| Frequency at vtune 0.8 V, band nearest 2.5 GHz | 2.486 GHz (2.486 to 2.505) | 2.35 to 2.65 GHz | vco | slow |
+| Lowest frequency of all bands | 2.262 GHz | at most 2.35 GHz | tune | fast, band 3, vtune 1.4 V |
+| Highest frequency of all bands | 2.685 GHz | at least 2.65 GHz | tune | slow, band 0, vtune 0.2 V |
+| Least overlap of adjacent bands | 104.7 MHz | at least 0 | tune | slow |
+| Highest frequency at vtune 0.5 V | 2.665 GHz | at least 2.65 GHz | model | fast, band 0 |
+| Least overlap over vtune 0.5 to 1.4 V | 98.4 MHz | at least 0 | model | fast |
+| Greatest Kvco at vtune 0.5 V | -74.7 MHz/V | at most 0 | model | slow |
+| Start-up to 90% after a 10 mV kick | 8.71 ns | at most 150 ns | startup | slow, band 3, vtune 1.4 V |
+| Buffer output | 1248 mVpp | at least 600 mVpp | swing | fast, band 0, vtune 0.2 V |
+| Gate oxide, pair and varactors | 1.862 V | at most 1.98 V | swing | slow, band 2, vtune 1.4 V |
+| Gate oxide, 10 mismatch samples | 1.872 V | at most 1.98 V | swing | fast, band 0, vtune 1.4 V |
+| Pushing over 1.62 to 1.98 V | 12.2 MHz/V | at most 40 MHz/V | vco | slow |
+| Core, buffer and loop power | 4.63 mW | at most 14 mW | vco | typical, band 3 |
+| Phase noise at 1 MHz, estimate | -114.26 dBc/Hz | at most -108 dBc/Hz | pnoise | fast, band 0, vtune 0.2 V |
+| Phase noise at 1 MHz, typical, estimate (stretch) | -114.57 dBc/Hz | at most -114 dBc/Hz | pnoise | typical, band 0, vtune 0.2 V |
+| Model against transistors | 0.554% | at most 1% | model | slow |
 
-The greatest Kvco at 0.5 V is the slope between runs at 0.45 and 0.5 V. The project's own rows, among them the amplitude, the oxide at fast process and 0 C, the pair's margin to triode and the common-mode stability, are in the README with the same run.
+The amplitude held by the loop lies between 0.451 and 0.501 V a side over the swing grid of the three corners, 0.457 to 0.464 V at slow process, 1.62 V, 100 C and 0.449 to 0.472 V at fast process, 1.98 V, 0 C, and 0.438 to 0.491 V under ten mismatch samples at those two points. The varactor oxide at fast process, 1.98 V and 0 C is 1.864 V, and 1.882 V under mismatch. A supply step from 1.62 to 1.98 V in 1 ns there puts at most 1.873 V on any gate oxide over the following microsecond. The project's other rows are in the README with the same run.
 
-Pushing was also measured at the tuning ends (`make pushing-ends` at commit 35cf8bb). It is largest in band 0 and at vtune 1.4 V:
+Pushing was also measured at the tuning ends (`make pushing-ends` at commit 3ddb34f). It is largest in band 0 and at vtune 0.2 V:
 
 | Corner | vtune 0.2 V | vtune 0.8 V | vtune 1.4 V |
 |---|---|---|---|
-| typical | 14.1 | 15.6 | 17.7 |
-| slow | 15.3 | 15.6 | 17.6 |
-| fast | 13.9 | 17.4 | 15.8 |
+| typical | 15.6 | 14.3 | 12.0 |
+| slow | 16.5 | 15.6 | 13.1 |
+| fast | 15.2 | 13.4 | 11.5 |
 
 Pushing is in MHz/V, the largest of the four bands, and positive everywhere.
 
 ### Per band
 
-At the typical corner, from the same sign-off run (vco at vtune 0.8 V, tune at 0.2 and 1.4 V, pnoise open-loop AC at vtune 0.8 V):
+At the typical corner, from the same sign-off run (vco at vtune 0.8 V, tune at 0.2 and 1.4 V), with R_diff and Q_L of the open-loop tank at vtune 0.2 and 1.4 V from pnoise at commit 3ddb34f:
 
-| Band | b1 b0 | f at 0.8 V (GHz) | Range over vtune 0.2 to 1.4 V (GHz) | Amplitude a side (V) | Power (mW) | R_diff (kOhm) | Q_L |
+| Band | b1 b0 | f at 0.8 V (GHz) | Range over vtune 0.2 to 1.4 V (GHz) | Amplitude a side (V) | Power (mW) | R_diff (Ohm) | Q_L |
 |---|---|---|---|---|---|---|---|
-| 0 | 00 | 2.657 | 2.483 to 2.722 | 0.571 | 3.16 | 1.36 | 9.5 |
-| 1 | 01 | 2.551 | 2.397 to 2.607 | 0.590 | 3.36 | 1.28 | 9.2 |
-| 2 | 10 | 2.453 | 2.314 to 2.504 | 0.570 | 3.39 | 1.20 | 8.9 |
-| 3 | 11 | 2.370 | 2.245 to 2.416 | 0.585 | 3.58 | 1.13 | 8.7 |
+| 0 | 00 | 2.604 | 2.456 to 2.719 | 0.492 | 4.58 | 1002 / 1041 | 6.7 / 7.7 |
+| 1 | 01 | 2.505 | 2.370 to 2.607 | 0.493 | 4.55 | 987 / 998 | 6.9 / 7.7 |
+| 2 | 10 | 2.413 | 2.290 to 2.505 | 0.494 | 4.62 | 962 / 953 | 6.9 / 7.5 |
+| 3 | 11 | 2.335 | 2.221 to 2.418 | 0.495 | 4.63 | 936 / 914 | 7.0 / 7.5 |
 
 ### Buffer output
 
-At typical, band 1 and vtune 0.8 V (buffer_wave bench of the datasheet's sweeps, not a sign-off row), each output gives about 1.1 Vpp into its 50 fF load about a 1.0 V common mode, and 1.9 Vpp differential (`make plots` at commit 35cf8bb).
+BUFFER_TEXT
 
 ![Buffer output](plot_buffer.png)
 
 ### Mismatch
 
-The sign-off runs ten fixed-seed mismatch samples where matching matters. A longer run of 100 samples at fast process, 1.98 V and band 3, vtune 1.4 V (`make oxide-mismatch` at commit d3b9577) gives:
+The sign-off runs ten fixed-seed mismatch samples where matching matters. A longer run of 100 samples at fast process, 1.98 V and band 3, vtune 1.4 V (`make oxide-mismatch` at commit 0604323) gives:
 
 | Temperature | Varactor oxide, worst | Mean | Sigma | Samples over 1.98 V |
 |---|---|---|---|---|
-| 100 C | 1.945 V | 1.916 V | 11.4 mV | 0 of 100 |
-| 0 C | 1.988 V | 1.954 V | 13.0 mV | 5 of 100 |
+| 100 C | 1.878 V | 1.851 V | 12.0 mV | 0 of 100 |
+| 0 C | 1.891 V | 1.864 V | 11.4 mV | 0 of 100 |
 
-At 0 C, 5% of parts would put up to 8 mV more than 1.98 V on the varactor oxide at the top of the tuning range. This misses the oxide limit and stands open.
+The kick runs preset the loop where the detector's error is zero, so these samples leave out the error amplifier's offsets. At fast process and 0 C the loop holds the amplitude 11 to 18 mV higher than the preset reads, which adds about as much to the oxide (design review, review of the loop change).
 
 ## Model
 
@@ -174,41 +183,42 @@ The bench checks the model in Icarus against transistor runs at vtune 0.5 and 1.
 
 ## Phase noise and jitter
 
-ngspice has no periodic noise analysis, so the phase noise is an estimate. It is the power sum of Leeson's relation (loaded Q from open-loop AC, the drain noise from .noise and the amplitude from a transient) and four bias-node terms, each a node's noise density from .noise times the frequency's sensitivity to that node. At the worst point, typical, band 0, vtune 1.4 V, it gives -114.36 dBc/Hz at 1 MHz (pnoise in the CI run at commit f0b56db). The estimate omits flicker upconversion, which the jitter budget sizes separately.
+ngspice has no periodic noise analysis, so the phase noise is an estimate. It is the power sum of Leeson's relation (loaded Q from open-loop AC, the drain noise from .noise and the amplitude from a transient) and the terms of the bias nodes (tail gate, reference input, centre tap, buffer gates), the amplitude loop's devices and the tail's drain noise, each a node's noise density from .noise times the frequency's sensitivity to that node. Over the three corners, four bands and vtune 0.2, 0.8 and 1.4 V it lies between -117.6 and -114.26 dBc/Hz at 1 MHz, worst at fast, band 0, vtune 0.2 V, and -114.57 dBc/Hz at worst at typical (`make jitter-runs` at commit 3ddb34f). The estimate omits flicker upconversion, which the jitter budget sizes separately.
 
 ![Phase noise against offset](plot_phase_noise.png)
 
-Outside the PLL's bandwidth the VCO's phase noise sets the jitter. The budget in doc/jitter.md integrates each term from the bandwidth to 2.5 GHz, the Nyquist frequency of 5 Gb/s, with the supply's noise through the pushing of each point for a supply of 30 nV/rtHz. At the worst of the 36 points (slow, band 0, vtune 1.4 V, 2.451 GHz) it comes to the figures below. They were written by `make jitter` at commit 35cf8bb from pnoise runs at commit 5083de6, noise spectra at d3b9577 and `make pushing-ends` at 35cf8bb, all on the extracted blocks.
+Outside the PLL's bandwidth the VCO's phase noise sets the jitter. The budget in doc/jitter.md integrates each term from the bandwidth to 2.5 GHz, the Nyquist frequency of 5 Gb/s, with the supply's noise through the pushing of each point for a supply of 30 nV/rtHz. At the worst of the 36 points (fast, band 1, vtune 0.8 V, 2.488 GHz) it comes to the figures below, written by `make jitter` from the runs of `make jitter-runs` at commit 3ddb34f on the extracted blocks.
 
 | Term | L at 1 MHz (dBc/Hz) | Jitter from 1 MHz (fs rms) |
 |---|---|---|
-| Leeson | -118.0 | 115 |
-| Leeson floor beyond f_osc / (2 QL) | -160.7 | 42 |
-| Tail gate | -121.3 | 78 |
-| Reference input | -130.3 | 22 |
-| Centre tap | -126.9 | 41 |
-| Tail drain noise | -119.8 | 88 |
-| Pair common mode | -145.5 | 5 |
-| Supply through pushing | -128.5 | 34 |
-| Flicker upconversion, within the terms above | -124.0 | 41 |
-| Total | -114.2 | 179 |
+| Leeson | -116.5 | 136 |
+| Leeson floor beyond f_osc / (2 QL) | -161.9 | 37 |
+| Tail gate | -124.1 | 56 |
+| Reference input | -145.5 | 5 |
+| Centre tap | -127.8 | 37 |
+| Tail drain noise | -123.0 | 61 |
+| Pair common mode | -146.4 | 4 |
+| Buffer gates | -128.0 | 36 |
+| Amplitude loop | -140.0 | 9 |
+| Supply through pushing | -132.6 | 21 |
+| Flicker upconversion, within the terms above | -129.4 | 22 |
+| Total | -114.5 | 173 |
 
-The budget assumes a PLL bandwidth of 1 MHz, and gives 129 fs from 2 MHz and 87 fs from 5 MHz. The flicker parts, read from .noise spectra at the same operating points, put the 1/f^3 corner near 123 kHz, and they raise the total from 175 to 179 fs.
-
-The link's architecture gives the VCO a random-jitter share of 1 ps rms, 0.005 UI at 5 Gb/s. The budget's 179 fs (0.0009 UI) meets it with a factor of 5.6. For comparison, the PCI Express Base Specification, section 4.3.7, Refclk Specifications for 5.0 GT/s, is quoted by secondary sources as allowing 3.1 ps rms of reference-clock jitter with a common clock, over 1.5 MHz to Nyquist. That figure was not read in the specification itself, and it bounds the reference clock, not the PLL's VCO. Over the same band the VCO adds 147 fs. The budget's runs, commits and assumptions are in doc/jitter.md.
+The budget assumes a PLL bandwidth of 1 MHz, and gives 124 fs from 2 MHz and 83 fs from 5 MHz. The link's architecture gives the VCO a random-jitter share of 1 ps rms, 0.005 UI at 5 Gb/s, which the budget's 173 fs (0.00086 UI) meets with a factor of 5.8. For comparison, the PCI Express Base Specification, section 4.3.7, Refclk Specifications for 5.0 GT/s, is quoted by secondary sources as allowing 3.1 ps rms of reference-clock jitter with a common clock, over 1.5 MHz to Nyquist. That figure was not read in the specification itself, and it bounds the reference clock, not the PLL's VCO. Over the same band the VCO adds 142 fs. The budget's runs, commits and assumptions are in doc/jitter.md.
 
 ## Layout
 
-Pair, tail, tank and buffer are drawn in Magic from the kit's device generators (layout/*.tcl), with zero DRC errors and an LVS match in each block's own sign-off in the CI run at commit f0b56db. The blocks are not yet assembled into one cell, and the transformer is not drawn.
+Pair, tail, tank, buffer and amp_loop are drawn in Magic from the kit's device generators (layout/*.tcl), with zero DRC errors and an LVS match in each block's own sign-off (amp_loop and buffer in the CI run at commit f370843, pair, tail and tank in `signoff run -j 1 signoff/BLOCK.toml` at commit 0604323, and amp_loop again after its change at commit 97d57b2). The blocks are not yet assembled into one cell, and the transformer is not drawn.
 
 | Block | Area (um2) | Row of the block's own sign-off | Worst |
 |---|---|---|---|
 | pair | 948 | differential gm at 0.6 mA a device, at least 6 mS | 6.63 mS (fast) |
 | tail | 25516 | tail current per finger, 90 to 110% | 98.97 to 101.53% (slow) |
-| tank | 3664 | capacitance ratio over vtune, at least 1.22 | 1.270 (slow, band 3) |
+| tank | 3821 | capacitance ratio over vtune, at least 1.22 | 1.327 (slow, band 3) |
 | buffer | 1361 | output into 50 fF a side, at least 900 mVpp | 992 mVpp (fast) |
+| amp_loop | 22449 | sink current into im with vc at the supply, 2.375 to 2.625 iref | 2.508 to 2.554 iref (fast) |
 
-Most of the tail's area is its sixteen 30 um filter capacitors. The drawn pair and tank, side by side:
+Most of the tail's area is its sixteen 30 um filter capacitors, and most of the loop's its 7.2 pF integrator and the reference copies. The drawn pair and tank, side by side:
 
 ![Pair and tank](plot_core.png)
 

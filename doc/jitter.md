@@ -5,7 +5,7 @@
 In the clock PLL of the 5 Gb/s link, kowhai-tank's phase noise outside the loop bandwidth becomes random jitter. We build that jitter from the pnoise estimate (Leeson's term, the bias-node terms, the buffer's gates, the amplitude loop and the tail's drain noise), the flicker upconversion that the estimate leaves out and the supply's noise through pushing. We then set it against the random-jitter share of 1 ps rms that the link's architecture gives the VCO.
 
 <!-- BEGIN summary -->
-The worst of the 36 points is slow, band 0, vtune 1.4 V, at 2.451 GHz. Outside a PLL bandwidth of 1 MHz it adds 179 fs rms (0.00090 UI at 5 Gb/s), which meets the allowance of 1 ps rms with a factor of 5.6 to spare.
+The worst of the 36 points is fast, band 1, vtune 0.8 V, at 2.488 GHz. Outside a PLL bandwidth of 1 MHz it adds 173 fs rms (0.00086 UI at 5 Gb/s), which meets the allowance of 1 ps rms with a factor of 5.8 to spare.
 <!-- END summary -->
 
 ## Assumptions
@@ -21,22 +21,24 @@ The worst of the 36 points is slow, band 0, vtune 1.4 V, at 2.451 GHz. Outside a
 ## Budget at the worst point
 
 <!-- BEGIN worst -->
-At slow, band 0, vtune 1.4 V, from the pnoise run of its corner and the flicker and pushing runs:
+At fast, band 1, vtune 0.8 V, from the pnoise run of its corner and the flicker and pushing runs:
 
 | Term | L at 1 MHz (dBc/Hz) | Its 1/f part (dBc/Hz) | From 1 MHz (fs) | From 2 MHz (fs) | From 5 MHz (fs) | Share from 1 MHz |
 |---|---|---|---|---|---|---|
-| Leeson | -118.0 | none | 115 | 82 | 52 | 41.3% |
-| Leeson floor beyond f_osc / (2 QL) | -160.7 | none | 42 | 42 | 42 | 5.6% |
-| Tail gate (gt) | -121.3 | -131.5 | 78 | 54 | 34 | 18.7% |
-| Reference input | -130.3 | -131.4 | 22 | 13 | 7 | 1.5% |
-| Centre tap (ct) | -126.9 | -172.4 | 41 | 29 | 18 | 5.3% |
-| Tail drain noise | -119.8 | -125.9 | 88 | 60 | 37 | 23.8% |
-| Pair common mode, through k_ct | -145.5 | -150.6 | 5 | 3 | 2 | 0.1% |
-| Supply through pushing | -128.5 | none | 34 | 24 | 15 | 3.7% |
-| Of which 1/f parts |  | -124.0 | 41 | 21 | 8 | 5.2% |
-| **Total** | -114.2 |  | 179 | 129 | 87 | 100.0% |
+| Leeson | -116.5 | none | 136 | 96 | 61 | 61.7% |
+| Leeson floor beyond f_osc / (2 QL) | -161.9 | none | 37 | 37 | 37 | 4.5% |
+| Tail gate (gt) | -124.1 | -146.8 | 56 | 40 | 25 | 10.6% |
+| Reference input | -145.5 | -161.5 | 5 | 3 | 2 | 0.1% |
+| Centre tap (ct) | -127.8 | -175.4 | 37 | 26 | 17 | 4.6% |
+| Tail drain noise | -123.0 | -129.5 | 61 | 41 | 26 | 12.3% |
+| Pair common mode, through k_ct | -146.4 | -151.7 | 4 | 3 | 2 | 0.1% |
+| Buffer gates | -128.0 | none | 36 | 25 | 16 | 4.3% |
+| Amplitude loop | -140.0 | none | 9 | 6 | 4 | 0.3% |
+| Supply through pushing | -132.6 | none | 21 | 15 | 10 | 1.5% |
+| Of which 1/f parts |  | -129.4 | 22 | 11 | 4 | 1.6% |
+| **Total** | -114.5 |  | 173 | 124 | 83 | 100.0% |
 
-The estimate's own sum at 1 MHz, pn_1mhz_dbc, is -114.4 dBc/Hz.
+The estimate's own sum at 1 MHz, pn_1mhz_dbc, is -114.6 dBc/Hz.
 <!-- END worst -->
 
 Leeson's term and the two tail terms carry most of the jitter. The reference input's term repeats part of the tail gate's, since the tail gate's noise holds the reference's after the filter, so their sum is pessimistic. The rows' jitters add in power, not in sum.
@@ -52,11 +54,11 @@ The worst point of each corner, ranked by its jitter from 1 MHz. The column from
 <!-- BEGIN corners -->
 | Worst point | f_osc (GHz) | Estimate at 1 MHz (dBc/Hz) | From 1 MHz (fs) | From 2 MHz (fs) | From 5 MHz (fs) | UI from 1 MHz | From 1.5 MHz (fs) | All as 1/f^2 (fs) | Spectra, brick wall (fs) | Spectra, type-II loop (fs) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| typical, band 0, vtune 1.4 V | 2.483 | -114.4 | 177 | 127 | 86 | 0.00089 | 145 | 182 | 163 | 194 |
-| slow, band 0, vtune 1.4 V | 2.451 | -114.4 | 179 | 129 | 87 | 0.00090 | 147 | 184 | 167 | 196 |
-| fast, band 0, vtune 1.4 V | 2.507 | -114.9 | 168 | 123 | 85 | 0.00084 | 139 | 171 | 159 | 181 |
+| typical, band 0, vtune 1.4 V | 2.447 | -115.2 | 164 | 119 | 81 | 0.00082 | 136 | 166 | 158 | 173 |
+| slow, band 0, vtune 1.4 V | 2.425 | -115.0 | 169 | 122 | 82 | 0.00084 | 139 | 171 | 162 | 178 |
+| fast, band 1, vtune 0.8 V | 2.488 | -114.6 | 173 | 124 | 83 | 0.00086 | 142 | 174 | 166 | 182 |
 
-Behind the type-II loop the spectra give up to 9% more jitter than the budget, 196 fs at most, which is within the allowance.
+Behind the type-II loop the spectra give up to 5% more jitter than the budget, 182 fs at most, which is within the allowance.
 <!-- END corners -->
 
 Behind the brick wall the spectra give less than the budget, since the filtered nodes fall faster than 1/f^2 above 1 MHz. Behind the loop they give more, since below 1 MHz the tail gate's term rises as 1/f^4 down to the filter's corner, and a second-order high-pass lets part of it through. The loop's design must take that rise into account.
@@ -72,25 +74,25 @@ The 1/f^3 corner is the offset where the 1/f parts, rising as 1/f^3, meet the de
 <!-- BEGIN flicker -->
 | Worst point | 1/f parts at 1 MHz (dBc/Hz) | 1/f^3 corner | 1/f parts from 1 MHz (fs) | 1/f parts from 2 MHz (fs) | 1/f parts from 5 MHz (fs) | Total without them from 1 MHz (fs) |
 |---|---|---|---|---|---|---|
-| typical, band 0, vtune 1.4 V | -123.8 | 130 kHz | 42 | 21 | 8 | 172 |
-| slow, band 0, vtune 1.4 V | -124.0 | 123 kHz | 41 | 21 | 8 | 175 |
-| fast, band 0, vtune 1.4 V | -126.6 | 71.9 kHz | 30 | 15 | 6 | 166 |
+| typical, band 0, vtune 1.4 V | -128.4 | 50.1 kHz | 25 | 12 | 5 | 162 |
+| slow, band 0, vtune 1.4 V | -129.0 | 41.7 kHz | 23 | 12 | 5 | 167 |
+| fast, band 1, vtune 0.8 V | -129.4 | 33.9 kHz | 22 | 11 | 4 | 171 |
 
-At slow, band 0, vtune 1.4 V the 1/f parts carry 41 fs rms from 1 MHz, which raises the total from 175 to 179 fs.
+At fast, band 1, vtune 0.8 V the 1/f parts carry 22 fs rms from 1 MHz, which raises the total from 171 to 173 fs.
 <!-- END flicker -->
 
 Each source's 1/f corner, where its density's 1/f part meets its thermal part:
 
 <!-- BEGIN sources -->
-At slow, band 0, vtune 1.4 V:
+At fast, band 1, vtune 0.8 V:
 
 | Source | At 10 kHz | At 1 MHz | 1/f share at 1 MHz | 1/f corner |
 |---|---|---|---|---|
-| Tail gate | 133 nV/rtHz | 1.26 nV/rtHz | 10% | 105 kHz |
-| Reference input | 136 nV/rtHz | 21.8 nV/rtHz | 78% | 3.46 MHz |
-| Centre tap | 19.9 nV/rtHz | 9.82 nV/rtHz | 0% | 28.3 Hz |
-| Tail drain noise | 188 pA/rtHz | 13 pA/rtHz | 25% | 327 kHz |
-| Pair at s | 6.32 nV/rtHz | 1.16 nV/rtHz | 30% | 436 kHz |
+| Tail gate | 71.8 nV/rtHz | 1.9 nV/rtHz | 1% | 5.38 kHz |
+| Reference input | 20 nV/rtHz | 9.36 nV/rtHz | 3% | 26.2 kHz |
+| Centre tap | 21.4 nV/rtHz | 11.5 nV/rtHz | 0% | 17.3 Hz |
+| Tail drain noise | 320 pA/rtHz | 20.8 pA/rtHz | 22% | 283 kHz |
+| Pair at s | 7.13 nV/rtHz | 1.34 nV/rtHz | 29% | 415 kHz |
 <!-- END sources -->
 
 The flicker left out is the pair's differential 1/f noise, which reaches the phase through the asymmetry of the waveform rather than through a bias. ngspice has no periodic noise analysis to size it, so the real 1/f^3 corner may lie higher. The reference input's 1/f noise is that of the bench's nfet mirror, not of the VCO.
@@ -102,11 +104,11 @@ The flicker left out is the pair's differential 1/f noise, which reaches the pha
 <!-- BEGIN pushing -->
 | Corner | vtune 0.2 V | vtune 0.8 V | vtune 1.4 V |
 |---|---|---|---|
-| Typical | +14.1 (band 0) | +15.6 (band 0) | +17.7 (band 0) |
-| Slow | +15.3 (band 0) | +15.6 (band 0) | +17.6 (band 0) |
-| Fast | +13.9 (band 0) | +17.4 (band 0) | +15.8 (band 0) |
+| Typical | +15.6 (band 0) | +14.3 (band 0) | +12.0 (band 0) |
+| Slow | +16.5 (band 0) | +15.6 (band 0) | +13.1 (band 0) |
+| Fast | +15.2 (band 0) | +13.4 (band 0) | +11.5 (band 0) |
 
-The worst is 17.7 MHz/V at typical, band 0, vtune 1.4 V, under the 40 MHz/V that the specification sets at vtune 0.8 V in the band nearest 2.5 GHz. With 30 nV/rtHz on the supply it gives -128.5 dBc/Hz at 1 MHz. At that pushing, 153 nV/rtHz would equal the device noise of the worst point at 1 MHz and add 3 dB to it.
+The worst is 16.5 MHz/V at slow, band 0, vtune 0.2 V, under the 40 MHz/V that the specification sets at vtune 0.8 V in the band nearest 2.5 GHz. With 30 nV/rtHz on the supply it gives -129.1 dBc/Hz at 1 MHz. At that pushing, 160 nV/rtHz would equal the device noise of the worst point at 1 MHz and add 3 dB to it.
 <!-- END pushing -->
 
 ## Allowance
@@ -116,7 +118,7 @@ The link's architecture gives the VCO a random-jitter share of 1 ps rms, 0.005 U
 For comparison, the PCI Express Base Specification (section 4.3.7, Refclk Specifications for 5.0 GT/s) allows 3.1 ps rms of reference-clock jitter with a common clock, from 1.5 MHz to Nyquist. That figure is quoted from secondary sources, not read in the specification itself. It bounds the reference clock, not the VCO.
 
 <!-- BEGIN refclk -->
-Over the same band, 1.5 MHz to Nyquist, the worst point's VCO adds 147 fs rms.
+Over the same band, 1.5 MHz to Nyquist, the worst point's VCO adds 142 fs rms.
 <!-- END refclk -->
 
 ## What was not run
@@ -135,11 +137,11 @@ pair, tail, tank and buffer were simulated from their extractions with merged fi
 <!-- BEGIN runs -->
 | Inputs | Command | Corners | Commit | Uncommitted inputs |
 |---|---|---|---|---|
-| Phase-noise estimate | `signoff sim signoff/kowhai_tank.toml pnoise --corner typical --out build/jitter/pnoise_typical -j 2` | typical | 5083de6 | signoff/kowhai_tank.toml |
-| Phase-noise estimate | `signoff sim signoff/kowhai_tank.toml pnoise --corner slow --out build/jitter/pnoise_slow -j 2` | slow | 5083de6 | signoff/kowhai_tank.toml |
-| Phase-noise estimate | `signoff sim signoff/kowhai_tank.toml pnoise --corner fast --out build/jitter/pnoise_fast -j 2` | fast | 5083de6 | signoff/kowhai_tank.toml |
-| Noise spectra | `signoff sim sweeps/jitter.toml flicker --corner typical,slow,fast --at band=0,1,2,3 --at vtune=0.2,0.8,1.4 --out build/jitter/flicker -j 2` | typical, slow, fast | d3b9577 | benches/pnoise_flicker.sp, sweeps/jitter.toml |
-| Pushing | `signoff sim sweeps/jitter.toml pushing --corner typical,slow,fast --at vtune=0.2,0.8,1.4 --out build/jitter/pushing -j 2` | typical, slow, fast | 35cf8bb | benches/post/pushing.tcl, benches/pushing.sp, sweeps/jitter.toml |
+| Phase-noise estimate | `signoff sim signoff/kowhai_tank.toml pnoise --corner typical --out build/jitter/pnoise_typical -j 2` | typical | 3ddb34f | none |
+| Phase-noise estimate | `signoff sim signoff/kowhai_tank.toml pnoise --corner slow --out build/jitter/pnoise_slow -j 2` | slow | 3ddb34f | none |
+| Phase-noise estimate | `signoff sim signoff/kowhai_tank.toml pnoise --corner fast --out build/jitter/pnoise_fast -j 2` | fast | 3ddb34f | none |
+| Noise spectra | `signoff sim sweeps/jitter.toml flicker --corner typical,slow,fast --at band=0,1,2,3 --at vtune=0.2,0.8,1.4 --out build/jitter/flicker -j 2` | typical, slow, fast | 3ddb34f | none |
+| Pushing | `signoff sim sweeps/jitter.toml pushing --corner typical,slow,fast --at vtune=0.2,0.8,1.4 --out build/jitter/pushing -j 2` | typical, slow, fast | 3ddb34f | none |
 
-The tables were written by make jitter at commit 35cf8bb.
+The tables were written by make jitter at commit 3ddb34f.
 <!-- END runs -->
