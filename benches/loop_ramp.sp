@@ -64,11 +64,15 @@ echo "settle_us = $&t_settle_us" >> loop_figures.txt
 
 * TRAJECTORY
 * every 10 us, as text with no equals sign so that it is not read as a figure
+* The last is read 1 ns before the end, which a find at the end itself can
+* miss by rounding.
 let t_at = 10u
 while t_at le $record_end + 1n
+  let t_read = min(t_at, $record_end - 1n)
   set t_at = "$&t_at"
-  meas tran env_at find env at=$t_at
-  meas tran vc_at find v(xdut.xloop.vc) at=$t_at
+  set t_read = "$&t_read"
+  meas tran env_at find env at=$t_read
+  meas tran vc_at find v(xdut.xloop.vc) at=$t_read
   echo "trajectory at $t_at s: amplitude $&env_at V, vc $&vc_at V"
   let t_at = $t_at + 10u
 end

@@ -279,8 +279,8 @@ sweep::main {
     append text "Frequency of every band at [llength $vtunes] tuning voltages from [volts [lindex $vtunes 0]] to\
         [volts $top] V, at the [join $corners {, }] [expr {[llength $corners] > 1 ? "corners" : "corner"}],\
         each at its supply ([join [lmap corner $corners {string cat "[dict get $supplies $corner] V"}] {, }]).\
-        The tune_point bench kicks the tank with 0.2 pC and runs 40 ns at a 2 ps step, and the frequency is that\
-        of the settled cycles at the end of the record, as in the tune bench. Pair, tail, tank and buffer are\
+        The tune_point bench kicks the tank with 0.2 pC and runs 40 ns at a 4 ps step after the amplitude loop is preset, and the frequency is that\
+        of the settled cycles at the end of the record, as in the tune bench. Pair, tail, tank, buffer and amp_loop are\
         simulated from their extractions with merged fingers, gate_bias from its schematic. Kvco is the slope\
         between neighbouring points, named by the segment. The peak is the vertex of the parabola through the\
         highest point and its neighbours, and Kvco is positive below it.\n\n"
