@@ -165,7 +165,13 @@ and gives out_p and out_n as edges at that frequency and the frequency as a real
 
 The model bench (benches/model.tcl) simulates the transistors at each corner at vtune 0.2, 0.35, 0.8 and 1.4 V in every band, and at 1.62 and 1.98 V in the band nearest 2.5 GHz at vtune 0.8 V, and fits the cubic and KP. It then runs the model in Icarus at vtune 0.5 and 1.1 V in every band and at one supply point two bands away, and compares with transistor runs there. `make model-params` writes each corner's fit to model/params/CORNER.svh.
 
-MODEL_TABLE
+| Corner | Worst check | Lock range top | Least overlap over 0.5 to 1.4 V | Greatest Kvco at 0.5 V |
+|---|---|---|---|---|
+| typical | 0.230% | 2.694 GHz | 116.2 MHz | -129 MHz/V |
+| slow | 0.554% | 2.678 GHz | 106.6 MHz | -75 MHz/V |
+| fast | 0.512% | 2.665 GHz | 98.4 MHz | -215 MHz/V |
+
+These are from the CI run at f370843, and the parameter files from `make model-params` at commit e0f7678, which ran the same bench. The last three columns are the project's rows lock_high, lock_overlap and lock_kvco. Below about 0.26 V (typical) and 0.35 V (slow) the tuning curve rises with vtune, so the datasheet holds vtune between 0.5 and 1.4 V while the loop runs, and the rows check that the bands still cover the window there. Kvco at the floor is the slope between runs at 0.45 and 0.5 V. At the fast corner the model's slope between 1.35 and 1.40 V has the wrong sign (doc/sweeps.md), which stands in signoff/pending.
 
 ### Closed-loop runs
 
@@ -197,20 +203,25 @@ Draw, extract and merge the blocks, and plot them:
 | `make oxide-mismatch` | pair and varactor oxide under 100 mismatch samples at fast process, 100 C and 0 C | doc/sweeps.md |
 | `make vtune-max` | gate oxide with vtune from 1.4 V up to 1.98 V and at 0 V | doc/sweeps.md |
 | `make plots` | doc/plot_tuning.png, doc/plot_buffer.png and doc/plot_core.png | doc/sweeps.md |
-| `make jitter-runs`, `make jitter` | pnoise at the three corners, noise spectra and pushing at the tuning ends, then the jitter budget and doc/plot_phase_noise.png | doc/jitter.md | `make crossings` runs the crossings outside the three corners once, for doc/crossings.md.
+| `make jitter-runs`, `make jitter` | pnoise at the three corners, noise spectra and pushing at the tuning ends, then the jitter budget and doc/plot_phase_noise.png | doc/jitter.md |
+| `make loop-runs` | the amplitude loop closed from the supply ramp at the three corners and at fast process, 0 C, and a step of the tank's loss, each over 100 to 120 us | build/loop_runs/results.md, quoted above |
+| `make loop-slow-hot` | the first 40 us of power-up at slow process, 1.62 V, 100 C, band 0 | build/loop_slow_hot/results.md, quoted above |
+| `make crossings` | the crossings of the specification's ranges outside the three corners | doc/crossings.md |
+
+doc/crossings.md is from commit 4058619, before the losses were simulated and the loop was added, and was not run again. The crossings that bind the loop's window (slow process, 1.62 V, 100 C and fast process, 1.98 V, 0 C) are sign-off rows now.
 
 ## Tools
 
 The project needs `signoff`, its sign-off command, besides ngspice, Magic, netgen, KLayout (with its Python module for the layout plots), Icarus Verilog, the sky130A kit under `$PDK_ROOT`, Tcl 8.6, make and patch. The datasheet's plots also need gnuplot (Debian's gnuplot-nox), which CI does not use. The last line of a `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. While rows or parts stand in `signoff/pending`, a run ends SIGNOFF OPEN at best.
 
-The whole `.ci/run` of commit f0b56db in a clean clone took 12 min 53 s of wall time on 8 cores and 80.8 min of CPU (`/usr/bin/time`), of which the faults took 72 s of wall time. The sign-off run of commit 4058619, before the model bench and the second fault, took 9 min 49 s and 57.2 min of CPU. The extracted netlists are simulated with their parallel fingers merged into one instance with m and mult (scripts/merge_fingers.tcl), one ngspice thread a run. By the runs' file times, the swing grid took about 16 min of CPU, the supply ramps 16 min (the longest single run, 5.5 min, since the tail gate filter must settle first), pnoise 12 min and the kick runs 8 min. One extracted kick run (`signoff sim signoff/kowhai_tank.toml startup --corner typical --at band=3 --at vtune=1.4 -j 1`) took 18.4 s of wall time and 18.7 s of CPU. The model bench runs 27 transistor points and one Icarus run a corner. `make model-params` at commit 7c55115, the model bench at the three corners with -j 3, took 3 min 26 s of wall time and 9.7 min of CPU (`time`), about 3.2 min of CPU a corner.
+CI_TIMING
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| cells/ | the five blocks, the transformer model, the routing between blocks and the top |
-| layout/ | Magic Tcl scripts that draw pair, tail, tank and buffer |
+| cells/ | the six blocks, the transformer model, the routing between blocks and the top |
+| layout/ | Magic Tcl scripts that draw pair, tail, tank, buffer and amp_loop |
 | benches/ | ngspice decks, the shared fixture, the phase-noise command and the Tcl measurement code (lib/, post/) |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | model/ | the real-number SystemVerilog model, its testbench and point driver, and the fitted parameters of each corner (params/, written by make model-params) |

@@ -1,5 +1,7 @@
 # Crossings
 
+The runs below are from commit 4058619, before the losses of the pair and varactors were simulated, the transformer followed its metal and the amplitude loop was added. They were not run again on the present design, whose two binding crossings are sign-off rows.
+
 The three corners of the sign-off pair slow transistors with cold, low supply and high passives, and fast transistors with hot, high supply and low passives. The specification's ranges allow the other pairings too, so the VCO was run once at four more, with `make crossings` (sweeps/crossings.toml). Two crossings bind harder than any corner, and each has rows in the sign-off on the swing bench:
 
 - slow process, 1.62 V and 100 C, where the amplitude is least (rows amplitude_slow_hot and buffer_swing_slow_hot);

@@ -55,21 +55,21 @@ The tail gate filter (200 kOhm and 29 pF) and the loop both act after a band cha
 
 ## Tuning
 
-Frequency falls as vtune rises over the lock range of 0.5 to 1.4 V. Below a peak near the bottom of the specified range it rises instead, because the varactor gate swings towards accumulation on its positive half-cycles. The peak lies at 0.36 V (typical), 0.42 V (slow) and 0.22 V (fast) in every band. A loop that pulls vtune below the peak inverts its own feedback and drives vtune on to the low rail, so the PLL must:
+Frequency falls as vtune rises over the lock range of 0.5 to 1.4 V. Below a peak near the bottom of the specified range it rises instead, because the varactor gate swings towards accumulation on its positive half-cycles. The peak lies at 0.26 V (typical) and 0.35 V (slow) in every band, and at the fast corner the curve falls from 0.2 V up. A loop that pulls vtune below the peak inverts its own feedback and drives vtune on to the low rail, so the PLL must:
 
 - preset vtune to about 0.8 V before the loop closes;
-- hold vtune between 0.5 and 1.4 V whenever the loop runs, with a clamp at 1.40 V (see the absolute maximum ratings);
+- hold vtune between 0.5 and 1.4 V whenever the loop runs, with a clamp (see the absolute maximum ratings);
 - choose the band whose lock point lies nearest the middle of the range.
 
 Over 0.5 to 1.4 V the bands cover 2.35 to 2.65 GHz at every corner with overlap to spare.
 
-| Corner | Range over 0.5 to 1.4 V (GHz) | Least overlap (MHz) | Kvco at 0.5 V (MHz/V) | Kvco at 1.4 V (MHz/V) | Steepest Kvco (MHz/V) |
-|---|---|---|---|---|---|
-| typical | 2.245 to 2.726 | 105.0 | -103 to -148 | -129 to -167 | -340 |
-| slow | 2.185 to 2.690 | 91.3 | -64 to -98 | -142 to -201 | -342 |
-| fast | 2.297 to 2.732 | 105.1 | -160 to -225 | -87 to -105 | -319 |
+| Corner | Range over 0.5 to 1.4 V (GHz) | Least overlap (MHz) | Flattest Kvco (MHz/V) | Steepest Kvco (MHz/V) |
+|---|---|---|---|---|
+| typical | 2.217 to 2.694 | 115.5 | -81 (band 3, 1.35 to 1.40 V) | -357 (band 0, 0.85 to 0.90 V) |
+| slow | 2.168 to 2.679 | 103.8 | -108 (band 3, 0.50 to 0.55 V) | -361 (band 0, 0.90 to 0.95 V) |
+| fast | 2.259 to 2.666 | 99.7 | -49 (band 3, 1.35 to 1.40 V) | -329 (band 0, 0.65 to 0.70 V) |
 
-Kvco is the slope between the 0.05 V points next to each end, over the four bands (band 3 the flattest, band 0 the steepest). The loop must be stable for Kvco from -64 to -342 MHz/V. These figures come from `make tune-sweep` on the extracted blocks at commit 7b866a5, with the sweep's own files not yet committed (doc/sweeps.md). The sign-off holds the lock range's top, the bands' overlap over it and the sign of Kvco at its floor (rows lock_high, lock_overlap and lock_kvco).
+Kvco is the slope between neighbouring 0.05 V points. The loop must be stable for Kvco from -49 to -361 MHz/V. These figures come from `make tune-sweep` on the extracted blocks at commit 5d1afb9 (doc/sweeps.md). The sign-off holds the lock range's top, the bands' overlap over it and the sign of Kvco at its floor (rows lock_high, lock_overlap and lock_kvco).
 
 ![Frequency against vtune](plot_tuning.png)
 
@@ -78,11 +78,11 @@ Kvco is the slope between the 0.05 V points next to each end, over the four band
 | Parameter | Min | Max | Unit | Set by |
 |---|---|---|---|---|
 | Supply vdd | 0 | 1.98 | V | gate oxide of the pair and varactors at the top of the swing |
-| vtune | 0 | 1.40 | V | varactor oxide at fast process, 1.98 V and 0 C, band 3 |
+| vtune | 0 | 1.45 | V | varactor oxide at fast process, 1.98 V and 0 C, band 3, with mismatch |
 | b1, b0 | 0 | vdd | V | inverter inputs |
 | Temperature, operating | 0 | 100 | C | specification |
 
-No gate oxide may see more than 1.98 V. The varactor oxide is vtune plus the tank's swing below ground, so it rises by 1 V for each volt of vtune. At fast process, 1.98 V and 0 C it reaches 1.98 V at vtune 1.425 V in band 3 and 1.467 V in band 0, and 2.53 V at vtune 1.98 V (`make vtune-max` at commit 35cf8bb). The highest safe vtune is therefore 1.40 V, the top of the operating range, with no margin. A charge pump can drive vtune to either rail while the loop acquires, so the PLL must clamp vtune at 1.40 V. At vtune 0 V the largest oxide is the bank switches' 1.834 V, and the varactors see 0.70 V.
+No gate oxide may see more than 1.98 V. The varactor oxide is vtune plus the tank's swing below ground, so it rises by 1 V for each volt of vtune. With the amplitude held by the loop, at fast process, 1.98 V and 0 C it reaches 1.98 V near vtune 1.513 V in band 3 and 1.517 V in band 0, and 2.44 V at vtune 1.98 V (`make vtune-max` at commit 3ddb34f). At vtune 1.45 V it is 1.916 V, which leaves room for the worst of 100 mismatch samples (27 mV over nominal, below) and the loop's offset there (up to 18 mV). A charge pump can drive vtune to either rail while the loop acquires, so the PLL must clamp vtune at 1.45 V or less. At vtune 0 V the largest oxide is the bank switches' 1.823 V, and the varactors see 0.47 V.
 
 ## Results
 
@@ -132,7 +132,7 @@ At the typical corner, from the same sign-off run (vco at vtune 0.8 V, tune at 0
 
 ### Buffer output
 
-BUFFER_TEXT
+At typical, band 1 and vtune 0.8 V (buffer_wave bench of the datasheet's sweeps, not a sign-off row), the VCO runs at 2.505 GHz with 0.492 V a side on the tank, and each output gives about 0.94 Vpp into its 50 fF load about a 1.1 V common mode, and 1.67 Vpp differential (`make plots` at commit 2348126).
 
 ![Buffer output](plot_buffer.png)
 
@@ -155,31 +155,31 @@ model/kowhai_vco.sv is a real-number SystemVerilog model for the PLL's simulatio
 
 Its ports are enable, b1 and b0, vtune and vdd as reals, out_p and out_n as edges at f, and freq as a real in Hz. Outside vtune 0.2 to 1.4 V or vdd 1.62 to 1.98 V, or with an X or Z on enable, b1 or b0, it prints a message and drives X on the edges and NaN on freq. Below vtune 0.5 V it prints one warning for each excursion and runs on. Start-up and bias settling are not modelled.
 
-The parameters of each corner are fitted by the model bench to transistor runs at vtune 0.2, 0.35, 0.8 and 1.4 V in every band, and at 1.62 and 1.98 V in the band nearest 2.5 GHz at vtune 0.8 V. `make model-params` writes them to model/params/CORNER.svh, which the model includes through the KOWHAI_VCO_PARAMS define. From `make model-params` at commit 7c55115:
+The parameters of each corner are fitted by the model bench to transistor runs at vtune 0.2, 0.35, 0.8 and 1.4 V in every band, and at 1.62 and 1.98 V in the band nearest 2.5 GHz at vtune 0.8 V. `make model-params` writes them to model/params/CORNER.svh, which the model includes through the KOWHAI_VCO_PARAMS define. From `make model-params` at commit e0f7678:
 
 | Parameter | Band | Typical | Slow | Fast |
 |---|---|---|---|---|
-| F0 (GHz) | 0 | 2.6572 | 2.6347 | 2.6473 |
-| | 1 | 2.5508 | 2.5141 | 2.5585 |
-| | 2 | 2.4529 | 2.4057 | 2.4738 |
-| | 3 | 2.3704 | 2.3147 | 2.4026 |
-| K1 (MHz/V) | 0 | -294.5 | -269.5 | -307.7 |
-| | 1 | -256.5 | -233.4 | -270.3 |
-| | 2 | -232.5 | -208.0 | -248.2 |
-| | 3 | -207.0 | -184.5 | -222.0 |
-| K2 (MHz/V^2) | 0 | -151.4 | -202.2 | -38.6 |
-| | 1 | -134.5 | -176.6 | -39.6 |
-| | 2 | -122.2 | -160.5 | -35.6 |
-| | 3 | -110.2 | -142.9 | -35.7 |
-| K3 (MHz/V^3) | 0 | 263.8 | 246.6 | 259.9 |
-| | 1 | 226.0 | 210.9 | 221.6 |
-| | 2 | 204.2 | 183.6 | 205.0 |
-| | 3 | 179.6 | 161.5 | 179.0 |
-| KP (MHz/V) | all | 9.89 | 12.15 | 12.38 |
+| F0 (GHz) | 0 | 2.5997 | 2.6020 | 2.5666 |
+|  | 1 | 2.5009 | 2.4873 | 2.4846 |
+|  | 2 | 2.4099 | 2.3836 | 2.4079 |
+|  | 3 | 2.3320 | 2.2958 | 2.3416 |
+| K1 (MHz/V) | 0 | -344.9 | -312.7 | -333.5 |
+|  | 1 | -308.9 | -274.1 | -306.3 |
+|  | 2 | -277.1 | -241.3 | -281.1 |
+|  | 3 | -251.3 | -215.3 | -259.9 |
+| K2 (MHz/V^2) | 0 | -46.7 | -126.0 | 78.4 |
+|  | 1 | -46.5 | -116.5 | 69.6 |
+|  | 2 | -45.8 | -107.2 | 61.6 |
+|  | 3 | -44.6 | -99.1 | 55.1 |
+| K3 (MHz/V^3) | 0 | 340.8 | 279.0 | 322.7 |
+|  | 1 | 299.1 | 235.5 | 296.1 |
+|  | 2 | 262.9 | 200.2 | 271.1 |
+|  | 3 | 234.3 | 173.6 | 250.0 |
+| KP (MHz/V) | all | 11.49 | 18.26 | 1.24 |
 
-F0 is referred to 1.8 V through KP, so at the slow corner's 1.62 V the frequency at vtune 0.8 V is F0 less 2.2 MHz.
+F0 is referred to 1.8 V through KP, so at the slow corner's 1.62 V the frequency at vtune 0.8 V is F0 less 3.3 MHz.
 
-The bench checks the model in Icarus against transistor runs at vtune 0.5 and 1.1 V in every band and at one supply point. The worst error is 0.240% at typical (band 0, vtune 1.1 V, 1.62 V), 0.234% at slow (band 2, vtune 1.1 V) and 0.169% at fast (band 0, vtune 1.1 V, 1.62 V). Over the 0.05 V sweep it stays within 0.27% everywhere and places the peak within 13 mV of the transistors'. Its Kvco between 1.35 and 1.40 V is 21 to 35% steeper than the transistors' at typical and slow and about 10% shallower at fast, so a loop simulated with it sees that error in gain at the top of the range.
+The bench checks the model in Icarus against transistor runs at vtune 0.5 and 1.1 V in every band and at one supply point. The worst error is 0.230% at typical, 0.554% at slow and 0.512% at fast, each at vtune 1.1 V (sign-off in CI at commit f370843). Over the 0.05 V sweep of `make tune-sweep` it stays within 0.47% everywhere. Its slope between 1.35 and 1.40 V is wrong at the fast corner, +52 to +77 MHz/V against the transistors' -49 to -61 MHz/V, so a loop simulated with it at the fast corner sees the wrong sign of gain at the top of the range. That stands open in signoff/pending.
 
 ## Phase noise and jitter
 
@@ -226,8 +226,11 @@ Most of the tail's area is its sixteen 30 um filter capacitors, and most of the 
 
 The following are not met or not covered, and stand in signoff/pending:
 
-- the varactor oxide under 100 mismatch samples at fast process, 1.98 V and 0 C (above);
-- vtune has no margin above 1.40 V, and the PLL must clamp it there;
-- Kvco is positive below the peak of the tuning curve, inside the specified vtune range;
-- the amplitude exceeds the architecture's 0.40 to 0.55 V window at its top, up to 0.62 V a side under mismatch;
-- no row covers a band change while running or a fast supply step.
+- Kvco is positive below the peak of the tuning curve, inside the specified vtune range (above);
+- vtune above 1.45 V overstresses the varactors, so the PLL must clamp it;
+- the model's slope at the top of the range has the wrong sign at the fast corner;
+- a band change leaves the amplitude above the window until the loop recovers, and no row covers it;
+- the amplitude budget leaves about +-0.6% for the chip's reference voltage;
+- the error amplifier's offset where the loop regulates at its lowest vc (fast process, 0 C);
+- the power-up time at slow process, 1.62 V and 100 C, which was estimated and not simulated whole;
+- there is no power-down mode.

@@ -1,66 +1,66 @@
 # Sweeps for the datasheet
 
-The sign-off's benches take the tuning curve at a few tuning voltages, and the gate oxide on a grid of three tuning voltages with ten mismatch samples. For the datasheet and the PLL we ran three longer sweeps on the drawn blocks: the tuning curve at 0.05 V steps with the real-number model at the same points, the pair and varactor oxide under 100 mismatch samples where it is highest, and the oxide with vtune driven past its range to either rail. Pair, tail, tank and buffer are simulated from their extractions with merged fingers, gate_bias from its schematic, the transformer from its lumped model.
+The sign-off's benches take the tuning curve at a few tuning voltages, and the gate oxide on a grid of three tuning voltages with ten mismatch samples. For the datasheet and the PLL we ran three longer sweeps on the drawn blocks: the tuning curve at 0.05 V steps with the real-number model at the same points, the pair and varactor oxide under 100 mismatch samples where it is highest, and the oxide with vtune driven past its range to either rail. Pair, tail, tank, buffer and amp_loop are simulated from their extractions with merged fingers, gate_bias from its schematic, the transformer from its lumped model, with the intrinsic input resistance of the pair and varactors on. Every run presets the amplitude loop's integrator at its regulated value, so the amplitude is the one the loop holds.
 
 Each sweep is a make target (`make tune-sweep`, `make oxide-mismatch`, `make vtune-max`, all three with `make sweeps`) on sweeps/tuning.toml at -j 2. Each writes its runs, a results file and a CSV of every point under build/sweeps/. `make plots` draws the figures below from them.
 
 ## Tuning curve
 
-We ran the tune_point bench in every band at 25 tuning voltages from 0.2 to 1.4 V, at the three corners of the sign-off, each at its own supply. It has the tune bench's 0.2 pC kick, 40 ns record at a 2 ps step and frequency measure. Band 0 at typical gives 2.7223 GHz at 0.2 V and 2.4830 GHz at 1.4 V, as the tune bench did in the sign-off run at 4058619 (2.722 and 2.483 GHz). Kvco is the slope between neighbouring points. The peak is the vertex of the parabola through the highest point and its neighbours.
+We ran the tune_point bench in every band at 25 tuning voltages from 0.2 to 1.4 V, at the three corners of the sign-off, each at its own supply. It presets the loop, kicks the tank and runs 40 ns at a 4 ps step, and measures the frequency as the tune bench does. Kvco is the slope between neighbouring points. The peak is the vertex of the parabola through the highest point and its neighbours.
 
 | Corner | Band | Frequency (GHz) | Peak (V, GHz) | Rising on the grid | Kvco 0.20 to 0.25 V | Kvco 0.50 to 0.55 V | Kvco 1.35 to 1.40 V |
 |---|---|---|---|---|---|---|---|
-| typical | 0 | 2.4830 to 2.7350 | 0.359, 2.7350 | 0.20 to 0.35 V | +135 | -148 | -167 |
-| typical | 1 | 2.3973 to 2.6184 | 0.358, 2.6184 | 0.20 to 0.35 V | +117 | -129 | -155 |
-| typical | 2 | 2.3135 to 2.5142 | 0.359, 2.5142 | 0.20 to 0.35 V | +105 | -116 | -136 |
-| typical | 3 | 2.2453 to 2.4249 | 0.359, 2.4249 | 0.20 to 0.35 V | +93 | -103 | -129 |
-| slow | 0 | 2.4513 to 2.6927 | 0.421, 2.6930 | 0.20 to 0.40 V | +196 | -98 | -201 |
-| slow | 1 | 2.3538 to 2.5640 | 0.421, 2.5642 | 0.20 to 0.40 V | +169 | -84 | -180 |
-| slow | 2 | 2.2605 to 2.4497 | 0.424, 2.4499 | 0.20 to 0.40 V | +150 | -72 | -155 |
-| slow | 3 | 2.1853 to 2.3536 | 0.424, 2.3538 | 0.20 to 0.40 V | +132 | -64 | -142 |
-| fast | 0 | 2.5071 to 2.7641 | 0.216, 2.7642 | none | -8 | -225 | -105 |
-| fast | 1 | 2.4322 to 2.6608 | 0.216, 2.6609 | none | -7 | -196 | -101 |
-| fast | 2 | 2.3586 to 2.5679 | 0.216, 2.5680 | none | -6 | -180 | -90 |
-| fast | 3 | 2.2974 to 2.4865 | 0.217, 2.4866 | none | -5 | -160 | -87 |
+| typical | 0 | 2.4468 to 2.7175 | 0.261, 2.7175 | 0.20 to 0.25 V | +25 | -226 | -104 |
+| typical | 1 | 2.3626 to 2.6060 | 0.260, 2.6060 | 0.20 to 0.25 V | +22 | -201 | -95 |
+| typical | 2 | 2.2844 to 2.5038 | 0.260, 2.5039 | 0.20 to 0.25 V | +19 | -179 | -88 |
+| typical | 3 | 2.2171 to 2.4169 | 0.260, 2.4170 | 0.20 to 0.25 V | +17 | -162 | -81 |
+| slow | 0 | 2.4250 to 2.6882 | 0.349, 2.6882 | 0.20 to 0.35 V | +80 | -158 | -142 |
+| slow | 1 | 2.3296 to 2.5621 | 0.349, 2.5621 | 0.20 to 0.35 V | +69 | -138 | -130 |
+| slow | 2 | 2.2430 to 2.4488 | 0.348, 2.4488 | 0.20 to 0.35 V | +60 | -121 | -112 |
+| slow | 3 | 2.1680 to 2.3535 | 0.347, 2.3535 | 0.20 to 0.35 V | +53 | -108 | -109 |
+| fast | 0 | 2.4610 to 2.7254 | 0.200, 2.7254, none rising | none | -111 | -298 | -61 |
+| fast | 1 | 2.3879 to 2.6297 | 0.200, 2.6297, none rising | none | -100 | -271 | -56 |
+| fast | 2 | 2.3191 to 2.5404 | 0.200, 2.5404, none rising | none | -91 | -246 | -52 |
+| fast | 3 | 2.2592 to 2.4636 | 0.200, 2.4636, none rising | none | -83 | -226 | -49 |
 
-Kvco is in MHz/V. The transistor runs are from `make tune-sweep` at commit 7b866a5, with the sweep's own bench, configuration and scripts not yet committed; the cells and fixture it simulates are the same at 35cf8bb. The table and the model points were written by the target's last step, `tclsh scripts/sweep_tune.tcl ...`, rerun at 35cf8bb on the same runs. The runs took 16 min 14 s of wall time and 30 min 45 s of CPU.
+Kvco is in MHz/V. The transistor runs and the table are from `make tune-sweep` at commit 5d1afb9. The runs took 48 min of wall time and 82 min of CPU.
 
 ![Frequency against vtune](plot_tuning.png)
 
 ### Kvco changes sign at the bottom of the range
 
-The frequency does not fall with vtune everywhere. At the typical and slow corners every band rises from 0.2 V to a peak at 0.36 V (typical) and 0.42 V (slow), with Kvco of +93 to +196 MHz/V at the bottom. At the fast corner the peak is at 0.22 V, inside the range, and Kvco between 0.20 and 0.25 V is only -5 to -8 MHz/V. Below the peak the loop's feedback changes sign. A loop that pulls vtune below the peak while it acquires drives it on towards the low rail and stays there, and at the slow corner the slope is still only -1 to -4 MHz/V between 0.40 and 0.45 V.
+The frequency does not fall with vtune everywhere. At the typical and slow corners every band rises from 0.2 V to a peak at 0.26 V (typical) and 0.35 V (slow), with Kvco of +17 to +80 MHz/V at the bottom. At the fast corner the curve falls from 0.2 V up. Below the peak the loop's feedback changes sign. A loop that pulls vtune below the peak while it acquires drives it on towards the low rail and stays there.
 
-The datasheet gives this as a hazard for the PLL. Kvco is positive below 0.36 V at typical, 0.42 V at slow and 0.22 V at fast, and every segment at every corner falls only from 0.40 V up. The lock range is 0.5 to 1.4 V, with vtune preset near 0.8 V before the loop closes. Over the lock range the bands still cover the specification's 2.35 to 2.65 GHz with overlap to spare:
+The datasheet gives this as a hazard for the PLL, and holds the lock range at 0.5 to 1.4 V, with vtune preset near 0.8 V before the loop closes. Over the lock range the bands still cover the specification's 2.35 to 2.65 GHz with overlap to spare:
 
 | Corner | Lowest (GHz) | Highest (GHz) | Least overlap (MHz) | Flattest Kvco (MHz/V) | Steepest Kvco (MHz/V) |
 |---|---|---|---|---|---|
-| typical | 2.2453 | 2.7256 | 105.0 | -103 (band 3, 0.50 to 0.55 V) | -340 (band 0, 0.95 to 1.00 V) |
-| slow | 2.1853 | 2.6899 | 91.3 | -64 (band 3, 0.50 to 0.55 V) | -342 (band 0, 1.05 to 1.10 V) |
-| fast | 2.2974 | 2.7319 | 105.1 | -87 (band 3, 1.35 to 1.40 V) | -319 (band 0, 0.85 to 0.90 V) |
+| typical | 2.2171 | 2.6938 | 115.5 | -81 (band 3, 1.35 to 1.40 V) | -357 (band 0, 0.85 to 0.90 V) |
+| slow | 2.1680 | 2.6786 | 103.8 | -108 (band 3, 0.50 to 0.55 V) | -361 (band 0, 0.90 to 0.95 V) |
+| fast | 2.2592 | 2.6658 | 99.7 | -49 (band 3, 1.35 to 1.40 V) | -329 (band 0, 0.65 to 0.70 V) |
 
-Over the lock range Kvco lies between -64 and -342 MHz/V. Within one corner the steepest segment is 3.3 (typical), 5.3 (slow) and 3.7 (fast) times the flattest, so the loop must be stable over that spread of gain.
+Over the lock range Kvco lies between -49 and -361 MHz/V.
 
 ### Model against the transistors
 
-The same points ran through model/kowhai_vco.sv with each corner's fitted parameter file, in Icarus with model/model_points.sv as the model bench runs it, and the model's frequency is timed from its edges. The model and its parameter files are those committed at 35cf8bb. The deviation is the model's frequency less the transistors', over the whole sweep.
+The same points ran through model/kowhai_vco.sv with each corner's fitted parameter file (`make model-params` at commit e0f7678), in Icarus with model/model_points.sv as the model bench runs it, and the model's frequency is timed from its edges. The deviation is the model's frequency less the transistors', over the whole sweep.
 
 | Corner | Band | Model's peak (V, GHz) | Model's Kvco 0.50 to 0.55 V | Model's Kvco 1.35 to 1.40 V | Worst deviation |
 |---|---|---|---|---|---|
-| typical | 0 | 0.353, 2.7350 | -151 | -207 | +0.20% at 1.20 V |
-| typical | 1 | 0.353, 2.6184 | -131 | -187 | +0.15% at 1.20 V |
-| typical | 2 | 0.353, 2.5142 | -119 | -170 | +0.17% at 1.20 V |
-| typical | 3 | 0.352, 2.4249 | -106 | -156 | +0.13% at 1.20 V |
-| slow | 0 | 0.411, 2.6923 | -102 | -257 | +0.24% at 1.20 V |
-| slow | 1 | 0.411, 2.5635 | -88 | -227 | +0.21% at 1.20 V |
-| slow | 2 | 0.412, 2.4493 | -78 | -210 | +0.27% at 1.20 V |
-| slow | 3 | 0.411, 2.3532 | -69 | -189 | +0.22% at 1.20 V |
-| fast | 0 | 0.219, 2.7643 | -227 | -94 | +0.08% at 1.05 V |
-| fast | 1 | 0.219, 2.6609 | -198 | -96 | +0.07% at 1.10 V |
-| fast | 2 | 0.220, 2.5680 | -182 | -86 | +0.07% at 1.10 V |
-| fast | 3 | 0.220, 2.4867 | -162 | -85 | +0.06% at 1.10 V |
+| typical | 0 | 0.264, 2.7187 | -242 | -60 | -0.20% at 0.65 V |
+| typical | 1 | 0.263, 2.6071 | -215 | -66 | -0.19% at 0.65 V |
+| typical | 2 | 0.263, 2.5048 | -192 | -69 | -0.18% at 0.65 V |
+| typical | 3 | 0.263, 2.4178 | -173 | -70 | -0.16% at 0.65 V |
+| slow | 0 | 0.321, 2.6889 | -180 | -181 | +0.26% at 1.20 V |
+| slow | 1 | 0.321, 2.5627 | -156 | -174 | -0.22% at 0.60 V |
+| slow | 2 | 0.320, 2.4492 | -137 | -166 | -0.20% at 0.60 V |
+| slow | 3 | 0.320, 2.3539 | -121 | -157 | -0.18% at 0.60 V |
+| fast | 0 | 0.200, 2.7254, none rising | -303 | +77 | -0.46% at 1.20 V |
+| fast | 1 | 0.200, 2.6297, none rising | -277 | +68 | -0.47% at 1.20 V |
+| fast | 2 | 0.200, 2.5404, none rising | -253 | +59 | -0.46% at 1.20 V |
+| fast | 3 | 0.200, 2.4636, none rising | -233 | +52 | -0.45% at 1.20 V |
 
-The model stays within 0.27% of the transistors everywhere, against the specification's 1%, and places the peak within 13 mV of theirs. Its slope between 1.35 and 1.40 V is 21 to 35% too steep at typical and slow (-257 against -201 MHz/V in band 0 at slow) and about 10% too shallow at fast. A PLL simulation with the model will show the wrong loop gain there.
+The model stays within 0.47% of the transistors everywhere, against the specification's 1%. At typical and slow it places the peak within 30 mV of the transistors'. At the fast corner its slope between 1.35 and 1.40 V is positive, +52 to +77 MHz/V, where the transistors fall at -49 to -61 MHz/V, because the cubic through 0.2, 0.35, 0.8 and 1.4 V bends up at the end where the transistors flatten. A PLL simulated with the model at the fast corner near the top of the range sees the wrong sign of gain. This stands open in signoff/pending.
 
 ## Gate oxide under mismatch
 
@@ -68,16 +68,14 @@ The pair and varactor oxide peaks highest at fast process, high supply, band 3 a
 
 | Temperature | Devices | Nominal (V) | Worst (V) | Mean (V) | Sigma (mV) | Mean + 3 sigma (V) | Over 1.98 V |
 |---|---|---|---|---|---|---|---|
-| 100 C | Pair and varactors | 1.916 | 1.945 (sample 24) | 1.916 | 11.4 | 1.950 | 0 of 100 |
-| 100 C | Pair | 1.149 | 1.196 (sample 87) | 1.147 | 19.0 | 1.204 | 0 of 100 |
-| 100 C | Varactors | 1.916 | 1.945 (sample 24) | 1.916 | 11.4 | 1.950 | 0 of 100 |
-| 0 C | Pair and varactors | 1.955 | 1.988 (sample 24) | 1.954 | 13.0 | 1.993 | **5 of 100** |
-| 0 C | Pair | 1.229 | 1.284 (sample 87) | 1.227 | 22.5 | 1.294 | 0 of 100 |
-| 0 C | Varactors | 1.955 | 1.988 (sample 24) | 1.954 | 13.0 | 1.993 | **5 of 100** |
+| 100 C | Pair and varactors | 1.851 | 1.878 (sample 46) | 1.851 | 12.0 | 1.887 | 0 of 100 |
+| 100 C | Pair | 1.044 | 1.090 (sample 46) | 1.044 | 20.1 | 1.104 | 0 of 100 |
+| 100 C | Varactors | 1.851 | 1.878 (sample 46) | 1.851 | 12.0 | 1.887 | 0 of 100 |
+| 0 C | Pair and varactors | 1.864 | 1.891 (sample 46) | 1.864 | 11.4 | 1.899 | 0 of 100 |
+| 0 C | Pair | 1.121 | 1.130 (sample 46) | 1.121 | 3.6 | 1.132 | 0 of 100 |
+| 0 C | Varactors | 1.864 | 1.891 (sample 46) | 1.864 | 11.4 | 1.899 | 0 of 100 |
 
-From `make oxide-mismatch` at commit d3b9577, with the sweep's own files not yet committed. It took 26 min 47 s of wall time and 52 min 53 s of CPU. The summary was rerun at 35cf8bb on the same runs, after its reading of the run times was mended.
-
-At fast process, 1.98 V and 0 C, five of the 100 samples put more than 1.98 V on the varactor oxide, the worst 1.988 V. The sign-off's row on ten samples (oxide_fast_cold_mismatch) does not see it, and our samples 1 to 10 give its 1.968 V again. The nominal run has 25 mV of margin and the sigma is 13 mV. The pair's oxide is 0.7 V under the limit. This is a miss of the specification's oxide limit on the varactors at the top of the tuning range, and it stands open.
+From `make oxide-mismatch` at commit 0604323. It took 36 min of wall time and 59 min of CPU. No sample exceeds 1.98 V, and the worst leaves 89 mV. The runs preset the loop where the detector's error is zero, so they leave out the error amplifier's offset. At fast process and 0 C its systematic part holds the amplitude up to 18 mV higher in closed loop, and its random part has a sigma of about 5 mV of amplitude, which together take up to about 33 mV of that margin at 3 sigma.
 
 ## Highest safe tuning voltage
 
@@ -85,21 +83,22 @@ A charge pump can drive vtune to either rail while the loop acquires. We ran the
 
 | vtune (V) | Largest oxide, band 0 (V) | Largest oxide, band 3 (V) | Device |
 |---|---|---|---|
-| 0.00 | 1.435 | 1.834 | bank switches |
-| 1.40 | 1.914 | 1.955 | varactors |
-| 1.45 | 1.963 | **2.005** | varactors |
-| 1.50 | **2.012** | **2.055** | varactors |
-| 1.60 | **2.111** | **2.154** | varactors |
-| 1.80 | **2.309** | **2.353** | varactors |
-| 1.98 | **2.487** | **2.532** | varactors |
+| 0.00 | 1.370 | 1.823 | bank switches |
+| 1.40 | 1.860 | 1.864 | varactors |
+| 1.45 | 1.912 | 1.916 | varactors |
+| 1.50 | 1.963 | 1.967 | varactors |
+| 1.55 | **2.013** | **2.017** | varactors |
+| 1.60 | **2.064** | **2.067** | varactors |
+| 1.80 | **2.264** | **2.267** | varactors |
+| 1.98 | **2.444** | **2.446** | varactors |
 
-From `make vtune-max` at commit 35cf8bb, with the sweep's own files not yet committed. It took 3 min 59 s of wall time and 7 min 41 s of CPU. Every point of the sweep is in its results; the table keeps a few.
+From `make vtune-max` at commit 3ddb34f. It took 5 min 18 s of wall time and 10 min of CPU. Every point of the sweep is in its results; the table keeps a few.
 
-The varactor oxide is vtune plus the swing of the drain below ground, so it rises by 1 V for each volt of vtune. The highest vtune that keeps every gate oxide at or under 1.98 V is 1.40 V, set by band 3, which crosses the limit near 1.425 V (band 0 near 1.467 V). This is the datasheet's absolute maximum for vtune, and it carries no margin for mismatch, as above. A charge pump that reaches the 1.98 V rail puts 2.53 V on the varactors, so the loop must clamp vtune at 1.4 V. At the low rail, vtune 0 V, the largest oxide is the bank switches' 1.834 V in band 3, and the varactors see 0.70 V.
+The varactor oxide is vtune plus the swing of the drain below ground, so it rises by 1 V for each volt of vtune. The loop holds the amplitude near 0.46 V a side at every vtune, so the highest vtune that keeps every gate oxide at or under 1.98 V is 1.50 V, where band 3 crosses the limit near 1.513 V and band 0 near 1.517 V. With the worst mismatch sample and the loop's offset (above) added, 1.45 V keeps the oxide under the limit, and the datasheet rates vtune at 1.45 V absolute maximum. A charge pump that reaches the 1.98 V rail puts 2.44 V on the varactors, so the PLL must clamp vtune. At the low rail, vtune 0 V, the largest oxide is the bank switches' 1.823 V in band 3, and the varactors see 0.47 V.
 
 ## Buffer output and the drawn core
 
-The buffer_wave bench runs the VCO at typical, band 1, vtune 0.8 V for 60 ns after the tune bench's kick and keeps the last 30 ns. The plot shows the last four settled cycles of out_p and out_n, each into its 50 fF divider input. The run gives 2.551 GHz, 1096 mVpp on out_p and 1091 mVpp on out_n about a 1.0 V common mode, and 1923 mVpp differential.
+The buffer_wave bench runs the VCO at typical, band 1, vtune 0.8 V for 60 ns after the loop's preset and a kick, and keeps the last 30 ns. The plot shows the last four settled cycles of out_p and out_n, each into its 50 fF divider input. The run gives 2.505 GHz, 941 mVpp on out_p and 933 mVpp on out_n about a 1.1 V common mode, and 1669 mVpp differential.
 
 ![Buffer output](plot_buffer.png)
 
@@ -107,7 +106,7 @@ The drawn pair and tank are placed side by side, 10 um apart, from build/layout.
 
 ![Pair and tank](plot_core.png)
 
-The three plots are drawn by `make plots` at commit 35cf8bb with the sweep's files not yet committed, which took 24 s of wall time. The tuning curves are those of the tune sweep above.
+The three plots are drawn by `make plots` at commit 2348126. The tuning curves are those of the tune sweep above.
 
 ## Not run
 
