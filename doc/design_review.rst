@@ -279,7 +279,7 @@ The plan of the losses and the closed amplitude loop was reviewed before the wor
      - A loop that starts from a railed integrator winds the tail to its top, which at fast, 1.98 V, 0 C puts about 2.35 V on the varactor oxide.
      - high
      - The integrator starts at 0 V, where the output mirror sinks only its base current of 0.5 iref, and rises only while the detector sees less than the setpoint. The steered part is bounded at 2 iref, so the tail's range is 0.5 to 2.5 iref. Held at its least current the core gives 0.32 V a side at fast, 1.98 V, 0 C, band 3, vtune 1.4 V, and at its most 0.56 V at slow, 1.62 V, 100 C, band 0, vtune 1.4 V, with iref 13% low there (loop_range).
-     - POWERUP_RESULT
+     - ``make loop-runs``: at commit f370843 the power-up at fast process, 1.98 V, 0 C overshot by 27% with 1.987 V on the varactor oxide, over the limit. With the error amplifier's tail cut to a third (commit 97d57b2) it overshoots by 11%, to 0.522 V a side with 1.915 V on the varactor oxide, and settles at 0.470 V in 68 us.
    * - 23
      - A loop slow enough for the phase noise takes tens of microseconds to settle, too long for a sign-off run, while a fast loop passes the reference's noise at 1 MHz.
      - high
@@ -289,14 +289,14 @@ The plan of the losses and the closed amplitude loop was reviewed before the wor
      - A step of iref moves the setpoint and the actuator together and shows nothing of the loop's margin.
      - medium
      - The recorded step run steps a loss across the tank instead.
-     - STEP_RESULT
+     - ``make loop-runs`` at commit 97d57b2: 5 kOhm across the tank taken away in 10 ns at typical, band 3, vtune 1.4 V. The amplitude jumps from 0.464 to 0.583 V a side (1.970 V on the varactor oxide) before the loop can act, and is 0.478 V at the end of the 100 us record, not yet settled.
 
 Amplitude loop
 --------------
 
 The loop (cells/amp_loop.spice) holds the drain amplitude a side. Two small pfet_01v8 followers with their gates on d_p and d_n pull a held node, det, to the troughs. A replica follower with its gate on vss, at four times the followers' mean current, gives setp. The detector's bias current I_b flows through a setpoint resistor of 13/12 of a res_high_po unit from sense to det, so at regulation sense equals setp and the troughs sit I_b times that resistor below the replica's level. An NMOS-input error amplifier copies its side currents to vc at 1/15 and integrates them on 7.2 pF. vc steers a bounded current of 2 iref between a dump and the output mirror, which sinks 0.5 iref plus the steered part out of the tail's mirror input. The tail gate filter (27 kHz) lies inside the loop.
 
-At power-up vc starts at 0 V, the least current. The soft start is the integrator's own slew: while the detector sees less than the setpoint, the error amplifier's output saturates at about 33 nA and raises vc by 3.6 to 6.3 mV/us, so the current rises over tens of microseconds and the loop takes over as the amplitude reaches the setpoint, without a wound-up integrator to overshoot. vc is not held at its least current until the detector sees amplitude, because at slow process, 1.62 V and 100 C in band 0 the least current does not start the core, and a hold there would leave it dead. The cost is power-up time at that corner (see the review of the loop change).
+At power-up vc starts at 0 V, the least current. The soft start is the integrator's own slew: while the detector sees less than the setpoint, the error amplifier's output saturates at about a fifteenth of its tail current and raises vc by 1.4 to 2.1 mV/us, so the current rises over tens of microseconds and the loop takes over as the amplitude reaches the setpoint, without a wound-up integrator to overshoot. vc is not held at its least current until the detector sees amplitude, because at slow process, 1.62 V and 100 C in band 0 the least current does not start the core, and a hold there would leave it dead. The cost is power-up time at that corner (see the review of the loop change).
 
 The reference tracks what the window needs. The chip's reference current is a fixed voltage over a res_high_po of the same units (the bench holds 0.25 V over twenty units in parallel), and I_b is a copy of it, so I_b times the setpoint resistor does not follow the resistors' corner or temperature. The datasheet states that as a requirement on iref.
 
@@ -365,11 +365,11 @@ The loop, its budget and its description were given to one reviewer who had no p
    * - There is no hold on vc. At slow process, 1.62 V and 100 C in band 0 the core does not start at the least current, so power-up waits for vc to slew to about 0.2 V, and the ramp bench, which waits 48 us, sees no oscillation at that crossing. The power-up time there was estimated at about 150 us.
      - high
      - The soft start is the integrator's slew, and a hold would leave that corner dead (see the description above). The slew was then cut to a third for the fast corner's overshoot (next row), which lengthens this power-up. The datasheet gives the power-up time, and the ramp bench's row stays at the three corners.
-     - POWERUP_SLOW_HOT
+     - ``make loop-slow-hot`` at commit c7d5d31 with the slower amplifier: vc rises at 1.37 mV/us with the core dead over the first 40 us, so the core starts about 130 us after the ramp and power-up takes an estimated 400 us. The whole power-up there was not simulated, and it stands in signoff/pending (power_up_slow_hot).
    * - The loop was never shown closed in a recorded run, and the budget's runs predated the drawn loop.
      - medium
      - ``make loop-runs`` was run and recorded. At commit f370843 it found the power-up at fast process, 0 C overshooting by 27% with 1.987 V on the varactor oxide (the design failures). The error amplifier's tail then went to a third of its current (commit 97d57b2), and the runs were made again. The budget was rerun on the drawn loop.
-     - LOOPRUNS_NEW
+     - ``make loop-runs`` at commit 97d57b2: at fast process, 0 C the amplitude overshoots by 11% to 0.522 V with 1.915 V on the varactor oxide and settles at 0.470 V in 68 us. At the three corners it rises without overshoot (oxide 1.798 to 1.849 V), but is still 4 to 16% short of its regulated value at the end of the 120 us records. A loss step of a fifth of the tank's loss at typical peaks at 0.583 V and 1.970 V before the loop can act. The README quotes the runs.
    * - The regulated amplitude's sigma under mismatch is 12.8 mV at typical over 20 samples, about 1.5 times the budget's.
      - medium
      - The budget takes 13.7 to 15.0 mV from the sign-off's ten samples at each corner.
@@ -381,6 +381,6 @@ The loop, its budget and its description were given to one reviewer who had no p
    * - Where the loop regulates with vc under 0.1 V (fast process, 0 C), the error amplifier's output sink leaves saturation, and the amplifier balances 9 to 15 mV away from sense = setp. The closed loop then holds the amplitude 11 to 18 mV above what the kick runs' preset reads.
      - medium
      - None in the circuit. The closed-loop power-up at fast process, 0 C records the amplitude and oxide that the loop really holds there, and the budget counts the offset.
-     - OFFSET_RUN Listed in signoff/pending (loop_offset_low_vc).
+     - The closed-loop power-up at fast process, 1.98 V, 0 C settles at 0.470 V a side with vc at 0.051 V (``make loop-runs`` at commit 97d57b2), against 0.472 V in the swing row's kick run, so at 1.98 V the offset shows little in closed loop. At 1.62 V, where vc regulates at 0.037 V, no closed-loop run was made. Listed in signoff/pending (loop_offset_low_vc).
 
 The cases that found no fault were the supply step (1.873 V on the oxide, amplitude 0.434 to 0.462 V), the same step held longer with the loop frozen (0.440 V), vtune moved from 0.5 to 1.4 V faster than the loop at fast process, 0 C (0.502 V), the least current at fast process, 0 C, band 3, vtune 0.2 V (0.341 V, under the setpoint), the most current at slow process, 1.62 V, 100 C, band 0 (0.632 to 0.637 V, im above the sink's knee), a band change at slow process, 100 C (the band fingers track there), the kick runs' preset against sense = setp, the error amplifier's input offset (sigma 3.97 mV over 20 samples) and the reference tracking with the bench's reference (0.431 to 0.435 V). The loop's own gate oxides were read from the netlist and not simulated.
