@@ -7,12 +7,12 @@ kowhai-tank start-up from a supply ramp
 * TANK NOISE
 * Seeded, so runs repeat. 0.13 uA rms over 500 MHz is the thermal noise of
 * 500 Ohm a side. It goes into one drain, so it seeds the common mode too.
-Inoise 0 xdut.d_p trrandom(2 1n 47.7u 0.13u 0)
+Inoise 0 xdut.d_p trrandom(2 1n 119.7u 0.13u 0)
 
 * FINE STEPS
 * Breakpoints every 10 ps over the last 0.3 us. The record is linearized onto
 * the 10 ps grid, since a breakpoint can repeat a time point.
-Vtick tick 0 pulse(0 1 47.7u 10p 10p 10p 40p)
+Vtick tick 0 pulse(0 1 119.7u 10p 10p 10p 40p)
 Rtick tick 0 1k
 
 .control
@@ -21,17 +21,21 @@ set wr_vecnames
 save xdut.d_p xdut.d_n
 
 * SUPPLY RAMP
-* Nothing kicks the tank: it must start from the ramp and the tank's noise.
-* The amplitude loop starts at its least current, under what the core needs
-* to start, and raises it at about 5 mV/us of vc, so the core starts after
-* some 30 us. Until 47.7 us the steps are 1 ns or less, and the oscillation
-* then starts from the noise and settles in the fine-stepped last 0.3 us.
+* Nothing kicks the tank: it must start from the ramp. The amplitude loop
+* starts at its least current, under what the core needs to start at the
+* three corners, and raises it at 1.5 to 2.1 mV/us of vc. The core starts
+* once vc is high enough, some 35 us after the ramp at typical and slow and
+* 65 us at fast, where the hot tank needs the most current. The amplitude then
+* rises with vc: at fast it was 0.23 V a side at 80 us, 0.30 V at 100 us and
+* 0.36 V at 120 us, in a copy of this deck run to 150 us at commit 0604623
+* with the swing measured every 10 us. The steps are 1 ns or less until the
+* core oscillates; the tank's noise and the 10 ps steps start at 119.7 us.
 * Only the last 100 ns are kept. The loop's own power-up, resolved
 * throughout, is make loop-runs.
 alterparam ramp0 = 0
 reset
 .include rf_losses.inc
-tran 10p 48u 47.9u 1n
+tran 10p 120u 119.9u 1n
 linearize xdut.d_p xdut.d_n
 let vd = v(xdut.d_p) - v(xdut.d_n)
 wrdata ramp.dat vd

@@ -39,11 +39,11 @@ Subcircuit `kowhai_vco vdd vss iref vtune b0 b1 out_p out_n` in `cells/kowhai_vc
 
 The amplitude loop's setpoint is a copy of iref through a resistor of res_high_po units (50 kOhm each, 0.35 um by 49.2 um). iref must therefore be made as a fixed voltage over a res_high_po of the same units, as the bench makes it (0.25 V over twenty units in parallel), so that the product of current and resistance does not follow the resistor's corner or temperature. A reference that is constant in current would move the amplitude with the resistors, by up to +19% and -16% at the specification's crossings.
 
-After power-up the loop starts at its least current and settles in about 70 us at fast process and 0 C, about 150 to 200 us at the three corners, and an estimated 400 us at slow process, 1.62 V and 100 C (closed-loop runs below). The tail gate filter (200 kOhm, 29 pF) and the loop both act after a band change, so a band-select loop must wait for the amplitude to settle before it reads the frequency.
+After power-up the loop starts at its least current and settles in about 70 us at fast process and 0 C, in an estimated 150 to 200 us at the three corners, and in an estimated 400 us at slow process, 1.62 V and 100 C (closed-loop runs below). The tail gate filter (200 kOhm, 29 pF) and the loop both act after a band change, so a band-select loop must wait for the amplitude to settle before it reads the frequency.
 
 ## Amplitude loop
 
-cells/amp_loop.spice holds the drain amplitude a side. Two small pfet_01v8 followers with their gates on d_p and d_n hold a node, det, at the troughs, and a replica follower gives the level that det would sit at with no swing. The detector's bias current flows through the setpoint resistor to det, and an NMOS-input error amplifier compares the node above it (sense) with the replica and integrates the difference on 7.2 pF (vc). vc steers up to 2 iref into the output mirror, which sinks 0.5 iref plus the steered part from the tail's mirror input (im). The loop crosses over at 7 to 10 kHz, behind the tail gate filter, so its own noise at 1 MHz is far under the tail's. At power-up vc starts at 0 V, the least current, and rises only while the detector sees less than the setpoint.
+cells/amp_loop.spice holds the drain amplitude a side. Two small pfet_01v8 followers with their gates on d_p and d_n hold a node, det, at the troughs, and a replica follower gives the level that det would sit at with no swing. The detector's bias current flows through the setpoint resistor to det, and an NMOS-input error amplifier compares the node above it (sense) with the replica and integrates the difference on 7.2 pF (vc). vc steers up to 2 iref into the output mirror, which sinks 0.5 iref plus the steered part from the tail's mirror input (im). The loop crosses over at 4 to 8 kHz, behind the tail gate filter, so its own noise at 1 MHz is far under the tail's. At power-up vc starts at 0 V, the least current, and rises only while the detector sees less than the setpoint.
 
 The window budget, the loop's dynamics and the reviews of the loop are in doc/design_review.rst.
 

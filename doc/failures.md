@@ -176,3 +176,9 @@ Fix: back to 34 ns, which gave an estimate at slow and typical, band 3, vtune 1.
 The first recorded power-up from the supply ramp (`make loop-runs` at commit f370843) overshot by 27% at fast process, 1.98 V, 0 C, band 3, vtune 1.4 V, to 0.598 V a side with 1.987 V on the varactor oxide. The integrator starts at 0 V, but the core does not oscillate until the tail gate filter has settled, some 20 us after the ramp, and meanwhile the error amplifier slewed vc at its full 33 nA, 6 to 9 mV/us, to 0.145 V against the 0.052 V it regulates at. At the three corners the overshoot was 0.5 to 6.6%.
 
 Fix: the error amplifier's tail at L = 12 um instead of 4 um, a third of the current, so that vc stays under its regulated value until the core starts. The runs again at commit 97d57b2 overshot by 11% at fast process, 0 C, to 0.522 V with 1.915 V on the varactor oxide, and not at all at the three corners. The cost is a longer power-up: the three corners were still 4 to 16% short of their regulated amplitude at the end of the 120 us records, and at slow process, 1.62 V, 100 C, band 0 the power-up is estimated at 400 us.
+
+## The supply-ramp bench ended before the fast corner had started
+
+The ramp bench read its amplitude at 48 us, which was long enough while the error amplifier slewed vc at 6 to 9 mV/us. With the slower amplifier of commit 97d57b2 the core at fast process (1.98 V, 100 C, band 1, vtune 0.8 V) starts only some 65 us after the ramp, and CI at commit 0604623 failed on ramp_start and rf_losses_ramp: no settled oscillation at fast. A run to 80 us gave 0.22 V a side there, under the row's 0.3 V (`signoff sim ... ramp` at fast, typical and slow, with the deck at 80 us).
+
+Fix: the bench reads the amplitude at 120 us. A copy of the deck run to 150 us at commit 0604623, with the swing measured every 10 us, gave 0.30 V a side at 100 us and 0.36 V at 120 us at fast, still rising with vc. The bench takes about 20 minutes at typical, the longest of CI, and its time-out is 60 minutes.
