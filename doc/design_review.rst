@@ -259,7 +259,7 @@ The drawn and extracted core was reviewed after it signed off at the three corne
 Review of the amplitude-loop plan
 ---------------------------------
 
-The plan of the losses and the closed amplitude loop was reviewed before the work began. The reviewer's four findings and the repairs made are below. The present results are from the sign-off in ``.ci/run`` at commit f370843 and from the recorded closed-loop runs (``make loop-runs``) at commit f370843.
+The plan of the losses and the closed amplitude loop was reviewed before the work began. The reviewer's four findings and the repairs made are below. The present results are from the sign-off in ``.ci/run`` at commit 94dc3ac and from the recorded closed-loop runs (``make loop-runs``) at commits f370843 and 97d57b2.
 
 .. list-table::
    :header-rows: 1
@@ -283,8 +283,8 @@ The plan of the losses and the closed amplitude loop was reviewed before the wor
    * - 23
      - A loop slow enough for the phase noise takes tens of microseconds to settle, too long for a sign-off run, while a fast loop passes the reference's noise at 1 MHz.
      - high
-     - The loop crosses over near 10 kHz. In the sign-off its stability is a gain and phase margin composed from short runs (loop_gain), and every kick run starts with the integrator preset at its regulated value by a short search in the same deck. The closed-loop transients are make targets whose results are recorded.
-     - Rows loop_gain_margin and loop_phase_margin at the three corners: crossover 6.9 to 9.7 kHz, phase margin 69.4 to 71.3 degrees, gain margin 38.4 to 41.8 dB. The loop's own noise term (pn_loop_dbc) is printed at every pnoise point.
+     - The loop crosses over at 3 to 8 kHz. In the sign-off its stability is a gain and phase margin composed from short runs (loop_gain), and every kick run starts with the integrator preset at its regulated value by a short search in the same deck. The closed-loop transients are make targets whose results are recorded.
+     - Rows loop_gain_margin and loop_phase_margin at the three corners (crossover 3.1 to 4.0 kHz, phase margin 80.6 to 82.0 degrees, gain margin 39.8 to 42.6 dB) and at fast process, 1.98 V, 0 C (7.8 kHz, 75.0 degrees, 36.1 dB), all met in the sign-off at commit 94dc3ac. The loop's own noise term (pn_loop_dbc) is printed at every pnoise point.
    * - 24
      - A step of iref moves the setpoint and the actuator together and shows nothing of the loop's margin.
      - medium
@@ -317,7 +317,7 @@ The window is 0.40 to 0.55 V a side, a ratio of 1.375. The parts below are from 
      - loop_det (block alone, antiphase sinusoids on the drains) at commit 0604323
    * - Detector: its error and its change over amplitude, process, temperature, band and vtune, on the drawn tank
      - regulated amplitude 0.451 to 0.501 V a side over the swing grid, 0.449 to 0.472 V at fast, 0 C and 0.457 to 0.464 V at slow, 100 C, +-5.5% in all (this includes the reference's spread)
-     - swing in the sign-off of ``.ci/run`` at commit f370843, loop preset at regulation
+     - swing in the sign-off of ``.ci/run`` at commit 94dc3ac, loop preset at regulation
    * - Offset under mismatch, 3 sigma
      - sigma 13.7 mV (typical), 15.0 mV (slow) and 14.2 mV (fast) of regulated amplitude, +-9.6% at 3 sigma, of which the error amplifier's input offset is sigma 5 mV
      - loop_det with the sign-off's 10 fixed-seed samples at each corner, at commit 0604323
@@ -335,7 +335,7 @@ The budget closes at 3 sigma with 1.5% to spare at the bottom and 0.6% at the to
 
 The kick runs preset the loop where the detector's error is zero, which leaves out the error amplifier's input offset and its systematic offset at low vc. The ten-sample rows therefore carry the detector's, replica's and setpoint's mismatch and not those offsets, which the budget above counts.
 
-Loop dynamics and noise: at band 3, vtune 1.4 V the loop crosses over at 6.9 to 9.7 kHz over the three corners, with a phase margin of 69.4 to 71.3 degrees and a gain margin of 38.4 to 41.8 dB (loop_gain in the sign-off at commit f370843). At fast process, 1.98 V and 0 C, where the loop regulates with vc lowest and its gain is highest, it crosses over at 16.6 kHz with 60.9 degrees and 35.4 dB (loop_gain at commit 0604323), and two rows hold that point. The loop's devices add 0.22 nV/rtHz to the tail gate at 1 MHz, a term of -140.6 dBc/Hz at typical, band 0, vtune 1.4 V, against -124.4 for the rest of the tail gate (pnoise in the sign-off at commit f370843).
+Loop dynamics and noise: at band 3, vtune 1.4 V the loop crosses over at 3.1 (slow) to 4.0 kHz (fast) over the three corners, with a phase margin of 80.6 to 82.0 degrees and a gain margin of 39.8 to 42.6 dB (loop_gain in the sign-off at commit 94dc3ac). At fast process, 1.98 V and 0 C, where the loop regulates with vc lowest and its gain is highest, it crosses over at 7.8 kHz with 75.0 degrees and 36.1 dB, and two rows hold that point. Before the error amplifier's tail was cut to a third (commit 97d57b2) these were 6.9 to 9.7 kHz at the three corners and 16.6 kHz at fast, 0 C. The loop's devices add 0.22 nV/rtHz to the tail gate at 1 MHz, a term of -140.6 dBc/Hz at typical, band 0, vtune 1.4 V, against -124.4 for the rest of the tail gate (pnoise in the sign-off at commit 94dc3ac).
 
 Review of the amplitude-loop change
 -----------------------------------

@@ -49,7 +49,7 @@ The window budget, the loop's dynamics and the reviews of the loop are in doc/de
 
 ## Results
 
-The figures are from `.ci/run` in a clean clone at commit f370843, whose `signoff run signoff/kowhai_tank.toml` simulated pair, tail, tank, buffer and amp_loop from their extractions and gate_bias from its schematic, at the three corners of the locked limits: typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 100 C, low R and C). That run failed on pnoise alone: at 13 of the 36 points its step runs of 28 ns held fewer than the 50 settled cycles the measure needs. The step runs are 34 ns from commit 0604323, and the phase-noise figures below are from `make jitter-runs` at commit 3ddb34f, which runs the same pnoise bench at the three corners. The error amplifier's tail changed at commit 97d57b2, which slows the loop and moves no figure of a kick run, since every kick run starts with the integrator preset at its regulated value. The worst value over each row's grid is given. signoff marks every row 'met on the schematic', since gate_bias is not drawn.
+The figures are from `.ci/run` in a clean clone at commit 94dc3ac, whose `signoff run signoff/kowhai_tank.toml` simulated pair, tail, tank, buffer and amp_loop from their extractions and gate_bias from its schematic, at the three corners of the locked limits: typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 100 C, low R and C). It ended SIGNOFF PASS. The worst value over each row's grid is given. signoff marks every row 'met on the schematic', since gate_bias is not drawn.
 
 | Row | Worst | Limit | Bench | Where |
 |---|---|---|---|---|
@@ -83,8 +83,9 @@ The project's own rows in the same run:
 | Varactor oxide at fast process, 1.98 V and 0 C | 1.864 V | at most 1.98 V | band 3, vtune 1.4 V |
 | Same, 10 mismatch samples | 1.882 V | at most 1.98 V | band 3, vtune 1.4 V |
 | Every gate oxide over 1 us after the supply steps from 1.62 to 1.98 V in 1 ns | 1.873 V | at most 1.98 V | fast, 0 C, band 3, vtune 1.4 V |
-| Gain margin of the amplitude loop | 38.4 dB | at least 10 dB | fast, band 3, vtune 1.4 V |
-| Phase margin of the amplitude loop | 69.4 degrees | at least 45 degrees | typical, band 3, vtune 1.4 V |
+| Gain margin of the amplitude loop | 39.8 dB | at least 10 dB | fast, band 3, vtune 1.4 V |
+| Phase margin of the amplitude loop | 80.6 degrees | at least 45 degrees | typical, band 3, vtune 1.4 V |
+| Same two at fast process, 1.98 V and 0 C | 36.1 dB, 75.0 degrees | at least 10 dB, 45 degrees | band 3, vtune 1.4 V |
 | Bank switch oxide | 1.829 V | at most 1.98 V | fast, band 3, vtune 0.8 V |
 | Buffer oxide | 1.325 V | at most 1.98 V | fast, band 3, vtune 1.4 V |
 | Pair margin to triode | 0.368 V | at least 0.1 V | fast, band 3, vtune 0.8 V |
@@ -94,7 +95,7 @@ The project's own rows in the same run:
 | Same, 10 mismatch samples | -846/us | negative | typical, band 3, vtune 1.4 V |
 | Settled common mode after a one-sided kick | 0.042 | at most 0.1 of the differential amplitude | slow, band 3, vtune 0.2 V |
 | Same, 10 mismatch samples | 0.040 | at most 0.1 | typical, band 3, vtune 0.2 V |
-| Amplitude after a 1 us supply ramp, no kick, loop at its least current | 0.357 V | at least 0.3 V | fast |
+| Amplitude 120 us after a 1 us supply ramp, no kick | 0.349 V | at least 0.3 V | fast, band 1, vtune 0.8 V |
 | Open-loop peaks between 1.5 and 4.5 GHz | exactly 1 | exactly 1 | every band and vtune |
 | Secondary resonance | 4.571 GHz | at least 4.5 GHz | slow, band 3, vtune 0.8 V |
 | Highest frequency at vtune 0.5 V, the lock range's floor | 2.665 GHz | at least 2.65 GHz | fast |
@@ -102,11 +103,11 @@ The project's own rows in the same run:
 | Greatest Kvco at vtune 0.5 V | -74.7 MHz/V | at most 0 | slow |
 | Pair and varactor devices with the intrinsic input resistance on | 4 | exactly 4 | every bench |
 
-The loop's window rows at slow, 100 C and fast, 0 C are the specification's crossings where the tank's loss is highest and lowest. The supply ramp's row runs with the loop at its least current, since the 1 us ramp is far shorter than the loop's settling, and its recorded run from the ramp to regulation is below.
+The loop's window rows at slow, 100 C and fast, 0 C are the specification's crossings where the tank's loss is highest and lowest. The supply ramp's row reads the amplitude 120 us after the ramp. The core starts there from the ramp alone, once the loop has raised the current far enough, some 35 us after the ramp at typical and slow and 65 us at fast; at fast the amplitude is still rising towards the 0.46 V it regulates at. The recorded runs from the ramp to regulation are below.
 
-The planted circuit faults are both caught in that run. The secondary wound in phase with the primary (tests/faults/secondary_polarity.patch) fails the amplitude row. Bank bit 1 built from bit 0's MIM unit in schematic and layout alike (tests/faults/bank_bit1_unit.patch, rebuilt by `make extract` in the copy) fails cover_low. The run ended SIGNOFF FAIL on the pnoise error above. The project's own open items, listed in signoff/pending, are not rows of the run.
+The planted circuit faults are both caught in that run. The secondary wound in phase with the primary (tests/faults/secondary_polarity.patch) fails the amplitude row. Bank bit 1 built from bit 0's MIM unit in schematic and layout alike (tests/faults/bank_bit1_unit.patch, rebuilt by `make extract` in the copy) fails cover_low. The project's own open items, listed in signoff/pending, are not rows of the run.
 
-The drawn blocks are signed off on their own in the same way (`signoff run signoff/BLOCK.toml`: DRC, LVS, extraction and one or two rows each). amp_loop and buffer ended SIGNOFF PASS in the CI run at f370843, and pair, tail and tank in `signoff run -j 1 signoff/BLOCK.toml` at commit 0604323, after that CI run had stopped at kowhai_tank:
+The drawn blocks are signed off on their own in the same way (`signoff run signoff/BLOCK.toml`: DRC, LVS, extraction and one or two rows each). All five ended SIGNOFF PASS in the same CI run:
 
 | Block | Row | Worst | Limit | Area |
 |---|---|---|---|---|
@@ -120,7 +121,7 @@ The pair and tank sign-offs also hold the count of devices that carry the intrin
 
 ### Per band
 
-At the typical corner, from the same run (vco at vtune 0.8 V with the loop preset at regulation, tune at 0.2 and 1.4 V). R_diff and Q_L are from the open-loop tank in pnoise (`make jitter-runs` at commit 3ddb34f), with the losses on:
+At the typical corner, from the same run (vco at vtune 0.8 V with the loop preset at regulation, tune at 0.2 and 1.4 V). R_diff and Q_L are from the open-loop tank in pnoise, with the losses on:
 
 | Band | f at 0.8 V (GHz) | Range over vtune (GHz) | Amplitude a side (V) | Power (mW) | R_diff at 0.2 / 1.4 V (Ohm) | Q_L at 0.2 / 1.4 V |
 |---|---|---|---|---|---|---|
@@ -153,7 +154,7 @@ The step runs hold the loop's integrator at its preset, as it is at 1 MHz. The e
 | Tail drain noise | -130.1 | -126.8 | -123.4 |
 | Sum | -114.6 | -115.5 | -115.2 |
 
-Leeson's term sets the estimate, with a loaded Q of 6 to 8 against 9 to 10 before the losses were simulated. The worst point is now at vtune 0.2 V, where the amplitude a side is held near 0.45 V and Q_L is lowest, and meets the -114 dBc/Hz stretch at typical by 0.57 dB. At vtune 1.4 V the frequency moves by -592 MHz/V of tail gate voltage, which makes the tail terms the next largest. The loop's own devices add 0.22 nV/rtHz to the tail gate's 1.44 nV/rtHz at 1 MHz. Over the 36 points of the three corners the estimate lies between -117.6 and -114.26 dBc/Hz (`make jitter-runs` at commit 3ddb34f).
+Leeson's term sets the estimate, with a loaded Q of 6 to 8 against 9 to 10 before the losses were simulated. The worst point is now at vtune 0.2 V, where the amplitude a side is held near 0.45 V and Q_L is lowest, and meets the -114 dBc/Hz stretch at typical by 0.57 dB. At vtune 1.4 V the frequency moves by -592 MHz/V of tail gate voltage, which makes the tail terms the next largest. The loop's own devices add 0.22 nV/rtHz to the tail gate's 1.44 nV/rtHz at 1 MHz. Over the 36 points of the three corners the estimate lies between -117.6 and -114.26 dBc/Hz (the CI run at commit 94dc3ac; `make jitter-runs` at commit 3ddb34f, on the same circuit, gave the same).
 
 ### Model
 
@@ -171,7 +172,7 @@ The model bench (benches/model.tcl) simulates the transistors at each corner at 
 | slow | 0.554% | 2.678 GHz | 106.6 MHz | -75 MHz/V |
 | fast | 0.512% | 2.665 GHz | 98.4 MHz | -215 MHz/V |
 
-These are from the CI run at f370843, and the parameter files from `make model-params` at commit e0f7678, which ran the same bench. The last three columns are the project's rows lock_high, lock_overlap and lock_kvco. Below about 0.26 V (typical) and 0.35 V (slow) the tuning curve rises with vtune, so the datasheet holds vtune between 0.5 and 1.4 V while the loop runs, and the rows check that the bands still cover the window there. Kvco at the floor is the slope between runs at 0.45 and 0.5 V. At the fast corner the model's slope between 1.35 and 1.40 V has the wrong sign (doc/sweeps.md), which stands in signoff/pending.
+These are from the CI run at 94dc3ac, and the parameter files from `make model-params` at commit e0f7678, which ran the same bench. The last three columns are the project's rows lock_high, lock_overlap and lock_kvco. Below about 0.26 V (typical) and 0.35 V (slow) the tuning curve rises with vtune, so the datasheet holds vtune between 0.5 and 1.4 V while the loop runs, and the rows check that the bands still cover the window there. Kvco at the floor is the slope between runs at 0.45 and 0.5 V. At the fast corner the model's slope between 1.35 and 1.40 V has the wrong sign (doc/sweeps.md), which stands in signoff/pending.
 
 ### Closed-loop runs
 
@@ -226,7 +227,7 @@ doc/crossings.md is from commit 4058619, before the losses were simulated and th
 
 The project needs `signoff`, its sign-off command, besides ngspice, Magic, netgen, KLayout (with its Python module for the layout plots), Icarus Verilog, the sky130A kit under `$PDK_ROOT`, Tcl 8.6, make and patch. The datasheet's plots also need gnuplot (Debian's gnuplot-nox), which CI does not use. The last line of a `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. While rows or parts stand in `signoff/pending`, a run ends SIGNOFF OPEN at best.
 
-CI_TIMING
+`.ci/run` in a clean clone at commit 94dc3ac, with an empty HOME, took 42 minutes of wall time and 199 minutes of CPU on 8 cores, and ended with every configuration SIGNOFF PASS. That is over the 30 minutes that CI aims at. The supply-ramp bench is the longest part: at typical and slow it simulates some 85 us of oscillation while the loop raises the current, and took 30 minutes, 22 of them after every other bench had ended. That stands in signoff/pending.
 
 ## Layout of the repository
 

@@ -59,7 +59,7 @@ At power-up the loop's integrator starts at 0 V, the least current, and rises at
 | fast | about 35 us | not within 120 us (0.383 of 0.457 V) | no overshoot | 1.798 V |
 | slow process, 1.62 V, 100 C, band 0 | about 130 us, estimated | about 400 us, estimated | not run | not run |
 
-A PLL must therefore allow 200 us after power-up before it reads the frequency, and 400 us at slow process, high temperature and low supply. The last row is an estimate from vc's slew of 1.37 mV/us over the first 40 us (`make loop-slow-hot` at commit c7d5d31), and the whole power-up there was not simulated.
+A PLL must therefore allow 200 us after power-up before it reads the frequency, and 400 us at slow process, high temperature and low supply. The last row is an estimate from vc's slew of 1.37 mV/us over the first 40 us (`make loop-slow-hot` at commit c7d5d31), and the whole power-up there was not simulated. In band 1 at vtune 0.8 V the core starts some 35 us after the ramp at typical and slow and 65 us at fast, and 120 us after the ramp the amplitude at fast is 0.349 V a side and still rising (the sign-off's supply-ramp row, CI at commit 94dc3ac).
 
 The tail gate filter (200 kOhm and 29 pF) and the loop both act after a band change. The integrator starts from the old band's value, so at fast process and 0 C a change from band 0 to band 3 starts 20% above the setpoint and recovers over 15 to 20 us. A band-select loop must wait for the amplitude to settle before it reads the frequency, and should change bands with vtune near the middle of its range.
 
@@ -96,7 +96,7 @@ No gate oxide may see more than 1.98 V. The varactor oxide is vtune plus the tan
 
 ## Results
 
-The figures below are from the sign-off in CI at commit f370843 (`.ci/run` in a clean clone, `signoff run signoff/kowhai_tank.toml`) at the three corners of the locked limits: typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 100 C, low R and C). Pair, tail, tank, buffer and amp_loop are simulated from their extracted netlists and gate_bias from its schematic, so signoff marks the rows 'met on the schematic'. That run failed on pnoise alone, whose step runs were too short at 13 points (see the design failures), and the phase noise is from `make jitter-runs` at commit 3ddb34f. The error amplifier's tail changed at commit 97d57b2, which slows the loop and moves no figure of a kick run, since every kick run starts with the integrator preset at its regulated value. The worst value over each row's grid is given.
+The figures below are from the sign-off in CI at commit 94dc3ac (`.ci/run` in a clean clone, `signoff run signoff/kowhai_tank.toml`, which ended SIGNOFF PASS) at the three corners of the locked limits: typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 100 C, low R and C). Pair, tail, tank, buffer and amp_loop are simulated from their extracted netlists and gate_bias from its schematic, so signoff marks the rows 'met on the schematic'. The worst value over each row's grid is given.
 
 | Parameter | Worst | Limit | Bench | Corner and point |
 |---|---|---|---|---|
@@ -131,7 +131,7 @@ Pushing is in MHz/V, the largest of the four bands, and positive everywhere.
 
 ### Per band
 
-At the typical corner, from the same sign-off run (vco at vtune 0.8 V, tune at 0.2 and 1.4 V), with R_diff and Q_L of the open-loop tank at vtune 0.2 and 1.4 V from pnoise at commit 3ddb34f:
+At the typical corner, from the same sign-off run (vco at vtune 0.8 V, tune at 0.2 and 1.4 V), with R_diff and Q_L of the open-loop tank at vtune 0.2 and 1.4 V from its pnoise runs:
 
 | Band | b1 b0 | f at 0.8 V (GHz) | Range over vtune 0.2 to 1.4 V (GHz) | Amplitude a side (V) | Power (mW) | R_diff (Ohm) | Q_L |
 |---|---|---|---|---|---|---|---|
@@ -189,11 +189,11 @@ The parameters of each corner are fitted by the model bench to transistor runs a
 
 F0 is referred to 1.8 V through KP, so at the slow corner's 1.62 V the frequency at vtune 0.8 V is F0 less 3.3 MHz.
 
-The bench checks the model in Icarus against transistor runs at vtune 0.5 and 1.1 V in every band and at one supply point. The worst error is 0.230% at typical, 0.554% at slow and 0.512% at fast, each at vtune 1.1 V (sign-off in CI at commit f370843). Over the 0.05 V sweep of `make tune-sweep` it stays within 0.47% everywhere. Its slope between 1.35 and 1.40 V is wrong at the fast corner, +52 to +77 MHz/V against the transistors' -49 to -61 MHz/V, so a loop simulated with it at the fast corner sees the wrong sign of gain at the top of the range. That stands open in signoff/pending.
+The bench checks the model in Icarus against transistor runs at vtune 0.5 and 1.1 V in every band and at one supply point. The worst error is 0.230% at typical, 0.554% at slow and 0.512% at fast, each at vtune 1.1 V (sign-off in CI at commit 94dc3ac). Over the 0.05 V sweep of `make tune-sweep` it stays within 0.47% everywhere. Its slope between 1.35 and 1.40 V is wrong at the fast corner, +52 to +77 MHz/V against the transistors' -49 to -61 MHz/V, so a loop simulated with it at the fast corner sees the wrong sign of gain at the top of the range. That stands open in signoff/pending.
 
 ## Phase noise and jitter
 
-ngspice has no periodic noise analysis, so the phase noise is an estimate. It is the power sum of Leeson's relation (loaded Q from open-loop AC, the drain noise from .noise and the amplitude from a transient) and the terms of the bias nodes (tail gate, reference input, centre tap, buffer gates), the amplitude loop's devices and the tail's drain noise, each a node's noise density from .noise times the frequency's sensitivity to that node. Over the three corners, four bands and vtune 0.2, 0.8 and 1.4 V it lies between -117.6 and -114.26 dBc/Hz at 1 MHz, worst at fast, band 0, vtune 0.2 V, and -114.57 dBc/Hz at worst at typical (`make jitter-runs` at commit 3ddb34f). The estimate omits flicker upconversion, which the jitter budget sizes separately.
+ngspice has no periodic noise analysis, so the phase noise is an estimate. It is the power sum of Leeson's relation (loaded Q from open-loop AC, the drain noise from .noise and the amplitude from a transient) and the terms of the bias nodes (tail gate, reference input, centre tap, buffer gates), the amplitude loop's devices and the tail's drain noise, each a node's noise density from .noise times the frequency's sensitivity to that node. Over the three corners, four bands and vtune 0.2, 0.8 and 1.4 V it lies between -117.6 and -114.26 dBc/Hz at 1 MHz, worst at fast, band 0, vtune 0.2 V, and -114.57 dBc/Hz at worst at typical (sign-off in CI at commit 94dc3ac, and the same in `make jitter-runs` at commit 3ddb34f). The estimate omits flicker upconversion, which the jitter budget sizes separately.
 
 ![Phase noise against offset](plot_phase_noise.png)
 
@@ -218,7 +218,7 @@ The budget assumes a PLL bandwidth of 1 MHz, and gives 124 fs from 2 MHz and 83 
 
 ## Layout
 
-Pair, tail, tank, buffer and amp_loop are drawn in Magic from the kit's device generators (layout/*.tcl), with zero DRC errors and an LVS match in each block's own sign-off (amp_loop and buffer in the CI run at commit f370843, pair, tail and tank in `signoff run -j 1 signoff/BLOCK.toml` at commit 0604323, and amp_loop again after its change at commit 97d57b2). The blocks are not yet assembled into one cell, and the transformer is not drawn.
+Pair, tail, tank, buffer and amp_loop are drawn in Magic from the kit's device generators (layout/*.tcl), with zero DRC errors and an LVS match in each block's own sign-off (each of them SIGNOFF PASS in the CI run at commit 94dc3ac). The blocks are not yet assembled into one cell, and the transformer is not drawn.
 
 | Block | Area (um2) | Row of the block's own sign-off | Worst |
 |---|---|---|---|

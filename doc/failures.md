@@ -181,4 +181,4 @@ Fix: the error amplifier's tail at L = 12 um instead of 4 um, a third of the cur
 
 The ramp bench read its amplitude at 48 us, which was long enough while the error amplifier slewed vc at 6 to 9 mV/us. With the slower amplifier of commit 97d57b2 the core at fast process (1.98 V, 100 C, band 1, vtune 0.8 V) starts only some 65 us after the ramp, and CI at commit 0604623 failed on ramp_start and rf_losses_ramp: no settled oscillation at fast. A run to 80 us gave 0.22 V a side there, under the row's 0.3 V (`signoff sim ... ramp` at fast, typical and slow, with the deck at 80 us).
 
-Fix: the bench reads the amplitude at 120 us. A copy of the deck run to 150 us at commit 0604623, with the swing measured every 10 us, gave 0.30 V a side at 100 us and 0.36 V at 120 us at fast, still rising with vc. The bench takes about 20 minutes at typical, the longest of CI, and its time-out is 60 minutes.
+Fix: the bench reads the amplitude at 120 us. A copy of the deck run to 150 us at commit 0604623, with the swing measured every 10 us, gave 0.30 V a side at 100 us and 0.36 V at 120 us at fast, still rising with vc. The bench then took 30 minutes at typical and slow in CI at commit 94dc3ac, the longest of CI, and its time-out is 60 minutes.
