@@ -227,7 +227,7 @@ doc/crossings.md is from commit 4058619, before the losses were simulated and th
 
 The project needs `signoff`, its sign-off command, besides ngspice, Magic, netgen, KLayout (with its Python module for the layout plots), Icarus Verilog, the sky130A kit under `$PDK_ROOT`, Tcl 8.6, make and patch. The datasheet's plots also need gnuplot (Debian's gnuplot-nox), which CI does not use. The last line of a `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. While rows or parts stand in `signoff/pending`, a run ends SIGNOFF OPEN at best.
 
-`.ci/run` in a clean clone at commit 94dc3ac, with an empty HOME, took 42 minutes of wall time and 199 minutes of CPU on 8 cores, and ended with every configuration SIGNOFF PASS. That is over the 30 minutes that CI aims at. The supply-ramp bench is the longest part: at typical and slow it simulates some 85 us of oscillation while the loop raises the current, and took 30 minutes, 22 of them after every other bench had ended. That stands in signoff/pending.
+`.ci/run` in a clean clone at commit 94dc3ac, with an empty HOME, took 42 minutes of wall time and 199 minutes of CPU on 8 cores (`/usr/bin/time`), and ended with every configuration SIGNOFF PASS. That is over both the 30 minutes of wall time that CI aims at and the project's bound of 150 CPU-minutes. The supply-ramp bench is the largest part, about 78 CPU-minutes of the sign-off's 186 (start and end times of its runs): at typical and slow it simulates some 85 us of oscillation while the loop raises the current, and took 30 minutes at each, 21 of them after every other bench had ended. That stands in signoff/pending, with what was tried.
 
 ## Layout of the repository
 
