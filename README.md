@@ -103,7 +103,7 @@ The project's own rows in the same run:
 | Greatest Kvco at vtune 0.5 V | -74.7 MHz/V | at most 0 | slow |
 | Pair and varactor devices with the intrinsic input resistance on | 4 | exactly 4 | every bench |
 
-The loop's window rows at slow, 100 C and fast, 0 C are the specification's crossings where the tank's loss is highest and lowest. The supply ramp's row reads the amplitude 120 us after the ramp. The core starts there from the ramp alone, once the loop has raised the current far enough, some 35 us after the ramp at typical and slow and 65 us at fast; at fast the amplitude is still rising towards the 0.46 V it regulates at. The recorded runs from the ramp to regulation are below.
+The loop's window rows at slow, 100 C and fast, 0 C are the specification's crossings where the tank's loss is highest and lowest. The supply ramp's row reads the amplitude 120 us after the ramp. The core starts there from the ramp alone, once the loop has raised the current far enough, some 35 us after the ramp at typical and slow and 65 us at fast; at fast the amplitude is still rising towards the 0.479 V that the swing bench reads there with the loop preset at regulation. The recorded runs from the ramp to regulation are below.
 
 The planted circuit faults are both caught in that run. The secondary wound in phase with the primary (tests/faults/secondary_polarity.patch) fails the amplitude row. Bank bit 1 built from bit 0's MIM unit in schematic and layout alike (tests/faults/bank_bit1_unit.patch, rebuilt by `make extract` in the copy) fails cover_low. The project's own open items, listed in signoff/pending, are not rows of the run.
 
