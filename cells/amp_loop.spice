@@ -9,13 +9,11 @@
 * 50 fingers, the pin's 100 uA
 XPD cd iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=4 nf=50 ad=23.2 as=24.128 pd=174.5 ps=181.48
 XCD iref vcb cd cd sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=50 ad=23.2 as=24.128 pd=174.5 ps=181.48
-* 25 fingers, the base current of 0.5 iref. A base of 1 iref held 0.60 V a side
-* at fast process, 0 C, band 3 and vtune 1.4 V with vc at 0 V; 0.5 iref gives
-* 0.32 V, under the setpoint.
+* 25 fingers, the base current of 0.5 iref, the least current. The core needs
+* about 0.7 iref for the setpoint where the tank's loss is least (slow or fast
+* process at 0 C with the passives low).
 XPB nd iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=25 ad=12.064 as=12.064 pd=90.74 ps=90.74
-* 100 fingers, the actuator's bounded current of 2 iref. With it the most
-* current gives 0.56 V a side at slow process, 100 C, band 0 and vtune 1.4 V,
-* where iref itself is 13% low.
+* 100 fingers, the actuator's bounded current of 2 iref
 XPT steer iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=4 nf=100 ad=46.4 as=47.328 pd=349 ps=355.98
 * End dummies of the one array row that ends on drain columns, since XPB and
 * XPO have odd finger counts. Each is off, gate on vdd, and shares the end
@@ -49,25 +47,38 @@ XNC vcb nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=4 ad=0.58 as=0.87 pd=5.
 * five fingers, 10 uA into the bias diode
 XPO nbias iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=5 ad=2.784 as=2.784 pd=20.94 ps=20.94
 
-* OUTPUT MIRROR
-* 1:1, base and actuator currents into im. W/L = 15 keeps the sink within 5%
-* down to im = 0.28 V (slow) to 0.37 V (fast) at the most current. L = 6 um
-* for flicker: at L = 1 um this pair put 22 pA/rtHz into im at 1 MHz, most of
-* it flicker; at L = 6 um the whole block puts 9.4 to 10.0 pA/rtHz.
+* OUTPUT MIRRORS
+* 1:1 each, the base through XND and XNS and the actuator's part through XNL
+* and XNM, into im. W/L = 15 keeps each sink within 5% down to im = 0.28 V
+* (slow) to 0.37 V (fast) at the most current. L = 6 um for flicker: at
+* L = 1 um one pair put 22 pA/rtHz into im at 1 MHz, most of it flicker.
 XND nd nd vss vss sky130_fd_pr__nfet_01v8 w=90 l=6 nf=6 ad=13.05 as=17.4 pd=91.74 ps=122.32
 XNS im nd vss vss sky130_fd_pr__nfet_01v8 w=90 l=6 nf=6 ad=13.05 as=17.4 pd=91.74 ps=122.32
+* lvt, since nl must stay 0.1 V under sb, which sits near 0.62 V with fast
+* PMOS and slow NMOS at 100 C
+XNL nl nl vss vss sky130_fd_pr__nfet_01v8_lvt w=90 l=6 nf=6 ad=13.05 as=17.4 pd=91.74 ps=122.32
+XNM im nl vss vss sky130_fd_pr__nfet_01v8_lvt w=90 l=6 nf=6 ad=13.05 as=17.4 pd=91.74 ps=122.32
 
 * ACTUATOR
-* The 2 iref current splits between XA, which dumps it, and XRB into nd. XA
-* follows vc, so steer rises with vc and I_L is (steer - nd) / XRB, at most
-* the 2 iref and never more. With vc at 0 V (power-up) XA takes nearly all of
-* it.
-* W = 80 um sets XA's Vsg at 2 iref near nd's Vgs at 0.5 iref, so the least
-* current is 43 to 85 uA (fast to slow)
-XA vss vc steer steer sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38
-* 1.5 kOhm: about 270 uA/V from vc to im, and a drop small enough to keep XPT
-* saturated at 1.62 V
-XRB steer nd vss sky130_fd_pr__res_high_po w=2.85 l=12.1
+* XPT's 2 iref splits between XSA, which dumps it, and XSB, which passes it to
+* the output mirror. The pair's wells sit on their own sources and vr is a
+* resistor drop matched to the chip's reference, so the split follows vc - vr
+* alone and the least current is the base of 0.5 iref at every corner.
+* W = 160 um at L = 0.5 um keeps the pair near weak inversion, so XSB takes
+* current within about 50 mV of vc = 0 V and the current rises from there at
+* about 300 uA/V, which the core's start at slow process, 100 C needs.
+XSA vss vc sa sa sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=40 ad=23.2 as=24.36 pd=171.6 ps=180.18
+XSB nl vr sb sb sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=40 ad=23.2 as=24.36 pd=171.6 ps=180.18
+* 0.6 kOhm each, the slope's degeneration
+XRA steer sa vss sky130_fd_pr__res_high_po w=2.85 l=4.85
+XRB steer sb vss sky130_fd_pr__res_high_po w=2.85 l=4.85
+* one finger, 0.02 iref through three 50 kOhm units: vr = 0.3 V
+XPV vr iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.2 l=4 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
+XRV1 vr v1 vss sky130_fd_pr__res_high_po w=0.35 l=49.2
+XRV2 v1 v2 vss sky130_fd_pr__res_high_po w=0.35 l=49.2
+XRV3 v2 vss vss sky130_fd_pr__res_high_po w=0.35 l=49.2
+* 1.8 pF, so the units' noise on vr is filtered before 1 MHz
+XCV vr vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * DETECTOR
 * The followers' sources follow the troughs of d_p and d_n, det sitting near
