@@ -268,16 +268,15 @@ rect nwell [expr {$array_x - $half - 0.265}] [expr {[lindex $array_y 3] - 2.52}]
 
 # CASCODE ROW
 # The cascodes of the pin's diode (XCD), the setpoint current (XCS) and the
-# replica current (XCR), each in a well of its own on its source, the
-# cascode bias diode XB on vdd and the actuator XA in a well on steer. Each
-# row's end fingers are dummies on its source.
+# replica current (XCR), each in a well of its own on its source, and the
+# cascode bias diode XB on vdd. Each row's end fingers are dummies on its
+# source. The actuator continues the row east of XB.
 set cascode_y -25.6
 set vc_x 182.0
 row XCD pfet_01v8_lvt 42.3 $cascode_y 3.2 1 52
 row XCS pfet_01v8_lvt 83.02 $cascode_y 3.2 1 6
 row XCR pfet_01v8_lvt 96.65 $cascode_y 3.2 1 10
 row XB pfet_01v8_lvt 108.055 $cascode_y 1 3 1
-row XA pfet_01v8_lvt 127.2 $cascode_y 4 1 22
 
 # cascode drains (iref, sense, setp) on the lower track, sources (cd, cs, cr)
 # on the upper one and the ring
@@ -319,38 +318,93 @@ set xb_ring [expr {$cascode_y - [row_get XB h]}]
 rect m1 [expr {108.055 + [row_get XB half] - 0.215}] $xb_ring [expr {108.055 + [row_get XB half] + 0.015}] \
     [expr {[lindex $array_y 3] - [row_get reference3 h]}]
 
-# actuator drains on vss along the lower track, steer sources on the upper one
-set vss_actuator [expr {$cascode_y - 1.5}]
-set steer_actuator [expr {$cascode_y + 0.6}]
-track $vss_actuator [expr {[column XA 1] - 0.2}] [expr {[column XA 21] + 0.2}]
-track $steer_actuator [expr {[column XA 1] - 0.2}] [expr {[column XA 21] + 0.2}]
-for {set c 0} {$c <= 22} {incr c} {
-    if {$c >= 2 && $c <= 20 && $c % 2 == 0} {
-        tap XA $c $vss_actuator
-    } else {
-        to_ring XA $c
-        if {$c > 0 && $c < 22} {
-            tap XA $c $steer_actuator
+# ACTUATOR
+# XPV, then XSB and XSA with the degeneration pair XRB and XRA between them.
+# XSB and XSA each have a well and ring on their own source, with end
+# fingers dummies on it. The resistors' top ends join on steer and their
+# bottom ends reach the rings beside them.
+set vr_x 118.95
+set resistor_x 159.3
+set resistor_y -26.0
+row XPV pfet_01v8_lvt 115.155 $cascode_y 3.2 4 1
+row XSB pfet_01v8_lvt 137.2 $cascode_y 4 0.5 42
+row XSA pfet_01v8_lvt 181.325 $cascode_y 4 0.5 42
+place degeneration res_high_po_2p85 $resistor_x $resistor_y 0 l 4.85 nx 2 guard 0
+
+# pair drains (nl, vss) on the lower track, sources (sb, sa) on the upper
+# one and the ring, gates (vr, vc) on the run over the pads
+set drain_actuator [expr {$cascode_y - 1.5}]
+set source_actuator [expr {$cascode_y + 0.6}]
+foreach name {XSB XSA} {
+    track $drain_actuator [expr {[column $name 1] - 0.2}] [expr {[column $name 41] + 0.2}]
+    track $source_actuator [expr {[column $name 1] - 0.2}] [expr {[column $name 41] + 0.2}]
+    for {set c 0} {$c <= 42} {incr c} {
+        if {$c >= 2 && $c <= 40 && $c % 2 == 0} {
+            tap $name $c $drain_actuator
+        } else {
+            to_ring $name $c
+            if {$c > 0 && $c < 42} {
+                tap $name $c $source_actuator
+            }
         }
     }
+    dummy_gate $name left
+    dummy_gate $name right
+    strap $name 1 40
+    track [row_get $name pad] [expr {[column $name 1] - 0.2}] [expr {[column $name 41] + 0.2}]
+    foreach f {4 12 20 28 36} {
+        strap_via $name $f
+    }
 }
-dummy_gate XA left
-dummy_gate XA right
-strap XA 1 20
-set vc_run [row_get XA pad]
-track $vc_run [expr {[column XA 1] - 0.2}] $vc_x
-foreach f {3 9 15} {
-    strap_via XA $f
-}
+set vr_run [row_get XSB pad]
+set vc_run [row_get XSA pad]
 
-# NMOS ROW
+# XPV: source and well on vdd, drain on to XSB's gate run
+to_ring XPV 0
+tap XPV 1 $source_actuator
+strap XPV 0 0
+set x [column XPV 1]
+rect m2 [expr {$x - 0.16}] [expr {$source_actuator - 0.16}] [expr {$x + 0.16}] $vr_run
+track $vr_run [expr {$x - 0.16}] [expr {[column XSB 1] - 0.2}]
+via2 $vr_x $vr_run
+
+# XPV's gate from the last array row's iref run
+set iref_x 115.2
+set iref_run [row_get reference3 pad]
+stack 114.3 $iref_x [row_get XPV pad]
+spine $iref_x $iref_run [row_get XPV pad]
+via2 $iref_x $iref_run
+
+# XPV's ring up to the array's
+set x [expr {[row_get XPV x] + [row_get XPV half]}]
+rect m1 [expr {$x - 0.215}] [expr {$cascode_y - [row_get XPV h]}] [expr {$x + 0.015}] \
+    [expr {[lindex $array_y 3] - [row_get reference3 h]}]
+
+# steer from the last array row's steer track down to the resistors' top ends
+set steer_y [expr {[lindex $array_y 3] - 1.45}]
+set resistor_top [expr {$resistor_y + 3.425}]
+rect m1 [expr {$resistor_x - 1.0}] [expr {$resistor_top - 0.4}] [expr {$resistor_x + 1.0}] [expr {$resistor_top + 0.4}]
+via1 $resistor_x $resistor_top
+rect m2 [expr {$resistor_x - 0.16}] $resistor_top [expr {$resistor_x + 0.16}] $steer_y
+
+# bottom ends on to the rings: XRB (west) to sb, XRA (east) to sa
+set ring [expr {$cascode_y - [row_get XSB h]}]
+set sb_link [list [expr {[column XSB 42] - 0.09}] [expr {$ring - 0.745}] [expr {$resistor_x - 2.7}] [expr {$ring + 0.225}]]
+set sa_link [list [expr {$resistor_x + 2.7}] [expr {$ring - 0.745}] [expr {[column XSA 0] + 0.115}] [expr {$ring + 0.225}]]
+rect m1 {*}$sb_link
+rect m1 {*}$sa_link
+
+# NMOS ROWS
 # The output mirror XND and XNS share one row of 15 um fingers at L = 6 um,
 # drain columns in the order nd im im nd nd im, end fingers dummies on vss.
 # Beside it the bias diode XNB and XNC share a row of 1 um fingers, drain
-# columns nbias except the two vcb ones, placed symmetrically.
+# columns nbias except the two vcb ones, placed symmetrically. The lvt pair
+# XNL and XNM repeats the output mirror's row under the OTA loads, with nl in
+# place of nd.
 set nmos_ring -32.1
 row output_mirror nfet_01v8 52.79 [expr {$nmos_ring - 8.13}] 15 6 14
 row bias_mirror nfet_01v8 167.4 [expr {$nmos_ring - 1.13}] 1 4 26
+row actuator_mirror nfet_01v8_lvt 158.0 -52.395 15 6 14
 
 set y [row_get output_mirror y]
 set nd_track [expr {$y + 4.0}]
@@ -394,6 +448,31 @@ track $nbias_run [expr {[column bias_mirror 1] - 0.2}] [expr {[column bias_mirro
 foreach f {2 8 14 20} {
     strap_via bias_mirror $f
 }
+
+set y [row_get actuator_mirror y]
+set nl_track [expr {$y + 4.0}]
+set im_actuator [expr {$y - 4.0}]
+set im_x 101.5
+track $nl_track [expr {[column actuator_mirror 1] - 0.2}] [expr {[column actuator_mirror 13] + 0.2}]
+track $im_actuator [expr {$im_x - 0.16}] [expr {[column actuator_mirror 13] + 0.2}]
+foreach c {2 4 6 8 10 12} track_y [list $nl_track $im_actuator $im_actuator $nl_track $nl_track $im_actuator] {
+    tap actuator_mirror $c $track_y
+}
+foreach c {0 1 3 5 7 9 11 13 14} {
+    to_ring actuator_mirror $c
+}
+dummy_gate actuator_mirror left
+dummy_gate actuator_mirror right
+strap actuator_mirror 1 12
+set nl_run [row_get actuator_mirror pad]
+track $nl_run [expr {[column actuator_mirror 1] - 0.2}] [expr {[column actuator_mirror 13] + 0.2}]
+foreach f {1 4 8 12} {
+    strap_via actuator_mirror $f
+}
+
+# im west to the output mirror's track
+track $im_track [expr {[column output_mirror 13] + 0.2}] [expr {$im_x + 0.16}]
+rect m2 [expr {$im_x - 0.16}] [expr {$im_actuator - 0.16}] [expr {$im_x + 0.16}] [expr {$im_track + 0.16}]
 
 # OTA LOADS
 # Two rows of 2 um fingers at L = 4 um in one well on vdd. The upper row is
@@ -563,15 +642,22 @@ rect m2 27.84 $rd_replica 28.16 $replica_res_y
 track $replica_res_y 27.84 32.56
 via1 32.4 $replica_res_y
 
-# ACTUATOR RESISTOR
-# 1.5 kOhm from steer (east end) to nd (west end)
-set actuator_res_x 119.7
-set actuator_res_y -52.0
-place XRB res_high_po_2p85 $actuator_res_x $actuator_res_y 1 l 12.1 guard 0
-set nd_x 92.5
-stack 112.3 $nd_x $actuator_res_y
-track $actuator_res_y $nd_x 112.46
-stack 127.3 126.725 $actuator_res_y
+# VR DIVIDER
+# XRV1 to XRV3, three straight units of 49.2 um under XNL and XNM, turned
+# to run east and joined in series: vr at the bottom unit's west end, vss at
+# the top unit's east end.
+set divider_x 145.9
+set divider_y -64.0
+place divider res_high_po_0p35 $divider_x $divider_y 1 l 49.2 nx 3 guard 0
+proc divider_unit {j} {
+    return [expr {$::divider_y + (1 - $j) * 0.83}]
+}
+set divider_west [expr {$divider_x - 25.6}]
+set divider_east [expr {$divider_x + 25.6}]
+rect m1 [expr {$divider_west - 0.8}] [expr {[divider_unit 1] - 0.125}] [expr {$divider_west + 0.8}] [expr {[divider_unit 0] + 0.125}]
+rect m1 [expr {$divider_east - 0.8}] [expr {[divider_unit 2] - 0.125}] [expr {$divider_east + 0.8}] [expr {[divider_unit 1] + 0.125}]
+rect m1 [expr {$divider_east - 0.3}] [expr {[divider_unit 0] - 0.125}] [expr {$divider_east + 0.3}] \
+    [expr {[row_get actuator_mirror y] - [row_get actuator_mirror h] + 0.1}]
 
 # CAPACITORS
 # One row of MIM units, bottom plates on metal3 and top plates on metal4,
@@ -579,15 +665,19 @@ stack 127.3 126.725 $actuator_res_y
 # and two more integrator units. Units whose bottom plates share a net abut,
 # and XCB stands 1.4 um clear of its neighbours' plates, as unrelated metal3
 # must. The integrator's top plates reach a metal4 bus under the row, and the
-# vss bottom plates a metal3 bus below that.
+# vss bottom plates a metal3 bus below that. XCV on vr stands east of the vc
+# spine, 1.4 um clear of it, its top plate reached from above.
 set cap_y -82.0
 set caps {XC1 34.26 XC2 66.12 XCB 99.2 XC3 132.3 XC4 164.16}
+set cv_x 199.6
 place XCH cap_mim_m3_1 9.4 -75.0 0 w 16 l 16
 foreach {name x} $caps {
     place $name cap_mim_m3_1 $x $cap_y 0 w 30 l 30
 }
+place XCV cap_mim_m3_1 $cv_x $cap_y 0 w 30 l 30
 
-rect m3 18.33 -100.5 180.09 -99.7
+rect m3 18.33 -100.5 [expr {$cv_x + 15.93}] -99.7
+rect m3 [expr {$cv_x - 10.0}] -99.8 [expr {$cv_x + 10.0}] -97.1
 set vc_bus -99.0
 rect m4 19.0 -99.5 182.4 -98.5
 foreach {name x} $caps {
@@ -618,7 +708,7 @@ spine [finger reference0 7] -0.5 [expr {$cascode_y - 0.85}]
 spine [finger reference0 12] [expr {$array_top - 1.05}] [expr {$cascode_y + 0.35}]
 spine [finger reference0 17] [expr {[lindex $array_y 1] + 0.75}] [expr {$cascode_y + 0.35}]
 spine [finger reference0 21] [expr {$array_top + 0.15}] [expr {$cascode_y + 0.35}]
-spine [finger reference0 27] [expr {$array_top - 1.65}] $actuator_res_y
+spine [finger reference0 27] [expr {$array_top - 1.65}] $steer_y
 spine $nbias_x [expr {$array_top + 0.75}] -37.5
 
 # landings in the cascode row and the NMOS rows
@@ -626,7 +716,6 @@ via2 [finger reference0 7] [expr {$cascode_y - 0.85}]
 via2 [finger reference0 12] [expr {$cascode_y + 0.35}]
 via2 [finger reference0 17] [expr {$cascode_y + 0.35}]
 via2 [finger reference0 21] [expr {$cascode_y + 0.35}]
-via2 [finger reference0 27] $steer_actuator
 via2 [finger reference0 2] $nd_track
 via2 [finger reference0 2] $nd_run
 via2 $nbias_x $nbias_track
@@ -643,12 +732,24 @@ via2 $vcb_x $vcb_run
 via2 $vcb_x $vcb_track
 spine $vcb_x $vcb_run -65.4
 
-# second nd spine to the actuator resistor
-rect m2 [expr {[column output_mirror 13] + 0.2}] [expr {$nd_track - 0.16}] [expr {$nd_x + 0.2}] [expr {$nd_track + 0.16}]
-via2 $nd_x $nd_track
-spine $nd_x $nd_track $actuator_res_y
+# nl from XSB's drains to the lvt mirror's drains and gates
+set nl_x [column XSB 29]
+via2 $nl_x $drain_actuator
+via2 $nl_x $nl_run
+via2 $nl_x $nl_track
+spine $nl_x $drain_actuator $nl_track
 
-# vc from the actuator's gate to the loads, XMO and the integrator bus
+# vr from XSB's gate run to the divider and XCV's top plate
+set vr_low [divider_unit 2]
+spine $vr_x $vr_run $vr_low
+stack [expr {$divider_west - 0.55}] $vr_x $vr_low
+track $vr_low $vr_x [expr {$cv_x + 0.185}]
+via2 $cv_x $vr_low
+via3 $cv_x -65.4
+rect m3 [expr {$cv_x - 0.2}] -65.4 [expr {$cv_x + 0.2}] $vr_low
+rect m4 [expr {$cv_x - 0.4}] -67.3 [expr {$cv_x + 0.4}] -65.0
+
+# vc from XSA's gate to the loads, XMO and the integrator bus
 via2 $vc_x $vc_run
 via2 $vc_x $vc_load_y
 via2 $vc_x $vc_mirror_y
@@ -663,11 +764,16 @@ stack 112.05 $vdd_x $array_ring
 stack 112.05 $vdd_x [expr {[row_get load_ds y] - [row_get load_ds h]}]
 stack 112.05 $vdd_x [expr {[row_get load_dr y] - [row_get load_dr h]}]
 
-# vss from the actuator's drains and the NMOS rings to the capacitor plates
+# vss from XSA's drains and the NMOS rings to the capacitor plates
 set vss_x 139.455
-via2 $vss_x $vss_actuator
-stack 139.9 $vss_x [expr {[row_get bias_mirror y] - [row_get bias_mirror h]}]
-spine $vss_x $vss_actuator -66.8
+set bias_ring [expr {[row_get bias_mirror y] - [row_get bias_mirror h]}]
+stack 139.9 $vss_x $bias_ring
+stack 139.9 $vss_x [expr {[row_get actuator_mirror y] - [row_get actuator_mirror h]}]
+spine $vss_x $bias_ring -66.8
+set vss_actuator_x [column XSA 7]
+via2 $vss_actuator_x $drain_actuator
+stack [expr {$vss_actuator_x + 0.445}] $vss_actuator_x $bias_ring
+spine $vss_actuator_x $drain_actuator $bias_ring
 set vss_mirror_x 60.0
 stack 60.45 $vss_mirror_x [expr {[row_get output_mirror y] - [row_get output_mirror h]}]
 spine $vss_mirror_x [expr {[row_get output_mirror y] - [row_get output_mirror h]}] -66.8
@@ -702,8 +808,10 @@ foreach {name layer x y} [list \
     setp m3 $setp_x -45.0 \
     det m2 40.0 $det_run \
     vcb m3 $vcb_x -45.0 \
-    steer m3 [finger reference0 27] -45.0 \
-    nd m3 $nd_x -45.0 \
+    steer m3 [finger reference0 27] -10.64 \
+    nd m3 [finger reference0 2] -30.0 \
+    vr m3 $vr_x -45.0 \
+    nl m3 $nl_x -45.0 \
 ] {
     if {$layer eq "m3"} {
         tag $name $layer [expr {$x - 0.2}] [expr {$y - 0.5}] [expr {$x + 0.2}] [expr {$y + 0.5}]
@@ -711,6 +819,8 @@ foreach {name layer x y} [list \
         tag $name $layer [expr {$x - 0.5}] [expr {$y - 0.16}] [expr {$x + 0.5}] [expr {$y + 0.16}]
     }
 }
+tag sb m1 {*}$sb_link
+tag sa m1 {*}$sa_link
 
 save amp_loop
 writeall force
