@@ -9,9 +9,9 @@
 * 50 fingers, the pin's 100 uA
 XPD cd iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=4 nf=50 ad=23.2 as=24.128 pd=174.5 ps=181.48
 XCD iref vcb cd cd sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=50 ad=23.2 as=24.128 pd=174.5 ps=181.48
-* 25 fingers, the base current of 0.5 iref, the least current. The core needs
-* about 0.7 iref for the setpoint where the tank's loss is least (slow or fast
-* process at 0 C with the passives low).
+* 25 fingers, the base current of 0.5 iref. With XSB's share at vc = 0 V it
+* stays under the 0.65 iref that the core needs for the setpoint where the
+* tank's loss is least (slow or skewed process at 0 C with the passives low).
 XPB nd iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=25 ad=12.064 as=12.064 pd=90.74 ps=90.74
 * 100 fingers, the actuator's bounded current of 2 iref
 XPT steer iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=4 nf=100 ad=46.4 as=47.328 pd=349 ps=355.98
@@ -63,10 +63,11 @@ XNM im nl vss vss sky130_fd_pr__nfet_01v8_lvt w=90 l=6 nf=6 ad=13.05 as=17.4 pd=
 * XPT's 2 iref splits between XSA, which dumps it, and XSB, which passes it to
 * the output mirror. The pair's wells sit on their own sources and vr is a
 * resistor drop matched to the chip's reference, so the split follows vc - vr
-* alone and the least current is the base of 0.5 iref at every corner.
-* W = 160 um at L = 0.5 um keeps the pair near weak inversion, so XSB takes
-* current within about 50 mV of vc = 0 V and the current rises from there at
-* about 300 uA/V, which the core's start at slow process, 100 C needs.
+* and hardly the corner. At vc = 0 V XSB still passes about 0.1 iref, and the
+* least current is 0.60 to 0.63 iref.
+* W = 160 um at L = 0.5 um keeps the pair near weak inversion, so the current
+* rises by 16 to 24 uA over the first 0.1 V of vc, which the core's start at slow
+* process, 100 C needs.
 XSA vss vc sa sa sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=40 ad=23.2 as=24.36 pd=171.6 ps=180.18
 XSB nl vr sb sb sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=40 ad=23.2 as=24.36 pd=171.6 ps=180.18
 * 0.6 kOhm each, the slope's degeneration
