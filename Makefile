@@ -58,7 +58,7 @@ signoff: extract
 
 # The crossings of the specification's ranges off the three corners, run once
 # and recorded, not judged in CI
-CROSSINGS := slow_cold_high fast_hot_low slow_passives_low fast_passives_high
+CROSSINGS := slow_cold_high fast_hot_low slow_passives_low fast_passives_high skewed_passives_low
 crossings: extract
 	for corner in $(CROSSINGS); do \
 		$(SIGNOFF) sim sweeps/crossings.toml swing --corner $$corner --at band=0,3 --at vtune=0.2,1.4 \
