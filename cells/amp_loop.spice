@@ -126,11 +126,12 @@ XRD rd vss vss sky130_fd_pr__res_high_po w=0.35 l=24.5
 * output current while the tail filter settles and the core starts, so it must
 * stay under the regulated vc of fast process, 0 C until the core oscillates.
 XNB nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=20 ad=2.9 as=3.19 pd=25.8 ps=28.38
-* One finger at L = 12 um, about a third of the 0.5 uA that L = 4 um gave.
-* With 0.5 uA vc slewed at 6 to 9 mV/us at fast process, 0 C, reached three
-* times its regulated value before the core started, and the amplitude
-* overshot by 27% with 1.987 V on the varactor oxide.
-XNT tail nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* One finger at L = 6 um. At slow process vc must climb about 0.17 V from the
+* least current before the core starts, which at L = 12 um took until some
+* 115 us after the supply ramp. At L = 4 um vc slewed at 6 to 9 mV/us at fast
+* process, 0 C, reached three times its regulated value before the core
+* started, and the amplitude overshot by 27%.
+XNT tail nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 16 um2 each for offset, in weak inversion at 0.25 uA
 XIS ds sense tail vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XIR dr setp tail vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

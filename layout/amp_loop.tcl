@@ -506,7 +506,7 @@ rect nwell [expr {$load_x - [row_get load_ds half] - 0.265}] -42.92 [expr {$load
 # stands east of them.
 row vc_mirror nfet_01v8 189.0 -41.3 2 4 2 viagt 100
 row inputs nfet_01v8 200.0 -39.0 4 4 2 viagt 100
-row XNT nfet_01v8 214.0 -39.0 1 12 1 viagt 100
+row XNT nfet_01v8 211.0 -39.0 1 6 1 viagt 100
 set vc_mirror_y -41.2
 set tail_y -39.2
 
