@@ -23,12 +23,9 @@ save xdut.d_p xdut.d_n
 * SUPPLY RAMP
 * Nothing kicks the tank: it must start from the ramp. The amplitude loop
 * starts at its least current, under what the core needs to start at the
-* three corners, and raises it at 1.5 to 2.1 mV/us of vc. The core starts
-* once vc is high enough, some 35 us after the ramp at typical and slow and
-* 65 us at fast, where the hot tank needs the most current. The amplitude then
-* rises with vc: at fast it was 0.23 V a side at 80 us, 0.30 V at 100 us and
-* 0.36 V at 120 us, in a copy of this deck run to 150 us at commit 0604623
-* with the swing measured every 10 us. The steps are 1 ns or less until the
+* three corners, and raises it at 2.9 to 4.2 mV/us of vc. The core starts
+* once vc is high enough, some 25 to 35 us after the ramp, and the amplitude
+* then rises with vc towards regulation. The steps are 1 ns or less until the
 * core oscillates; the tank's noise and the 10 ps steps start at 119.7 us.
 * Only the last 100 ns are kept. The loop's own power-up, resolved
 * throughout, is make loop-runs.

@@ -274,29 +274,29 @@ The plan of the losses and the closed amplitude loop was reviewed before the wor
      - A reference of 100 uA times a res_high_po spreads 1.41 to 1 between the two crossings, more than the window's 1.375.
      - high
      - The loop is designed to the window budget below. Its reference is a copy of iref through a setpoint resistor of the same res_high_po units over which the chip makes iref from a fixed voltage, so their product does not follow the resistors. The datasheet states this as a requirement on iref.
-     - The budget below. Rows amplitude_window (0.451 to 0.501 V a side over the swing grid), amplitude_slow_hot (0.457 V), amplitude_fast_cold (0.449 V) and their ten-sample rows (0.438 and 0.448 V at worst), all met.
+     - The budget below. Rows amplitude_window (0.453 to 0.499 V a side over the swing grid), amplitude_slow_hot (0.453 V), amplitude_fast_cold (0.449 V) and their ten-sample rows (0.427 and 0.438 V at worst), all met in the sign-off at commit 51d6b06.
    * - 22
      - A loop that starts from a railed integrator winds the tail to its top, which at fast, 1.98 V, 0 C puts about 2.35 V on the varactor oxide.
      - high
-     - The integrator starts at 0 V, where the output mirror sinks only its base current of 0.5 iref, and rises only while the detector sees less than the setpoint. The steered part is bounded at 2 iref, so the tail's range is 0.5 to 2.5 iref. Held at its least current the core gives 0.32 V a side at fast, 1.98 V, 0 C, band 3, vtune 1.4 V, and at its most 0.56 V at slow, 1.62 V, 100 C, band 0, vtune 1.4 V, with iref 13% low there (loop_range).
-     - ``make loop-runs``: at commit f370843 the power-up at fast process, 1.98 V, 0 C overshot by 27% with 1.987 V on the varactor oxide, over the limit. With the error amplifier's tail cut to a third (commit 97d57b2) it overshoots by 11%, to 0.522 V a side with 1.915 V on the varactor oxide, and settles at 0.470 V in 68 us.
+     - The integrator starts at 0 V, the least current of 0.60 to 0.63 iref, and rises only while the detector sees less than the setpoint. The steered part is bounded at 2 iref, so the tail's range is about 0.6 to 2.5 iref. Held at its least current the core gives 0.32 V a side at fast, 1.98 V, 0 C, band 3, vtune 1.4 V, and at its most 0.56 V at slow, 1.62 V, 100 C, band 0, vtune 1.4 V, with iref 13% low there (loop_range).
+     - ``make loop-runs``: at commit f370843 the power-up at fast process, 1.98 V, 0 C overshot by 27% with 1.987 V on the varactor oxide, over the limit. With the error amplifier's tail cut to a third (commit 97d57b2) it overshot by 11%. With the present actuator and the tail at L = 6 um (commit 55c30df) it overshoots by 12%, to 0.525 V a side with 1.918 V on the varactor oxide, and settles at 0.467 V in 58 us.
    * - 23
      - A loop slow enough for the phase noise takes tens of microseconds to settle, too long for a sign-off run, while a fast loop passes the reference's noise at 1 MHz.
      - high
-     - The loop crosses over at 3 to 8 kHz. In the sign-off its stability is a gain and phase margin composed from short runs (loop_gain), and every kick run starts with the integrator preset at its regulated value by a short search in the same deck. The closed-loop transients are make targets whose results are recorded.
-     - Rows loop_gain_margin and loop_phase_margin at the three corners (crossover 3.1 to 4.0 kHz, phase margin 80.6 to 82.0 degrees, gain margin 39.8 to 42.6 dB) and at fast process, 1.98 V, 0 C (7.8 kHz, 75.0 degrees, 36.1 dB), all met in the sign-off at commit 94dc3ac. The loop's own noise term (pn_loop_dbc) is printed at every pnoise point.
+     - The loop crosses over at 6 to 11 kHz. In the sign-off its stability is a gain and phase margin composed from short runs (loop_gain), and every kick run starts with the integrator preset at its regulated value by a short search in the same deck. The closed-loop transients are make targets whose results are recorded.
+     - Rows loop_gain_margin and loop_phase_margin at the three corners (crossover 6.0 to 7.3 kHz, phase margin 72.8 to 77.0 degrees, gain margin 38.7 to 40.3 dB) and at fast process, 1.98 V, 0 C (10.4 kHz, 70.9 degrees, 36.8 dB), all met in the sign-off at commit 51d6b06. The loop's own noise term (pn_loop_dbc) is printed at every pnoise point.
    * - 24
      - A step of iref moves the setpoint and the actuator together and shows nothing of the loop's margin.
      - medium
      - The recorded step run steps a loss across the tank instead.
-     - ``make loop-runs`` at commit 97d57b2: 5 kOhm across the tank taken away in 10 ns at typical, band 3, vtune 1.4 V. The amplitude jumps from 0.464 to 0.583 V a side (1.970 V on the varactor oxide) before the loop can act, and is 0.478 V at the end of the 100 us record, not yet settled.
+     - ``make loop-runs`` at commit 55c30df: 5 kOhm across the tank taken away in 10 ns at typical, band 3, vtune 1.4 V. The amplitude jumps from 0.466 to 0.585 V a side (1.972 V on the varactor oxide) before the loop can act, and settles within 2% at 0.464 V 47 us after the step.
 
 Amplitude loop
 --------------
 
-The loop (cells/amp_loop.spice) holds the drain amplitude a side. Two small pfet_01v8 followers with their gates on d_p and d_n pull a held node, det, to the troughs. A replica follower with its gate on vss, at four times the followers' mean current, gives setp. The detector's bias current I_b flows through a setpoint resistor of 13/12 of a res_high_po unit from sense to det, so at regulation sense equals setp and the troughs sit I_b times that resistor below the replica's level. An NMOS-input error amplifier copies its side currents to vc at 1/15 and integrates them on 7.2 pF. vc steers a bounded current of 2 iref between a dump and the output mirror, which sinks 0.5 iref plus the steered part out of the tail's mirror input. The tail gate filter (27 kHz) lies inside the loop.
+The loop (cells/amp_loop.spice) holds the drain amplitude a side. Two small pfet_01v8 followers with their gates on d_p and d_n pull a held node, det, to the troughs. A replica follower with its gate on vss, at four times the followers' mean current, gives setp. The detector's bias current I_b flows through a setpoint resistor of 13/12 of a res_high_po unit from sense to det, so at regulation sense equals setp and the troughs sit I_b times that resistor below the replica's level. An NMOS-input error amplifier copies its side currents to vc at 1/15 and integrates them on 7.2 pF. vc steers a bounded current of 2 iref through a PMOS pair, XSA on vc and XSB on vr, between a dump and a second output mirror. vr is a copy of iref across three setpoint units, 0.3 V at every corner, and the pair's halves match, so the split follows vc less vr. The mirrors sink the steered part and a base of 0.5 iref out of the tail's mirror input, and the least current, with vc at 0 V, is 0.60 to 0.63 iref. The tail gate filter (27 kHz) lies inside the loop.
 
-At power-up vc starts at 0 V, the least current. The soft start is the integrator's own slew: while the detector sees less than the setpoint, the error amplifier's output saturates at about a fifteenth of its tail current and raises vc by 1.4 to 2.1 mV/us, so the current rises over tens of microseconds and the loop takes over as the amplitude reaches the setpoint, without a wound-up integrator to overshoot. vc is not held at its least current until the detector sees amplitude, because at slow process, 1.62 V and 100 C in band 0 the least current does not start the core, and a hold there would leave it dead. The cost is power-up time at that corner (see the review of the loop change).
+At power-up vc starts at 0 V, the least current. The soft start is the integrator's own slew: while the detector sees less than the setpoint, the error amplifier's output saturates at about a fifteenth of its tail current and raises vc by 2.6 to 4.2 mV/us, so the current rises over tens of microseconds and the loop takes over as the amplitude reaches the setpoint, without a wound-up integrator to overshoot. vc is not held at its least current until the detector sees amplitude, because at slow process, 1.62 V and 100 C in band 0 the least current does not start the core, and a hold there would leave it dead. The cost is power-up time at that corner (see the review of the loop change).
 
 The reference tracks what the window needs. The chip's reference current is a fixed voltage over a res_high_po of the same units (the bench holds 0.25 V over twenty units in parallel), and I_b is a copy of it, so I_b times the setpoint resistor does not follow the resistors' corner or temperature. The datasheet states that as a requirement on iref.
 
@@ -316,26 +316,26 @@ The window is 0.40 to 0.55 V a side, a ratio of 1.375. The parts below are from 
      - 0.4242 to 0.4349 V, +-1.3%
      - loop_det (block alone, antiphase sinusoids on the drains) at commit 0604323
    * - Detector: its error and its change over amplitude, process, temperature, band and vtune, on the drawn tank
-     - regulated amplitude 0.451 to 0.501 V a side over the swing grid, 0.449 to 0.472 V at fast, 0 C and 0.457 to 0.464 V at slow, 100 C, +-5.5% in all (this includes the reference's spread)
-     - swing in the sign-off of ``.ci/run`` at commit 94dc3ac, loop preset at regulation
+     - regulated amplitude 0.453 to 0.499 V a side over the swing grid, 0.449 to 0.465 V at fast, 0 C and 0.453 to 0.461 V at slow, 100 C, +-4.9% in all (this includes the reference's spread)
+     - swing in the sign-off of ``.ci/run`` at commit 51d6b06, loop preset at regulation
    * - Offset under mismatch, 3 sigma
      - sigma 13.7 mV (typical), 15.0 mV (slow) and 14.2 mV (fast) of regulated amplitude, +-9.6% at 3 sigma, of which the error amplifier's input offset is sigma 5 mV
      - loop_det with the sign-off's 10 fixed-seed samples at each corner, at commit 0604323
    * - Loop error: the integrator leaves no static error, but the error amplifier's own systematic offset
-     - 0.4 to 1.6 mV (+-0.3%) with vc at 0.35 V, and -9 to -15 mV where the loop regulates at fast process and 0 C (vc 0.035 to 0.05 V), which holds the amplitude 11 to 18 mV higher there
-     - loop_det, and the review of the loop change below
+     - 0.4 to 1.6 mV (+-0.3%) with vc at 0.35 V. Where vc regulates under 0.1 V the amplifier's output sink leaves saturation, and at fast process, 1.98 V, 0 C (vc 0.068 V in band 3) the closed loop holds the amplitude 2 mV above the preset's reading
+     - loop_det at commit 0604323, and ``make loop-runs`` at commit 55c30df
    * - Reference voltage: the chip's fixed voltage and its resistor against the setpoint units
      - not part of the IP, and every bench holds 0.25 V exactly
      - a requirement in the datasheet
    * - Product
-     - 0.406 to 0.547 V a side, a ratio of 1.35 against 1.375: the swing grid's 0.451 V less 3 sigma and its 0.501 V plus 3 sigma. At fast process and 0 C the systematic offset lifts 0.472 V to at most 0.490 V, and 0.533 V at 3 sigma
+     - 0.408 to 0.544 V a side, a ratio of 1.33 against 1.375: the swing grid's 0.453 V less 3 sigma and its 0.499 V plus 3 sigma. At fast process and 0 C the systematic offset lifts 0.465 V to 0.467 V, and 0.512 V at 3 sigma
      -
 
-The budget closes at 3 sigma with 1.5% to spare at the bottom and 0.6% at the top, so the chip's reference voltage must hold within about +-0.6% of its value over process, supply and temperature for the product to stay inside the window. That leaves no margin for an untrimmed reference, and stands open in signoff/pending. The largest part is the detector's own spread with the waveform over band and vtune, and the next the mismatch of the followers, replica and setpoint copies.
+The budget closes at 3 sigma with 2.0% to spare at the bottom and 1.1% at the top, so the chip's reference voltage must hold within about +-1.1% of its value over process, supply and temperature for the product to stay inside the window. That leaves little margin for an untrimmed reference, and stands open in signoff/pending. The largest part is the detector's own spread with the waveform over band and vtune, and the next the mismatch of the followers, replica and setpoint copies.
 
 The kick runs preset the loop where the detector's error is zero, which leaves out the error amplifier's input offset and its systematic offset at low vc. The ten-sample rows therefore carry the detector's, replica's and setpoint's mismatch and not those offsets, which the budget above counts.
 
-Loop dynamics and noise: at band 3, vtune 1.4 V the loop crosses over at 3.1 (slow) to 4.0 kHz (fast) over the three corners, with a phase margin of 80.6 to 82.0 degrees and a gain margin of 39.8 to 42.6 dB (loop_gain in the sign-off at commit 94dc3ac). At fast process, 1.98 V and 0 C, where the loop regulates with vc lowest and its gain is highest, it crosses over at 7.8 kHz with 75.0 degrees and 36.1 dB, and two rows hold that point. Before the error amplifier's tail was cut to a third (commit 97d57b2) these were 6.9 to 9.7 kHz at the three corners and 16.6 kHz at fast, 0 C. The loop's devices add 0.22 nV/rtHz to the tail gate at 1 MHz, a term of -140.6 dBc/Hz at typical, band 0, vtune 1.4 V, against -124.4 for the rest of the tail gate (pnoise in the sign-off at commit 94dc3ac).
+Loop dynamics and noise: at band 3, vtune 1.4 V the loop crosses over at 6.0 (slow) to 7.3 kHz (typical) over the three corners, with a phase margin of 72.8 to 77.0 degrees and a gain margin of 38.7 to 40.3 dB (loop_gain in the sign-off at commit 51d6b06). At fast process, 1.98 V and 0 C, where the loop regulates with vc lowest and its gain is highest, it crosses over at 10.4 kHz with 70.9 degrees and 36.8 dB, and two rows hold that point. The error amplifier's tail at L = 6 um sets these, twice the slew and gain of L = 12 um, which gave 3.4 to 4.5 kHz with the present actuator (loop_gain with the loop's schematic at commit ca7b976). The loop's devices add 0.37 nV/rtHz to the tail gate at 1 MHz, a term of -136.3 dBc/Hz at typical, band 0, vtune 1.4 V, against -124.6 for the rest of the tail gate (pnoise in the sign-off at commit 51d6b06).
 
 Review of the amplitude-loop change
 -----------------------------------
@@ -365,11 +365,11 @@ The loop, its budget and its description were given to one reviewer who had no p
    * - There is no hold on vc. At slow process, 1.62 V and 100 C in band 0 the core does not start at the least current, so power-up waits for vc to slew to about 0.2 V, and the ramp bench, which waits 48 us, sees no oscillation at that crossing. The power-up time there was estimated at about 150 us.
      - high
      - The soft start is the integrator's slew, and a hold would leave that corner dead (see the description above). The slew was then cut to a third for the fast corner's overshoot (next row), which lengthens this power-up. The datasheet gives the power-up time, and the ramp bench's row stays at the three corners.
-     - ``make loop-slow-hot`` at commit c7d5d31 with the slower amplifier: vc rises at 1.37 mV/us with the core dead over the first 40 us, so the core starts about 130 us after the ramp and power-up takes an estimated 400 us. The whole power-up there was not simulated, and it stands in signoff/pending (power_up_slow_hot).
+     - ``make loop-slow-hot`` at commit 55c30df, with the present actuator and the error amplifier's tail at L = 6 um: vc rises at 2.6 mV/us with the core dead over the first 40 us, so the core starts about 75 us after the ramp and power-up takes an estimated 200 us. The whole power-up there was not simulated, and it stands in signoff/pending (power_up_slow_hot).
    * - The loop was never shown closed in a recorded run, and the budget's runs predated the drawn loop.
      - medium
      - ``make loop-runs`` was run and recorded. At commit f370843 it found the power-up at fast process, 0 C overshooting by 27% with 1.987 V on the varactor oxide (the design failures). The error amplifier's tail then went to a third of its current (commit 97d57b2), and the runs were made again. The budget was rerun on the drawn loop.
-     - ``make loop-runs`` at commit 97d57b2: at fast process, 0 C the amplitude overshoots by 11% to 0.522 V with 1.915 V on the varactor oxide and settles at 0.470 V in 68 us. At the three corners it rises without overshoot (oxide 1.798 to 1.849 V), but is still 4 to 16% short of its regulated value at the end of the 120 us records. A loss step of a fifth of the tank's loss at typical peaks at 0.583 V and 1.970 V before the loop can act. The README quotes the runs.
+     - ``make loop-runs`` at commit 55c30df: at fast process, 0 C the amplitude overshoots by 12% to 0.525 V with 1.918 V on the varactor oxide and settles at 0.467 V in 58 us. At the three corners it rises without overshoot (oxide 1.838 to 1.859 V) and settles within 2% in 79 to 108 us. A loss step of a fifth of the tank's loss at typical peaks at 0.585 V and 1.972 V before the loop can act. The README quotes the runs.
    * - The regulated amplitude's sigma under mismatch is 12.8 mV at typical over 20 samples, about 1.5 times the budget's.
      - medium
      - The budget takes 13.7 to 15.0 mV from the sign-off's ten samples at each corner.
@@ -381,6 +381,22 @@ The loop, its budget and its description were given to one reviewer who had no p
    * - Where the loop regulates with vc under 0.1 V (fast process, 0 C), the error amplifier's output sink leaves saturation, and the amplifier balances 9 to 15 mV away from sense = setp. The closed loop then holds the amplitude 11 to 18 mV above what the kick runs' preset reads.
      - medium
      - None in the circuit. The closed-loop power-up at fast process, 0 C records the amplitude and oxide that the loop really holds there, and the budget counts the offset.
-     - The closed-loop power-up at fast process, 1.98 V, 0 C settles at 0.470 V a side with vc at 0.051 V (``make loop-runs`` at commit 97d57b2), against 0.472 V in the swing row's kick run, so at 1.98 V the offset shows little in closed loop. At 1.62 V, where vc regulates at 0.037 V, no closed-loop run was made. Listed in signoff/pending (loop_offset_low_vc).
+     - The closed-loop power-up at fast process, 1.98 V, 0 C settles at 0.467 V a side with vc at 0.072 V (``make loop-runs`` at commit 55c30df), against 0.465 V in the swing row's kick run, so at 1.98 V the offset shows little in closed loop. With the passives low at 1.62 V, where vc regulates at 0.05 V, no closed-loop run was made. Listed in signoff/pending (loop_offset_low_vc).
 
 The cases that found no fault were the supply step (1.873 V on the oxide, amplitude 0.434 to 0.462 V), the same step held longer with the loop frozen (0.440 V), vtune moved from 0.5 to 1.4 V faster than the loop at fast process, 0 C (0.502 V), the least current at fast process, 0 C, band 3, vtune 0.2 V (0.341 V, under the setpoint), the most current at slow process, 1.62 V, 100 C, band 0 (0.632 to 0.637 V, im above the sink's knee), a band change at slow process, 100 C (the band fingers track there), the kick runs' preset against sense = setp, the error amplifier's input offset (sigma 3.97 mV over 20 samples) and the reference tracking with the bench's reference (0.431 to 0.435 V). The loop's own gate oxides were read from the netlist and not simulated.
+
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Repair or reason for none
+     - Test or run, and present result
+   * - Slow process, 1.62 V, 0 C, passives low: least current held 0.662 V a side, 2.031 V varactor oxide.
+     - high
+     - Matched PMOS steering pair against vr, least current 0.60 to 0.63 iref.
+     - signoff/crossings.toml rows, 1.856 V at worst.

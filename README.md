@@ -8,7 +8,7 @@ The datasheet is doc/datasheet.md.
             vdd
              |
   iref --> amp_loop (reference copies, trough detector, error amplifier, integrator)
-             | im (0.5 to 2.5 iref)              ^ d_p, d_n
+             | im (0.6 to 2.5 iref)              ^ d_p, d_n
   tail (PMOS mirror, RC filter, band-selected fingers) --> ibuf
              | s
         +----+----+
@@ -39,71 +39,71 @@ Subcircuit `kowhai_vco vdd vss iref vtune b0 b1 out_p out_n` in `cells/kowhai_vc
 
 The amplitude loop's setpoint is a copy of iref through a resistor of res_high_po units (50 kOhm each, 0.35 um by 49.2 um). iref must therefore be made as a fixed voltage over a res_high_po of the same units, as the bench makes it (0.25 V over twenty units in parallel), so that the product of current and resistance does not follow the resistor's corner or temperature. A reference that is constant in current would move the amplitude with the resistors, by up to +19% and -16% at the specification's crossings.
 
-After power-up the loop starts at its least current and settles in about 70 us at fast process and 0 C, in an estimated 150 to 200 us at the three corners, and in an estimated 400 us at slow process, 1.62 V and 100 C (closed-loop runs below). The tail gate filter (200 kOhm, 29 pF) and the loop both act after a band change, so a band-select loop must wait for the amplitude to settle before it reads the frequency.
+After power-up the loop starts at its least current and settles within 2% in 58 us at fast process and 0 C, in 79 to 108 us at the three corners, and in an estimated 200 us at slow process, 1.62 V and 100 C (closed-loop runs below). The tail gate filter (200 kOhm, 29 pF) and the loop both act after a band change, so a band-select loop must wait for the amplitude to settle before it reads the frequency.
 
 ## Amplitude loop
 
-cells/amp_loop.spice holds the drain amplitude a side. Two small pfet_01v8 followers with their gates on d_p and d_n hold a node, det, at the troughs, and a replica follower gives the level that det would sit at with no swing. The detector's bias current flows through the setpoint resistor to det, and an NMOS-input error amplifier compares the node above it (sense) with the replica and integrates the difference on 7.2 pF (vc). vc steers up to 2 iref into the output mirror, which sinks 0.5 iref plus the steered part from the tail's mirror input (im). The loop crosses over at 4 to 8 kHz, behind the tail gate filter, so its own noise at 1 MHz is far under the tail's. At power-up vc starts at 0 V, the least current, and rises only while the detector sees less than the setpoint.
+cells/amp_loop.spice holds the drain amplitude a side. Two small pfet_01v8 followers with their gates on d_p and d_n hold a node, det, at the troughs, and a replica follower gives the level that det would sit at with no swing. The detector's bias current flows through the setpoint resistor to det, and an NMOS-input error amplifier compares the node above it (sense) with the replica and integrates the difference on 7.2 pF (vc). vc steers up to 2 iref through a PMOS pair against vr, a copy of iref across three setpoint units, and the output mirrors sink the steered part and a base of 0.5 iref from the tail's mirror input (im). The pair's two halves match and vr follows the reference, so the least current, with vc at 0 V, is 0.60 to 0.63 iref at every corner, under the some 0.65 iref that the core needs for the setpoint where the tank's loss is least (slow or sf process, 0 C, passives low). The loop crosses over at 6 to 11 kHz, behind the tail gate filter, so its own noise at 1 MHz is far under the tail's. At power-up vc starts at 0 V, the least current, and rises only while the detector sees less than the setpoint.
 
 The window budget, the loop's dynamics and the reviews of the loop are in doc/design_review.rst.
 
 ## Results
 
-The figures are from `.ci/run` in a clean clone at commit 94dc3ac, whose `signoff run signoff/kowhai_tank.toml` simulated pair, tail, tank, buffer and amp_loop from their extractions and gate_bias from its schematic, at the three corners of the locked limits: typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 100 C, low R and C). It ended SIGNOFF PASS. The worst value over each row's grid is given. signoff marks every row 'met on the schematic', since gate_bias is not drawn.
+The figures are from `.ci/run` in a clean clone at commit 51d6b06, whose `signoff run signoff/kowhai_tank.toml` simulated pair, tail, tank, buffer and amp_loop from their extractions and gate_bias from its schematic, at the three corners of the locked limits: typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 100 C, low R and C). It ended SIGNOFF PASS. The worst value over each row's grid is given. signoff marks every row 'met on the schematic', since gate_bias is not drawn.
 
 | Row | Worst | Limit | Bench | Where |
 |---|---|---|---|---|
 | Frequency at vtune 0.8 V, band nearest 2.5 GHz | 2.486 GHz (2.486 to 2.505) | 2.35 to 2.65 GHz | vco | slow (typical 2.505, band 1) |
 | Lowest frequency of all bands | 2.262 GHz | at most 2.35 GHz | tune | fast |
-| Highest frequency of all bands | 2.685 GHz | at least 2.65 GHz | tune | slow |
-| Least overlap of adjacent bands | 104.7 MHz | at least 0 | tune | slow |
-| Start-up to 90% after a 10 mV kick | 8.71 ns | at most 150 ns | startup | slow, band 3, vtune 1.4 V |
-| Buffer output | 1248 mVpp | at least 600 mVpp | swing | fast, band 0, vtune 0.2 V |
-| Gate oxide, pair and varactors | 1.862 V | at most 1.98 V | swing | slow, band 2, vtune 1.4 V |
-| Gate oxide, 10 mismatch samples | 1.872 V | at most 1.98 V | swing | fast, band 0, vtune 1.4 V |
-| Pushing over 1.62 to 1.98 V | 12.2 MHz/V | at most 40 MHz/V | vco | slow |
-| Core, buffer and loop power | 4.63 mW | at most 14 mW | vco | typical (band 3) |
-| Phase noise at 1 MHz, estimate | -114.26 dBc/Hz | at most -108 dBc/Hz | pnoise | fast, band 0, vtune 0.2 V |
-| Phase noise at 1 MHz, typical, estimate | -114.57 dBc/Hz | at most -114 dBc/Hz (stretch) | pnoise | typical, band 0, vtune 0.2 V |
-| Drain-source and junction peak of the pair | 1.751 V | reported only | swing | every grid point |
-| Model against transistors | 0.554% | at most 1% | model | slow |
+| Highest frequency of all bands | 2.684 GHz | at least 2.65 GHz | tune | slow |
+| Least overlap of adjacent bands | 104.6 MHz | at least 0 | tune | slow |
+| Start-up to 90% after a 10 mV kick | 8.68 ns | at most 150 ns | startup | slow, band 3, vtune 1.4 V |
+| Buffer output | 1253 mVpp | at least 600 mVpp | swing | fast, band 0, vtune 0.2 V |
+| Gate oxide, pair and varactors | 1.861 V | at most 1.98 V | swing | slow, band 0, vtune 1.4 V |
+| Gate oxide, 10 mismatch samples | 1.871 V | at most 1.98 V | swing | fast, band 0, vtune 1.4 V |
+| Pushing over 1.62 to 1.98 V | 12.7 MHz/V | at most 40 MHz/V | vco | slow |
+| Core, buffer and loop power | 4.65 mW | at most 14 mW | vco | typical (band 3) |
+| Phase noise at 1 MHz, estimate | -114.29 dBc/Hz | at most -108 dBc/Hz | pnoise | fast, band 0, vtune 0.2 V |
+| Phase noise at 1 MHz, typical, estimate | -114.59 dBc/Hz | at most -114 dBc/Hz (stretch) | pnoise | typical, band 0, vtune 0.2 V |
+| Drain-source and junction peak of the pair | 1.753 V | reported only | swing | slow, band 3, vtune 1.4 V |
+| Model against transistors | 0.544% | at most 1% | model | slow |
 
 The project's own rows in the same run:
 
 | Row | Worst | Limit | Where |
 |---|---|---|---|
-| Least amplitude a side, four bands at vtune 0.8 V | 0.480 V | at least 0.40 V | fast |
-| Amplitude a side held by the loop, swing grid of the three corners | 0.451 to 0.501 V | 0.40 to 0.55 V | slow, band 3, vtune 0.8 V (top) |
-| Same at slow process, 1.62 V and 100 C, bands 0 and 3, vtune 0.2 and 1.4 V | 0.457 to 0.464 V | 0.40 to 0.55 V | band 0, vtune 0.2 V |
-| Same, 10 mismatch samples, band 0, vtune 1.4 V | 0.438 to 0.480 V | 0.40 to 0.55 V | sample 1 |
-| Same at fast process, 1.98 V and 0 C | 0.449 to 0.472 V | 0.40 to 0.55 V | band 0, vtune 0.2 V |
-| Same, 10 mismatch samples, band 3, vtune 1.4 V | 0.448 to 0.491 V | 0.40 to 0.55 V | sample 1 |
-| Buffer output at slow process, 1.62 V and 100 C | 1297 mVpp | at least 600 mVpp | band 0, vtune 0.2 V |
-| Same, 10 mismatch samples | 1335 mVpp | at least 600 mVpp | band 0, vtune 1.4 V |
-| Varactor oxide at fast process, 1.98 V and 0 C | 1.864 V | at most 1.98 V | band 3, vtune 1.4 V |
-| Same, 10 mismatch samples | 1.882 V | at most 1.98 V | band 3, vtune 1.4 V |
-| Every gate oxide over 1 us after the supply steps from 1.62 to 1.98 V in 1 ns | 1.873 V | at most 1.98 V | fast, 0 C, band 3, vtune 1.4 V |
-| Gain margin of the amplitude loop | 39.8 dB | at least 10 dB | fast, band 3, vtune 1.4 V |
-| Phase margin of the amplitude loop | 80.6 degrees | at least 45 degrees | typical, band 3, vtune 1.4 V |
-| Same two at fast process, 1.98 V and 0 C | 36.1 dB, 75.0 degrees | at least 10 dB, 45 degrees | band 3, vtune 1.4 V |
+| Least amplitude a side, four bands at vtune 0.8 V | 0.481 V | at least 0.40 V | fast |
+| Amplitude a side held by the loop, swing grid of the three corners | 0.453 to 0.499 V | 0.40 to 0.55 V | slow, band 3, vtune 0.8 V (top) |
+| Same at slow process, 1.62 V and 100 C, bands 0 and 3, vtune 0.2 and 1.4 V | 0.453 to 0.461 V | 0.40 to 0.55 V | band 0, vtune 1.4 V |
+| Same, 10 mismatch samples, band 0, vtune 1.4 V | 0.427 to 0.472 V | 0.40 to 0.55 V | sample 6 |
+| Same at fast process, 1.98 V and 0 C | 0.449 to 0.465 V | 0.40 to 0.55 V | band 0, vtune 0.2 V |
+| Same, 10 mismatch samples, band 3, vtune 1.4 V | 0.438 to 0.482 V | 0.40 to 0.55 V | sample 6 |
+| Buffer output at slow process, 1.62 V and 100 C | 1285 mVpp | at least 600 mVpp | band 0, vtune 0.2 V |
+| Same, 10 mismatch samples | 1278 mVpp | at least 600 mVpp | band 0, vtune 1.4 V |
+| Varactor oxide at fast process, 1.98 V and 0 C | 1.859 V | at most 1.98 V | band 0, vtune 1.4 V |
+| Same, 10 mismatch samples | 1.874 V | at most 1.98 V | band 3, vtune 1.4 V |
+| Every gate oxide over 1 us after the supply steps from 1.62 to 1.98 V in 1 ns | 1.863 V | at most 1.98 V | fast, 0 C, band 3, vtune 1.4 V |
+| Gain margin of the amplitude loop | 38.7 dB | at least 10 dB | typical, band 3, vtune 1.4 V |
+| Phase margin of the amplitude loop | 72.8 degrees | at least 45 degrees | typical, band 3, vtune 1.4 V |
+| Same two at fast process, 1.98 V and 0 C | 36.8 dB, 70.9 degrees | at least 10 dB, 45 degrees | band 3, vtune 1.4 V |
 | Bank switch oxide | 1.829 V | at most 1.98 V | fast, band 3, vtune 0.8 V |
 | Buffer oxide | 1.325 V | at most 1.98 V | fast, band 3, vtune 1.4 V |
-| Pair margin to triode | 0.368 V | at least 0.1 V | fast, band 3, vtune 0.8 V |
-| Same, 10 mismatch samples | 0.375 V | at least 0.1 V | fast, band 3, vtune 0.2 V |
-| Start-up, 10 mismatch samples | 9.11 ns | at most 150 ns | slow, band 3, vtune 1.4 V |
-| Common-mode growth after a common-mode kick | -631/us | negative | fast, band 3, vtune 1.4 V |
-| Same, 10 mismatch samples | -846/us | negative | typical, band 3, vtune 1.4 V |
+| Pair margin to triode | 0.365 V | at least 0.1 V | fast, band 3, vtune 0.8 V |
+| Same, 10 mismatch samples | 0.381 V | at least 0.1 V | fast, band 3, vtune 0.2 V |
+| Start-up, 10 mismatch samples | 9.15 ns | at most 150 ns | slow, band 3, vtune 1.4 V |
+| Common-mode growth after a common-mode kick | -650/us | negative | fast, band 3, vtune 1.4 V |
+| Same, 10 mismatch samples | -810/us | negative | typical, band 3, vtune 1.4 V |
 | Settled common mode after a one-sided kick | 0.042 | at most 0.1 of the differential amplitude | slow, band 3, vtune 0.2 V |
 | Same, 10 mismatch samples | 0.040 | at most 0.1 | typical, band 3, vtune 0.2 V |
-| Amplitude 120 us after a 1 us supply ramp, no kick | 0.349 V | at least 0.3 V | fast, band 1, vtune 0.8 V |
+| Amplitude 120 us after a 1 us supply ramp, no kick | 0.444 V | at least 0.3 V | slow, band 1, vtune 0.8 V |
 | Open-loop peaks between 1.5 and 4.5 GHz | exactly 1 | exactly 1 | every band and vtune |
-| Secondary resonance | 4.571 GHz | at least 4.5 GHz | slow, band 3, vtune 0.8 V |
+| Secondary resonance | 4.571 GHz | at least 4.5 GHz | slow, band 3, vtune 0.2 V |
 | Highest frequency at vtune 0.5 V, the lock range's floor | 2.665 GHz | at least 2.65 GHz | fast |
-| Least overlap of adjacent bands over vtune 0.5 to 1.4 V | 98.4 MHz | at least 0 | fast |
-| Greatest Kvco at vtune 0.5 V | -74.7 MHz/V | at most 0 | slow |
+| Least overlap of adjacent bands over vtune 0.5 to 1.4 V | 98.3 MHz | at least 0 | fast |
+| Greatest Kvco at vtune 0.5 V | -75.2 MHz/V | at most 0 | slow |
 | Pair and varactor devices with the intrinsic input resistance on | 4 | exactly 4 | every bench |
 
-The loop's window rows at slow, 100 C and fast, 0 C are the specification's crossings where the tank's loss is highest and lowest. The supply ramp's row reads the amplitude 120 us after the ramp. The core starts there from the ramp alone, once the loop has raised the current far enough, some 35 us after the ramp at typical and slow and 65 us at fast; at fast the amplitude is still rising towards the 0.479 V that the swing bench reads there with the loop preset at regulation. The recorded runs from the ramp to regulation are below.
+The loop's window rows at slow, 100 C and fast, 0 C are the specification's crossings where the tank's loss is highest and lowest. The supply ramp's row reads the amplitude 120 us after the ramp. The core starts there from the ramp alone, once the loop has raised the current far enough, and 120 us after the ramp the amplitude is 4 to 10% short of the 0.481 to 0.494 V that the swing bench reads there with the loop preset at regulation (slow the most). The recorded runs from the ramp to regulation are below.
 
 The planted circuit faults are both caught in that run. The secondary wound in phase with the primary (tests/faults/secondary_polarity.patch) fails the amplitude row. Bank bit 1 built from bit 0's MIM unit in schematic and layout alike (tests/faults/bank_bit1_unit.patch, rebuilt by `make extract` in the copy) fails cover_low. The project's own open items, listed in signoff/pending, are not rows of the run.
 
@@ -115,7 +115,7 @@ The drawn blocks are signed off on their own in the same way (`signoff run signo
 | tail | tail current over half the reference for each finger on | 98.97 to 101.53% (slow, band 0) | 90 to 110% | 25516 um2 |
 | tank | capacitance ratio over vtune, bands 0 and 3 | 1.327 (slow, band 3) | at least 1.22 | 3821 um2 |
 | buffer | output into 50 fF a side | 992 mVpp (fast) | at least 900 mVpp | 1361 um2 |
-| amp_loop | sink current into im over iref with vc at the supply | 2.508 to 2.554 (fast) | 2.375 to 2.625 | 22449 um2 |
+| amp_loop | sink current into im over iref with vc at the supply | 2.538 to 2.580 (fast) | 2.375 to 2.625 | 22449 um2 |
 
 The pair and tank sign-offs also hold the count of devices that carry the intrinsic input resistance at 2. Most of the tail's area is its 16 filter capacitors, and most of the loop's its 7.2 pF integrator and the reference copies. The planted layout fault (tank switch drawn with half its fingers) is caught by the tank's LVS. Plots are in doc/layout_pair.png, doc/layout_tail.png, doc/layout_tank.png, doc/layout_buffer.png and doc/layout_amp_loop.png, written by `make layout-png`.
 
@@ -125,10 +125,10 @@ At the typical corner, from the same run (vco at vtune 0.8 V with the loop prese
 
 | Band | f at 0.8 V (GHz) | Range over vtune (GHz) | Amplitude a side (V) | Power (mW) | R_diff at 0.2 / 1.4 V (Ohm) | Q_L at 0.2 / 1.4 V |
 |---|---|---|---|---|---|---|
-| 0 | 2.604 | 2.456 to 2.719 | 0.492 | 4.58 | 1002 / 1041 | 6.7 / 7.7 |
-| 1 | 2.505 | 2.370 to 2.607 | 0.493 | 4.55 | 987 / 998 | 6.9 / 7.7 |
-| 2 | 2.413 | 2.290 to 2.505 | 0.494 | 4.62 | 962 / 953 | 6.9 / 7.5 |
-| 3 | 2.335 | 2.221 to 2.418 | 0.495 | 4.63 | 936 / 914 | 7.0 / 7.5 |
+| 0 | 2.604 | 2.457 to 2.719 | 0.493 | 4.60 | 1002 / 1041 | 6.7 / 7.7 |
+| 1 | 2.505 | 2.370 to 2.607 | 0.494 | 4.57 | 987 / 998 | 6.9 / 7.7 |
+| 2 | 2.414 | 2.290 to 2.505 | 0.495 | 4.64 | 962 / 953 | 6.9 / 7.5 |
+| 3 | 2.335 | 2.221 to 2.418 | 0.497 | 4.65 | 936 / 914 | 7.0 / 7.5 |
 
 Over the three corners, bands 0 to 3 and vtune 0.2 and 1.4 V, R_diff lies between 840 and 1041 Ohm and Q_L between 6.5 and 7.7, against 1130 to 1360 Ohm and 8.7 to 9.5 before the losses were simulated. The loss is largest near vtune 0.8 V, where the varactors cross their threshold (870 Ohm and Q_L 6.0 at typical, band 0).
 
@@ -146,15 +146,15 @@ The step runs hold the loop's integrator at its preset, as it is at 1 MHz. The e
 | Term (dBc/Hz) | vtune 0.2 V | vtune 0.8 V | vtune 1.4 V |
 |---|---|---|---|
 | Leeson | -115.4 | -116.8 | -117.3 |
-| Tail gate | -131.8 | -127.9 | -124.4 |
-| Reference input | -154.1 | -150.2 | -146.6 |
+| Tail gate | -131.7 | -128.0 | -124.6 |
+| Reference input | -152.0 | -148.4 | -144.8 |
 | Centre tap | -127.6 | -128.4 | -129.5 |
 | Buffer gates | -125.7 | -126.8 | -126.8 |
-| Amplitude loop | -148.1 | -144.3 | -140.6 |
+| Amplitude loop | -143.6 | -140.1 | -136.3 |
 | Tail drain noise | -130.1 | -126.8 | -123.4 |
 | Sum | -114.6 | -115.5 | -115.2 |
 
-Leeson's term sets the estimate, with a loaded Q of 6 to 8 against 9 to 10 before the losses were simulated. The worst point is now at vtune 0.2 V, where the amplitude a side is held near 0.45 V and Q_L is lowest, and meets the -114 dBc/Hz stretch at typical by 0.57 dB. At vtune 1.4 V the frequency moves by -592 MHz/V of tail gate voltage, which makes the tail terms the next largest. The loop's own devices add 0.22 nV/rtHz to the tail gate's 1.44 nV/rtHz at 1 MHz. Over the 36 points of the three corners the estimate lies between -117.6 and -114.26 dBc/Hz (the CI run at commit 94dc3ac; `make jitter-runs` at commit 3ddb34f, on the same circuit, gave the same).
+Leeson's term sets the estimate, with a loaded Q of 6 to 8 against 9 to 10 before the losses were simulated. The worst point is now at vtune 0.2 V, where the amplitude a side is held near 0.45 V and Q_L is lowest, and meets the -114 dBc/Hz stretch at typical by 0.59 dB. At vtune 1.4 V the frequency moves by -592 MHz/V of tail gate voltage, which makes the tail terms the next largest. The loop's own devices add 0.37 nV/rtHz to the tail gate's 1.44 nV/rtHz at 1 MHz. Over the 36 points of the three corners the estimate lies between -117.6 and -114.29 dBc/Hz (the CI run at commit 51d6b06).
 
 ### Model
 
@@ -168,29 +168,29 @@ The model bench (benches/model.tcl) simulates the transistors at each corner at 
 
 | Corner | Worst check | Lock range top | Least overlap over 0.5 to 1.4 V | Greatest Kvco at 0.5 V |
 |---|---|---|---|---|
-| typical | 0.230% | 2.694 GHz | 116.2 MHz | -129 MHz/V |
-| slow | 0.554% | 2.678 GHz | 106.6 MHz | -75 MHz/V |
-| fast | 0.512% | 2.665 GHz | 98.4 MHz | -215 MHz/V |
+| typical | 0.228% | 2.694 GHz | 116.0 MHz | -129 MHz/V |
+| slow | 0.544% | 2.678 GHz | 106.3 MHz | -75 MHz/V |
+| fast | 0.508% | 2.665 GHz | 98.3 MHz | -214 MHz/V |
 
-These are from the CI run at 94dc3ac, and the parameter files from `make model-params` at commit e0f7678, which ran the same bench. The last three columns are the project's rows lock_high, lock_overlap and lock_kvco. Below about 0.26 V (typical) and 0.35 V (slow) the tuning curve rises with vtune, so the datasheet holds vtune between 0.5 and 1.4 V while the loop runs, and the rows check that the bands still cover the window there. Kvco at the floor is the slope between runs at 0.45 and 0.5 V. At the fast corner the model's slope between 1.35 and 1.40 V has the wrong sign (doc/sweeps.md), which stands in signoff/pending.
+These are from the CI run at 51d6b06, and the parameter files from `make model-params` at commit e0f7678, which ran the same bench on a circuit whose bands lie within 1 MHz of the present one's. The last three columns are the project's rows lock_high, lock_overlap and lock_kvco. Below about 0.26 V (typical) and 0.35 V (slow) the tuning curve rises with vtune, so the datasheet holds vtune between 0.5 and 1.4 V while the loop runs, and the rows check that the bands still cover the window there. Kvco at the floor is the slope between runs at 0.45 and 0.5 V. At the fast corner the model's slope between 1.35 and 1.40 V has the wrong sign (doc/sweeps.md), which stands in signoff/pending.
 
 ### Closed-loop runs
 
 The sign-off runs the loop's stability as margins composed from short runs, and every kick run starts with the loop's integrator preset at its regulated value. The closed-loop transients take over an hour of CPU each, so `make loop-runs` runs them outside CI and records them in build/loop_runs/results.md with their command and commit: power-up from the supply ramp at the three corners and at fast, 0 C, and a step of the tank's loss at typical (band 3, vtune 1.4 V).
 
-At commit 97d57b2 (`make loop-runs`, band 3, vtune 1.4 V, 20 ps steps):
+At commit 55c30df (`make loop-runs`, band 3, vtune 1.4 V, 20 ps steps):
 
-| Run | Amplitude at the end (V) | Regulated, swing row (V) | Peak amplitude (V) | Peak varactor oxide (V) | Settling to 2% |
+| Run | Settled amplitude (V) | Regulated, swing row (V) | Peak amplitude (V) | Peak varactor oxide (V) | Settling to 2% |
 |---|---|---|---|---|---|
-| Power-up, typical, 120 us | 0.451, still rising | 0.470 | 0.455 | 1.849 | not within the record |
-| Power-up, slow, 120 us | 0.447, still rising | 0.473 | 0.450 | 1.840 | not within the record |
-| Power-up, fast, 120 us | 0.383, still rising | 0.457 | 0.402 | 1.798 | not within the record |
-| Power-up, fast, 0 C, 120 us | 0.470 | 0.472 | 0.522 (11% over) | 1.915 | 68 us |
-| Loss step, typical, 100 us | 0.464 before, 0.478 at the end | 0.470 | 0.583 | 1.970 | not within the record |
+| Power-up, typical, 120 us | 0.465 | 0.468 | 0.465 | 1.859 | 79 us |
+| Power-up, slow, 120 us | 0.442 | 0.476 | 0.447 | 1.838 | 108 us |
+| Power-up, fast, 120 us | 0.455 | 0.458 | 0.456 | 1.852 | 83 us |
+| Power-up, fast, 0 C, 120 us | 0.467 | 0.465 | 0.525 (12% over) | 1.918 | 58 us |
+| Loss step, typical, 100 us | 0.466 before, 0.464 after | 0.468 | 0.585 | 1.972 | 47 us after the step |
 
-The amplitude is the mean of the differential swing's magnitude times pi/4, which reads a sinusoid's amplitude a side. At fast process and 0 C the core starts at the least current about 15 us after the ramp, and the amplitude overshoots by 11% while the tail filter settles, with 1.915 V at most on the varactor oxide. At the three corners the core starts later, once vc has slewed up (about 30 us at typical and slow and 35 us at fast), and the amplitude then rises without overshoot at the integrator's slew of 1.5 to 2.1 mV/us, so it was still 4 to 16% short of its regulated value when the 120 us records ended. The loss step takes away 5 kOhm across the tank, about a fifth of its loss, in 10 ns, and the amplitude jumps before any loop of this speed can act. The records are too short to show the slower loop settle after it.
+The amplitude is the mean of the differential swing's magnitude times pi/4, which reads a sinusoid's amplitude a side. At fast process and 0 C the core starts at the least current some 15 us after the ramp, and the amplitude overshoots by 12% while the tail filter settles, with 1.918 V at most on the varactor oxide. At the three corners the core starts once vc has slewed up, about 25 us after the ramp at typical and fast and 35 us at slow, and the amplitude then rises without overshoot. Until the detector sees the setpoint, the error amplifier raises vc at 2.9 (slow) to 4.2 mV/us (typical). The loss step takes away 5 kOhm across the tank, about a fifth of its loss, in 10 ns, and the amplitude jumps before any loop of this speed can act, then settles back.
 
-The first runs, at commit f370843 with the error amplifier at three times the current, settled at the three corners in 59 to 88 us with at most 6.6% overshoot, but overshot by 27% at fast process, 0 C with 1.987 V on the varactor oxide, over the limit (doc/failures.md). At slow process, 1.62 V, 100 C, band 0, vc rises from 0.034 to 0.075 V between 10 and 40 us with the core dead (`make loop-slow-hot` at commit c7d5d31, with the slower error amplifier), a slew of 1.37 mV/us. The core starts there once vc reaches about 0.2 V, some 130 us after the ramp, and regulates with vc at 0.53 V, so power-up takes an estimated 400 us. That estimate was not simulated whole, and it stands in signoff/pending.
+At slow process, 1.62 V, 100 C, band 0, vc rises from 0.038 to 0.115 V between 10 and 40 us with the core dead, a slew of 2.6 mV/us (`make loop-slow-hot` at commit 55c30df). With the integrator held, the core starts there once vc reaches about 0.21 V (loop_range), about 75 us after the ramp at that slew, and it regulates with vc at 0.50 V (swing), so power-up takes an estimated 200 us. That estimate was not simulated whole, and it stands in signoff/pending.
 
 ## Use
 
@@ -221,13 +221,13 @@ Draw, extract and merge the blocks, and plot them:
 | `make loop-slow-hot` | the first 40 us of power-up at slow process, 1.62 V, 100 C, band 0 | build/loop_slow_hot/results.md, quoted above |
 | `make crossings` | the crossings of the specification's ranges outside the three corners | doc/crossings.md |
 
-doc/crossings.md is from commit 4058619, before the losses were simulated and the loop was added, and was not run again. The crossings that bind the loop's window (slow process, 1.62 V, 100 C and fast process, 1.98 V, 0 C) are sign-off rows now.
+doc/crossings.md holds one `make crossings` at commit 55c30df. The crossings that bind hardest hold rows: slow process at 1.62 V, 100 C and fast process at 1.98 V, 0 C in the VCO's sign-off, and the passives' crossings in signoff/crossings.toml.
 
 ## Tools
 
 The project needs `signoff`, its sign-off command, besides ngspice, Magic, netgen, KLayout (with its Python module for the layout plots), Icarus Verilog, the sky130A kit under `$PDK_ROOT`, Tcl 8.6, make and patch. The datasheet's plots also need gnuplot (Debian's gnuplot-nox), which CI does not use. The last line of a `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. While rows or parts stand in `signoff/pending`, a run ends SIGNOFF OPEN at best.
 
-`.ci/run` in a clean clone at commit 94dc3ac, with an empty HOME, took 42 minutes of wall time and 199 minutes of CPU on 8 cores (`/usr/bin/time`), and ended with every configuration SIGNOFF PASS. That is over both the 30 minutes of wall time that CI aims at and the project's bound of 150 CPU-minutes. The supply-ramp bench is the largest part, about 78 CPU-minutes of the sign-off's 186 (start and end times of its runs): at typical and slow it simulates some 85 us of oscillation while the loop raises the current, and took 30 minutes at each, 21 of them after every other bench had ended. That stands in signoff/pending, with what was tried.
+`.ci/run` in a clean clone at commit 51d6b06, with an empty HOME, ended with every configuration SIGNOFF PASS. It took 71 minutes of wall time and 267 CPU-minutes on 8 cores (`/usr/bin/time`), while `make loop-runs` and `make crossings` shared the same cores, so both figures are high. The clean run at commit 94dc3ac took 42 minutes and 199 CPU-minutes. Both are over the 30 minutes of wall time that CI aims at and the project's bound of 150 CPU-minutes. The supply-ramp bench is the largest part: at typical and slow it simulates some 90 us of oscillation while the loop raises the current, and each of its three runs took 41 to 44 minutes of wall time in the run at 51d6b06. That stands in signoff/pending, with what was tried.
 
 ## Layout of the repository
 

@@ -6,7 +6,7 @@ kowhai-tank is a 2.5 GHz differential LC VCO, delivered as hard IP on SKY130 (sk
             vdd
              |
   iref --> amp_loop (reference copies, trough detector, error amplifier, 7.2 pF integrator)
-             | im (0.5 to 2.5 iref)                ^ d_p, d_n
+             | im (0.6 to 2.5 iref)                ^ d_p, d_n
   tail (PMOS mirror, 200 kOhm / 29 pF filter, band-selected fingers) --> ibuf
              | s
         +----+----+
@@ -49,17 +49,17 @@ The amplitude loop's setpoint is a copy of iref through a resistor of res_high_p
 
 ## Power-up and band changes
 
-At power-up the loop's integrator starts at 0 V, the least current, and rises at its slew rate until the core oscillates and the amplitude reaches the setpoint. The loop holds the amplitude at 0.45 to 0.50 V a side once it has settled. Power-up from a supply ramp of 1 us, band 3, vtune 1.4 V, closed-loop runs of 120 us at commit 97d57b2 (`make loop-runs`):
+At power-up the loop's integrator starts at 0 V, the least current, and rises at its slew rate until the core oscillates and the amplitude reaches the setpoint. The loop holds the amplitude at 0.45 to 0.50 V a side once it has settled. Power-up from a supply ramp of 1 us, band 3, vtune 1.4 V, closed-loop runs of 120 us at commit 55c30df (`make loop-runs`):
 
 | Corner | Core starts after | Settled within 2% | Peak amplitude a side | Peak varactor oxide |
 |---|---|---|---|---|
-| fast process, 1.98 V, 0 C | about 15 us | 68 us | 0.522 V (11% over) | 1.915 V |
-| typical | about 30 us | not within 120 us (0.451 of 0.470 V) | no overshoot | 1.849 V |
-| slow | about 30 us | not within 120 us (0.447 of 0.473 V) | no overshoot | 1.840 V |
-| fast | about 35 us | not within 120 us (0.383 of 0.457 V) | no overshoot | 1.798 V |
-| slow process, 1.62 V, 100 C, band 0 | about 130 us, estimated | about 400 us, estimated | not run | not run |
+| fast process, 1.98 V, 0 C | about 15 us | 58 us | 0.525 V (12% over) | 1.918 V |
+| typical | about 25 us | 79 us | no overshoot | 1.859 V |
+| slow | about 35 us | 108 us | no overshoot | 1.838 V |
+| fast | about 25 us | 83 us | no overshoot | 1.852 V |
+| slow process, 1.62 V, 100 C, band 0 | about 75 us, estimated | about 200 us, estimated | not run | not run |
 
-A PLL must therefore allow 200 us after power-up before it reads the frequency, and 400 us at slow process, high temperature and low supply. The last row is an estimate from vc's slew of 1.37 mV/us over the first 40 us (`make loop-slow-hot` at commit c7d5d31), and the whole power-up there was not simulated. In band 1 at vtune 0.8 V the core starts some 35 us after the ramp at typical and slow and 65 us at fast, and 120 us after the ramp the amplitude at fast is 0.349 V a side and still rising (the sign-off's supply-ramp row, CI at commit 94dc3ac).
+A PLL must therefore allow 120 us after power-up before it reads the frequency, and 200 us at slow process, high temperature and low supply. The last row is an estimate from vc's slew of 2.6 mV/us over the first 40 us (`make loop-slow-hot` at commit 55c30df), the vc of about 0.21 V at which the core starts there with the integrator held (loop_range) and the 0.50 V at which it regulates (swing), and the whole power-up there was not simulated. In band 1 at vtune 0.8 V, 120 us after the ramp, the amplitude is 0.444 V a side at slow, the least of the three corners (the sign-off's supply-ramp row, CI at commit 51d6b06).
 
 The tail gate filter (200 kOhm and 29 pF) and the loop both act after a band change. The integrator starts from the old band's value, so at fast process and 0 C a change from band 0 to band 3 starts 20% above the setpoint and recovers over 15 to 20 us. A band-select loop must wait for the amplitude to settle before it reads the frequency, and should change bands with vtune near the middle of its range.
 
@@ -92,32 +92,32 @@ Kvco is the slope between neighbouring 0.05 V points. The loop must be stable fo
 | b1, b0 | 0 | vdd | V | inverter inputs |
 | Temperature, operating | 0 | 100 | C | specification |
 
-No gate oxide may see more than 1.98 V. The varactor oxide is vtune plus the tank's swing below ground, so it rises by 1 V for each volt of vtune. With the amplitude held by the loop, at fast process, 1.98 V and 0 C it reaches 1.98 V near vtune 1.513 V in band 3 and 1.517 V in band 0, and 2.44 V at vtune 1.98 V (`make vtune-max` at commit 3ddb34f). At vtune 1.45 V it is 1.916 V, which leaves room for the worst of 100 mismatch samples (27 mV over nominal, below) and the loop's offset there (up to 18 mV). A charge pump can drive vtune to either rail while the loop acquires, so the PLL must clamp vtune at 1.45 V or less. At vtune 0 V the largest oxide is the bank switches' 1.823 V, and the varactors see 0.47 V.
+No gate oxide may see more than 1.98 V. The varactor oxide is vtune plus the tank's swing below ground, so it rises by 1 V for each volt of vtune. With the amplitude held by the loop, at fast process, 1.98 V and 0 C it reaches 1.98 V near vtune 1.513 V in band 3 and 1.517 V in band 0, and 2.44 V at vtune 1.98 V (`make vtune-max` at commit 3ddb34f, with the loop's earlier actuator, which held the amplitude there 7 mV higher than the present one). At vtune 1.45 V it is 1.916 V, which leaves room for the worst of 100 mismatch samples (27 mV over nominal, below) and the loop's offset there (up to 18 mV). A charge pump can drive vtune to either rail while the loop acquires, so the PLL must clamp vtune at 1.45 V or less. At vtune 0 V the largest oxide is the bank switches' 1.823 V, and the varactors see 0.47 V.
 
 ## Results
 
-The figures below are from the sign-off in CI at commit 94dc3ac (`.ci/run` in a clean clone, `signoff run signoff/kowhai_tank.toml`, which ended SIGNOFF PASS) at the three corners of the locked limits: typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 100 C, low R and C). Pair, tail, tank, buffer and amp_loop are simulated from their extracted netlists and gate_bias from its schematic, so signoff marks the rows 'met on the schematic'. The worst value over each row's grid is given.
+The figures below are from the sign-off in CI at commit 51d6b06 (`.ci/run` in a clean clone, `signoff run signoff/kowhai_tank.toml`, which ended SIGNOFF PASS) at the three corners of the locked limits: typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 100 C, low R and C). Pair, tail, tank, buffer and amp_loop are simulated from their extracted netlists and gate_bias from its schematic, so signoff marks the rows 'met on the schematic'. The worst value over each row's grid is given.
 
 | Parameter | Worst | Limit | Bench | Corner and point |
 |---|---|---|---|---|
 | Frequency at vtune 0.8 V, band nearest 2.5 GHz | 2.486 GHz (2.486 to 2.505) | 2.35 to 2.65 GHz | vco | slow |
 | Lowest frequency of all bands | 2.262 GHz | at most 2.35 GHz | tune | fast, band 3, vtune 1.4 V |
-| Highest frequency of all bands | 2.685 GHz | at least 2.65 GHz | tune | slow, band 0, vtune 0.2 V |
-| Least overlap of adjacent bands | 104.7 MHz | at least 0 | tune | slow |
+| Highest frequency of all bands | 2.684 GHz | at least 2.65 GHz | tune | slow, band 0, vtune 0.2 V |
+| Least overlap of adjacent bands | 104.6 MHz | at least 0 | tune | slow |
 | Highest frequency at vtune 0.5 V | 2.665 GHz | at least 2.65 GHz | model | fast, band 0 |
-| Least overlap over vtune 0.5 to 1.4 V | 98.4 MHz | at least 0 | model | fast |
-| Greatest Kvco at vtune 0.5 V | -74.7 MHz/V | at most 0 | model | slow |
-| Start-up to 90% after a 10 mV kick | 8.71 ns | at most 150 ns | startup | slow, band 3, vtune 1.4 V |
-| Buffer output | 1248 mVpp | at least 600 mVpp | swing | fast, band 0, vtune 0.2 V |
-| Gate oxide, pair and varactors | 1.862 V | at most 1.98 V | swing | slow, band 2, vtune 1.4 V |
-| Gate oxide, 10 mismatch samples | 1.872 V | at most 1.98 V | swing | fast, band 0, vtune 1.4 V |
-| Pushing over 1.62 to 1.98 V | 12.2 MHz/V | at most 40 MHz/V | vco | slow |
-| Core, buffer and loop power | 4.63 mW | at most 14 mW | vco | typical, band 3 |
-| Phase noise at 1 MHz, estimate | -114.26 dBc/Hz | at most -108 dBc/Hz | pnoise | fast, band 0, vtune 0.2 V |
-| Phase noise at 1 MHz, typical, estimate (stretch) | -114.57 dBc/Hz | at most -114 dBc/Hz | pnoise | typical, band 0, vtune 0.2 V |
-| Model against transistors | 0.554% | at most 1% | model | slow |
+| Least overlap over vtune 0.5 to 1.4 V | 98.3 MHz | at least 0 | model | fast |
+| Greatest Kvco at vtune 0.5 V | -75.2 MHz/V | at most 0 | model | slow |
+| Start-up to 90% after a 10 mV kick | 8.68 ns | at most 150 ns | startup | slow, band 3, vtune 1.4 V |
+| Buffer output | 1253 mVpp | at least 600 mVpp | swing | fast, band 0, vtune 0.2 V |
+| Gate oxide, pair and varactors | 1.861 V | at most 1.98 V | swing | slow, band 0, vtune 1.4 V |
+| Gate oxide, 10 mismatch samples | 1.871 V | at most 1.98 V | swing | fast, band 0, vtune 1.4 V |
+| Pushing over 1.62 to 1.98 V | 12.7 MHz/V | at most 40 MHz/V | vco | slow |
+| Core, buffer and loop power | 4.65 mW | at most 14 mW | vco | typical, band 3 |
+| Phase noise at 1 MHz, estimate | -114.29 dBc/Hz | at most -108 dBc/Hz | pnoise | fast, band 0, vtune 0.2 V |
+| Phase noise at 1 MHz, typical, estimate (stretch) | -114.59 dBc/Hz | at most -114 dBc/Hz | pnoise | typical, band 0, vtune 0.2 V |
+| Model against transistors | 0.544% | at most 1% | model | slow |
 
-The amplitude held by the loop lies between 0.451 and 0.501 V a side over the swing grid of the three corners, 0.457 to 0.464 V at slow process, 1.62 V, 100 C and 0.449 to 0.472 V at fast process, 1.98 V, 0 C, and 0.438 to 0.491 V under ten mismatch samples at those two points. The varactor oxide at fast process, 1.98 V and 0 C is 1.864 V, and 1.882 V under mismatch. A supply step from 1.62 to 1.98 V in 1 ns there puts at most 1.873 V on any gate oxide over the following microsecond. The project's other rows are in the README with the same run.
+The amplitude held by the loop lies between 0.453 and 0.499 V a side over the swing grid of the three corners, 0.453 to 0.461 V at slow process, 1.62 V, 100 C and 0.449 to 0.465 V at fast process, 1.98 V, 0 C, and 0.427 to 0.482 V under ten mismatch samples at those two points. With the passives low at slow and sf process, 1.62 V, 0 C it is 0.442 to 0.469 V, and with fast transistors at 1.98 V, 100 C and the passives high 0.427 to 0.445 V (signoff/crossings.toml in the same CI run). The varactor oxide at fast process, 1.98 V and 0 C is 1.859 V, and 1.874 V under mismatch. A supply step from 1.62 to 1.98 V in 1 ns there puts at most 1.863 V on any gate oxide over the following microsecond. The project's other rows are in the README with the same run.
 
 Pushing was also measured at the tuning ends (`make pushing-ends` at commit 3ddb34f). It is largest in band 0 and at vtune 0.2 V:
 
@@ -135,10 +135,10 @@ At the typical corner, from the same sign-off run (vco at vtune 0.8 V, tune at 0
 
 | Band | b1 b0 | f at 0.8 V (GHz) | Range over vtune 0.2 to 1.4 V (GHz) | Amplitude a side (V) | Power (mW) | R_diff (Ohm) | Q_L |
 |---|---|---|---|---|---|---|---|
-| 0 | 00 | 2.604 | 2.456 to 2.719 | 0.492 | 4.58 | 1002 / 1041 | 6.7 / 7.7 |
-| 1 | 01 | 2.505 | 2.370 to 2.607 | 0.493 | 4.55 | 987 / 998 | 6.9 / 7.7 |
-| 2 | 10 | 2.413 | 2.290 to 2.505 | 0.494 | 4.62 | 962 / 953 | 6.9 / 7.5 |
-| 3 | 11 | 2.335 | 2.221 to 2.418 | 0.495 | 4.63 | 936 / 914 | 7.0 / 7.5 |
+| 0 | 00 | 2.604 | 2.457 to 2.719 | 0.493 | 4.60 | 1002 / 1041 | 6.7 / 7.7 |
+| 1 | 01 | 2.505 | 2.370 to 2.607 | 0.494 | 4.57 | 987 / 998 | 6.9 / 7.7 |
+| 2 | 10 | 2.414 | 2.290 to 2.505 | 0.495 | 4.64 | 962 / 953 | 6.9 / 7.5 |
+| 3 | 11 | 2.335 | 2.221 to 2.418 | 0.497 | 4.65 | 936 / 914 | 7.0 / 7.5 |
 
 ### Buffer output
 
@@ -155,7 +155,7 @@ The sign-off runs ten fixed-seed mismatch samples where matching matters. A long
 | 100 C | 1.878 V | 1.851 V | 12.0 mV | 0 of 100 |
 | 0 C | 1.891 V | 1.864 V | 11.4 mV | 0 of 100 |
 
-The kick runs preset the loop where the detector's error is zero, so these samples leave out the error amplifier's offsets. At fast process and 0 C the loop holds the amplitude 11 to 18 mV higher than the preset reads, which adds about as much to the oxide (design review, review of the loop change).
+These samples were run with the loop's actuator of that commit, a follower into a resistor, which held the amplitude there 7 mV higher than the present one (0.472 against 0.465 V in band 3, swing row). The kick runs preset the loop where the detector's error is zero, so these samples leave out the error amplifier's offsets. At fast process, 1.98 V and 0 C the closed loop settles at 0.467 V a side against the preset's 0.465 V (`make loop-runs` at commit 55c30df).
 
 ## Model
 
@@ -189,15 +189,15 @@ The parameters of each corner are fitted by the model bench to transistor runs a
 
 F0 is referred to 1.8 V through KP, so at the slow corner's 1.62 V the frequency at vtune 0.8 V is F0 less 3.3 MHz.
 
-The bench checks the model in Icarus against transistor runs at vtune 0.5 and 1.1 V in every band and at one supply point. The worst error is 0.230% at typical, 0.554% at slow and 0.512% at fast, each at vtune 1.1 V (sign-off in CI at commit 94dc3ac). Over the 0.05 V sweep of `make tune-sweep` it stays within 0.47% everywhere. Its slope between 1.35 and 1.40 V is wrong at the fast corner, +52 to +77 MHz/V against the transistors' -49 to -61 MHz/V, so a loop simulated with it at the fast corner sees the wrong sign of gain at the top of the range. That stands open in signoff/pending.
+The bench checks the model in Icarus against transistor runs at vtune 0.5 and 1.1 V in every band and at one supply point. The worst error is 0.228% at typical, 0.544% at slow and 0.508% at fast, each at vtune 1.1 V (sign-off in CI at commit 51d6b06). Over the 0.05 V sweep of `make tune-sweep` it stays within 0.47% everywhere. Its slope between 1.35 and 1.40 V is wrong at the fast corner, +52 to +77 MHz/V against the transistors' -49 to -61 MHz/V, so a loop simulated with it at the fast corner sees the wrong sign of gain at the top of the range. That stands open in signoff/pending.
 
 ## Phase noise and jitter
 
-ngspice has no periodic noise analysis, so the phase noise is an estimate. It is the power sum of Leeson's relation (loaded Q from open-loop AC, the drain noise from .noise and the amplitude from a transient) and the terms of the bias nodes (tail gate, reference input, centre tap, buffer gates), the amplitude loop's devices and the tail's drain noise, each a node's noise density from .noise times the frequency's sensitivity to that node. Over the three corners, four bands and vtune 0.2, 0.8 and 1.4 V it lies between -117.6 and -114.26 dBc/Hz at 1 MHz, worst at fast, band 0, vtune 0.2 V, and -114.57 dBc/Hz at worst at typical (sign-off in CI at commit 94dc3ac, and the same in `make jitter-runs` at commit 3ddb34f). The estimate omits flicker upconversion, which the jitter budget sizes separately.
+ngspice has no periodic noise analysis, so the phase noise is an estimate. It is the power sum of Leeson's relation (loaded Q from open-loop AC, the drain noise from .noise and the amplitude from a transient) and the terms of the bias nodes (tail gate, reference input, centre tap, buffer gates), the amplitude loop's devices and the tail's drain noise, each a node's noise density from .noise times the frequency's sensitivity to that node. Over the three corners, four bands and vtune 0.2, 0.8 and 1.4 V it lies between -117.6 and -114.29 dBc/Hz at 1 MHz, worst at fast, band 0, vtune 0.2 V, and -114.59 dBc/Hz at worst at typical (sign-off in CI at commit 51d6b06). The estimate omits flicker upconversion, which the jitter budget sizes separately.
 
 ![Phase noise against offset](plot_phase_noise.png)
 
-Outside the PLL's bandwidth the VCO's phase noise sets the jitter. The budget in doc/jitter.md integrates each term from the bandwidth to 2.5 GHz, the Nyquist frequency of 5 Gb/s, with the supply's noise through the pushing of each point for a supply of 30 nV/rtHz. At the worst of the 36 points (fast, band 1, vtune 0.8 V, 2.488 GHz) it comes to the figures below, written by `make jitter` from the runs of `make jitter-runs` at commit 3ddb34f on the extracted blocks.
+Outside the PLL's bandwidth the VCO's phase noise sets the jitter. The budget in doc/jitter.md integrates each term from the bandwidth to 2.5 GHz, the Nyquist frequency of 5 Gb/s, with the supply's noise through the pushing of each point for a supply of 30 nV/rtHz. At the worst of the 36 points (fast, band 1, vtune 0.8 V, 2.488 GHz) it comes to the figures below, written by `make jitter` from the runs of `make jitter-runs` at commit 3ddb34f on the extracted blocks. Those runs had the loop's earlier actuator, whose own term was some 4 dB under the present one's (-140.0 against -136.3 dBc/Hz at typical, band 0, vtune 1.4 V), which moves the total by under 1 fs; they were not run again.
 
 | Term | L at 1 MHz (dBc/Hz) | Jitter from 1 MHz (fs rms) |
 |---|---|---|
@@ -218,7 +218,7 @@ The budget assumes a PLL bandwidth of 1 MHz, and gives 124 fs from 2 MHz and 83 
 
 ## Layout
 
-Pair, tail, tank, buffer and amp_loop are drawn in Magic from the kit's device generators (layout/*.tcl), with zero DRC errors and an LVS match in each block's own sign-off (each of them SIGNOFF PASS in the CI run at commit 94dc3ac). The blocks are not yet assembled into one cell, and the transformer is not drawn.
+Pair, tail, tank, buffer and amp_loop are drawn in Magic from the kit's device generators (layout/*.tcl), with zero DRC errors and an LVS match in each block's own sign-off (each of them SIGNOFF PASS in the CI run at commit 51d6b06). The blocks are not yet assembled into one cell, and the transformer is not drawn.
 
 | Block | Area (um2) | Row of the block's own sign-off | Worst |
 |---|---|---|---|
@@ -226,7 +226,7 @@ Pair, tail, tank, buffer and amp_loop are drawn in Magic from the kit's device g
 | tail | 25516 | tail current per finger, 90 to 110% | 98.97 to 101.53% (slow) |
 | tank | 3821 | capacitance ratio over vtune, at least 1.22 | 1.327 (slow, band 3) |
 | buffer | 1361 | output into 50 fF a side, at least 900 mVpp | 992 mVpp (fast) |
-| amp_loop | 22449 | sink current into im with vc at the supply, 2.375 to 2.625 iref | 2.508 to 2.554 iref (fast) |
+| amp_loop | 22449 | sink current into im with vc at the supply, 2.375 to 2.625 iref | 2.538 to 2.580 iref (fast) |
 
 Most of the tail's area is its sixteen 30 um filter capacitors, and most of the loop's its 7.2 pF integrator and the reference copies. The drawn pair and tank, side by side:
 

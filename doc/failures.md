@@ -182,3 +182,15 @@ Fix: the error amplifier's tail at L = 12 um instead of 4 um, a third of the cur
 The ramp bench read its amplitude at 48 us, which was long enough while the error amplifier slewed vc at 6 to 9 mV/us. With the slower amplifier of commit 97d57b2 the core at fast process (1.98 V, 100 C, band 1, vtune 0.8 V) starts only some 65 us after the ramp, and CI at commit 0604623 failed on ramp_start and rf_losses_ramp: no settled oscillation at fast. A run to 80 us gave 0.22 V a side there, under the row's 0.3 V (`signoff sim ... ramp` at fast, typical and slow, with the deck at 80 us).
 
 Fix: the bench reads the amplitude at 120 us. A copy of the deck run to 150 us at commit 0604623, with the swing measured every 10 us, gave 0.30 V a side at 100 us and 0.36 V at 120 us at fast, still rising with vc. The bench then took 30 minutes at typical and slow in CI at commit 94dc3ac, the longest of CI, and its time-out is 60 minutes.
+
+## The loop's least current held the oxide over its limit with the passives low
+
+With slow transistors at 1.62 V and 0 C and the passives at their low corner, the loop settled at its least current in every band and still held more swing than its setpoint: 0.662 V a side with 2.031 V on the varactor oxide in band 3 at vtune 1.4 V, and 1.988 V in band 2 (`signoff run signoff/crossings.toml` at commit 3acaead). The crossings had last been run before the losses and the loop, and the sign-off's crossing rows sat at slow, 100 C and fast, 0 C, where the least current was lower.
+
+The actuator was a follower, XA, from vc to steer, and 1.5 kOhm from steer into the output mirror's diode. With vc at 0 V the steered current was an lvt PMOS's |Vgs| at 2 iref less an NMOS diode's Vgs, over 1.5 kOhm, so the least current into im ran from 15 to 141 uA over the corners and crossings (the block alone with vc held at 0 V, im at 0.55 V and the bench's reference), against some 0.65 iref that the core needs for the setpoint where the tank's loss is least. The lower resistors at the low passives raised iref and the current through XRB together.
+
+Fix: XPT's 2 iref is split by a PMOS pair, XSA on vc and XSB on vr, both lvt at one size with their wells on their own sources and 0.6 kOhm of degeneration each. vr is a copy of iref through three setpoint units (0.3 V), so the split follows vc less vr and not the transistors' thresholds. The steered part reaches im through its own lvt mirror, which cannot carry current backwards. The least current is 0.60 to 0.63 iref at the three corners (amp_loop_dc on the extraction).
+
+The first cut kept the error amplifier's slew, and the supply-ramp bench at slow process then failed: the core had only begun to oscillate at 120 us (largest cycle 0.593 V peak to peak). At slow process the least current is now some 30 uA lower than it was, so vc must climb about 0.17 V before the core starts, which at 1.5 mV/us took until about 115 us. The error amplifier's tail went from L = 12 um to L = 6 um, twice the slew.
+
+With it, in CI at commit 51d6b06, the ramp bench reads 0.444 V a side at slow and every row holds. The closed-loop power-ups settle within 2% in 79 to 108 us at the three corners, and at fast process, 0 C the amplitude overshoots by 12% with 1.918 V on the varactor oxide (`make loop-runs` at commit 55c30df). With the passives low at slow and sf process the loop regulates with vc at 0.05 to 0.14 V and the varactor oxide is 1.856 V at most (signoff/crossings.toml in the same CI run).
