@@ -227,7 +227,7 @@ doc/crossings.md holds one `make crossings` at commit 55c30df. The crossings tha
 
 The project needs `signoff`, its sign-off command, besides ngspice, Magic, netgen, KLayout (with its Python module for the layout plots), Icarus Verilog, the sky130A kit under `$PDK_ROOT`, Tcl 8.6, make and patch. The datasheet's plots also need gnuplot (Debian's gnuplot-nox), which CI does not use. The last line of a `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. While rows or parts stand in `signoff/pending`, a run ends SIGNOFF OPEN at best.
 
-`.ci/run` in a clean clone at commit 51d6b06, with an empty HOME, ended with every configuration SIGNOFF PASS. It took 71 minutes of wall time and 267 CPU-minutes on 8 cores (`/usr/bin/time`), while `make loop-runs` and `make crossings` shared the same cores, so both figures are high. The clean run at commit 94dc3ac took 42 minutes and 199 CPU-minutes. Both are over the 30 minutes of wall time that CI aims at and the project's bound of 150 CPU-minutes. The supply-ramp bench is the largest part: at typical and slow it simulates some 90 us of oscillation while the loop raises the current, and each of its three runs took 41 to 44 minutes of wall time in the run at 51d6b06. That stands in signoff/pending, with what was tried.
+`.ci/run` in a clean clone at commit 7d1288a, with an empty HOME, took 47 minutes of wall time and 237 CPU-minutes on 8 cores (`/usr/bin/time`), and ended with every configuration SIGNOFF PASS and the same figures as at commit 51d6b06. That is over both the 30 minutes of wall time that CI aims at and the project's bound of 150 CPU-minutes. The supply-ramp bench is the largest part: at typical and slow it simulates some 90 us of oscillation while the loop raises the current, since the core now starts 25 to 35 us after the ramp, and its three runs took 28 to 31 minutes each, the last 10 minutes of the sign-off after every other bench had ended. That stands in signoff/pending, with what was tried.
 
 ## Layout of the repository
 
