@@ -401,6 +401,27 @@ rect m1 {*}$sa_link
 # columns nbias except the two vcb ones, placed symmetrically. The lvt pair
 # XNL and XNM repeats the output mirror's row under the OTA loads, with nl in
 # place of nd.
+# Mirror row of 12 fingers: drain columns diode, out, out, diode, diode, out
+# on their tracks, the rest and the end dummies on the ring, and the gates
+# strapped to a run over the pads, whose y it returns.
+proc mirror_row {name diode out} {
+    foreach c {2 4 6 8 10 12} y [list $diode $out $out $diode $diode $out] {
+        tap $name $c $y
+    }
+    foreach c {0 1 3 5 7 9 11 13 14} {
+        to_ring $name $c
+    }
+    dummy_gate $name left
+    dummy_gate $name right
+    strap $name 1 12
+    set run [row_get $name pad]
+    track $run [expr {[column $name 1] - 0.2}] [expr {[column $name 13] + 0.2}]
+    foreach f {1 4 8 12} {
+        strap_via $name $f
+    }
+    return $run
+}
+
 set nmos_ring -32.1
 row output_mirror nfet_01v8 52.79 [expr {$nmos_ring - 8.13}] 15 6 14
 row bias_mirror nfet_01v8 167.4 [expr {$nmos_ring - 1.13}] 1 4 26
@@ -411,20 +432,7 @@ set nd_track [expr {$y + 4.0}]
 set im_track [expr {$y - 4.0}]
 track $nd_track [expr {[column output_mirror 1] - 0.2}] [expr {[column output_mirror 13] + 0.2}]
 track $im_track 0.5 [expr {[column output_mirror 13] + 0.2}]
-foreach c {2 4 6 8 10 12} net {nd im im nd nd im} {
-    tap output_mirror $c [set ${net}_track]
-}
-foreach c {0 1 3 5 7 9 11 13 14} {
-    to_ring output_mirror $c
-}
-dummy_gate output_mirror left
-dummy_gate output_mirror right
-strap output_mirror 1 12
-set nd_run [row_get output_mirror pad]
-track $nd_run [expr {[column output_mirror 1] - 0.2}] [expr {[column output_mirror 13] + 0.2}]
-foreach f {1 4 8 12} {
-    strap_via output_mirror $f
-}
+set nd_run [mirror_row output_mirror $nd_track $im_track]
 
 set y [row_get bias_mirror y]
 set nbias_track [expr {$y - 0.4}]
@@ -455,20 +463,7 @@ set im_actuator [expr {$y - 4.0}]
 set im_x 101.5
 track $nl_track [expr {[column actuator_mirror 1] - 0.2}] [expr {[column actuator_mirror 13] + 0.2}]
 track $im_actuator [expr {$im_x - 0.16}] [expr {[column actuator_mirror 13] + 0.2}]
-foreach c {2 4 6 8 10 12} track_y [list $nl_track $im_actuator $im_actuator $nl_track $nl_track $im_actuator] {
-    tap actuator_mirror $c $track_y
-}
-foreach c {0 1 3 5 7 9 11 13 14} {
-    to_ring actuator_mirror $c
-}
-dummy_gate actuator_mirror left
-dummy_gate actuator_mirror right
-strap actuator_mirror 1 12
-set nl_run [row_get actuator_mirror pad]
-track $nl_run [expr {[column actuator_mirror 1] - 0.2}] [expr {[column actuator_mirror 13] + 0.2}]
-foreach f {1 4 8 12} {
-    strap_via actuator_mirror $f
-}
+set nl_run [mirror_row actuator_mirror $nl_track $im_actuator]
 
 # im west to the output mirror's track
 track $im_track [expr {[column output_mirror 13] + 0.2}] [expr {$im_x + 0.16}]
@@ -609,13 +604,26 @@ spine $vss_west -53.3 -66.8
 set setpoint_x 57.0
 set setpoint_y -56.0
 place setpoint res_high_po_0p35 $setpoint_x $setpoint_y 1 l 49.2 nx 13 guard 0
+
+# centre line of unit j of an array of nx units turned to run east, centred
+# on y, unit 0 on top
+proc array_unit {y nx j} {
+    return [expr {$y + (($nx - 1) / 2.0 - $j) * 0.83}]
+}
+
+# metal1 bar at x joining the ends of units j1 (top) to j2
+proc join_units {x y nx j1 j2} {
+    rect m1 [expr {$x - 0.8}] [expr {[array_unit $y $nx $j2] - 0.125}] \
+        [expr {$x + 0.8}] [expr {[array_unit $y $nx $j1] + 0.125}]
+}
+
 proc unit_y {j} {
-    return [expr {$::setpoint_y + (6 - $j) * 0.83}]
+    return [array_unit $::setpoint_y 13 $j]
 }
 set west_end [expr {$setpoint_x - 25.6}]
 set east_end [expr {$setpoint_x + 25.6}]
-rect m1 [expr {$west_end - 0.8}] [expr {[unit_y 12] - 0.125}] [expr {$west_end + 0.8}] [expr {[unit_y 0] + 0.125}]
-rect m1 [expr {$east_end - 0.8}] [expr {[unit_y 12] - 0.125}] [expr {$east_end + 0.8}] [expr {[unit_y 1] + 0.125}]
+join_units $west_end $setpoint_y 13 0 12
+join_units $east_end $setpoint_y 13 1 12
 
 # sense from its spine on to XRS1
 stack [expr {$east_end + 0.55}] $sense_x [unit_y 0]
@@ -650,12 +658,12 @@ set divider_x 145.9
 set divider_y -64.0
 place divider res_high_po_0p35 $divider_x $divider_y 1 l 49.2 nx 3 guard 0
 proc divider_unit {j} {
-    return [expr {$::divider_y + (1 - $j) * 0.83}]
+    return [array_unit $::divider_y 3 $j]
 }
 set divider_west [expr {$divider_x - 25.6}]
 set divider_east [expr {$divider_x + 25.6}]
-rect m1 [expr {$divider_west - 0.8}] [expr {[divider_unit 1] - 0.125}] [expr {$divider_west + 0.8}] [expr {[divider_unit 0] + 0.125}]
-rect m1 [expr {$divider_east - 0.8}] [expr {[divider_unit 2] - 0.125}] [expr {$divider_east + 0.8}] [expr {[divider_unit 1] + 0.125}]
+join_units $divider_west $divider_y 3 0 1
+join_units $divider_east $divider_y 3 1 2
 rect m1 [expr {$divider_east - 0.3}] [expr {[divider_unit 0] - 0.125}] [expr {$divider_east + 0.3}] \
     [expr {[row_get actuator_mirror y] - [row_get actuator_mirror h] + 0.1}]
 
