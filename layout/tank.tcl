@@ -151,8 +151,10 @@ rect m4 4.2 -49.0 11.665 -14.8
 rect m4 5.05 -14.8 9.05 $plate_high
 
 # FIXED CAPACITORS
-place XCFP cap_mim_m3_1 -6.93 -19.8 0 centre w 5.6 l 5.6
-place XCFN cap_mim_m3_1 6.93 -19.8 1 centre w 5.6 l 5.6
+# centred 6.73 um off the axis, so that the inner edge of each bottom plate
+# stays on the vss strip below
+place XCFP cap_mim_m3_1 -6.73 -19.8 0 centre w 5.2 l 5.2
+place XCFN cap_mim_m3_1 6.73 -19.8 1 centre w 5.2 l 5.2
 
 # bottom plates to the vss spine
 rect m3 -3.2 -22.2 3.2 -17.4
