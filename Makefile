@@ -59,6 +59,8 @@ signoff: extract
 # The crossings of the specification's ranges off the three corners, run once
 # and recorded, not judged in CI
 CROSSINGS := slow_cold_high fast_hot_low slow_passives_low fast_passives_high skewed_passives_low
+# and the tune bench alone at the crossings where the bands' ends sit
+CROSSINGS_COVER := top_ss_1v62,top_ss_1v98,top_ss_1v62_res_low,top_tt_1v62,top_ff_1v62,top_fs_1v62,top_fs_1v98,bottom_ff_1v62,bottom_ff_1v98,bottom_ff_1v98_res_high,bottom_sf_1v98,bottom_fs_1v98
 crossings: extract
 	for corner in $(CROSSINGS); do \
 		$(SIGNOFF) sim sweeps/crossings.toml swing --corner $$corner --at band=0,3 --at vtune=0.2,1.4 \
@@ -68,6 +70,7 @@ crossings: extract
 		$(SIGNOFF) sim sweeps/crossings.toml startup cmkick --corner $$corner --at band=3 --at vtune=1.4 \
 			--samples 0 --out build/crossings/$$corner/kick || exit 1; \
 	done
+	$(SIGNOFF) sim sweeps/crossings.toml tune --corner $(CROSSINGS_COVER) --samples 0 --out build/crossings/cover
 
 # The model's fitted parameters of each corner, from the
 # model bench's own runs. A missed model row still leaves its fit, so the
