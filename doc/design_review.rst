@@ -400,3 +400,7 @@ Later findings
      - high
      - Matched PMOS steering pair against vr, least current 0.60 to 0.63 iref.
      - signoff/crossings.toml rows, 1.856 V at worst.
+   * - Slow process, 1.62 V, 100 C, passives high: bands' top 2.6463 GHz, under 2.65 GHz.
+     - low
+     - Fixed capacitors 5.2 um square, bands 0.6% higher.
+     - signoff/crossings.toml cover_high_slow_hot, 2.6625 GHz.

@@ -194,3 +194,9 @@ Fix: XPT's 2 iref is split by a PMOS pair, XSA on vc and XSB on vr, both lvt at 
 The first cut kept the error amplifier's slew, and the supply-ramp bench at slow process then failed: the core had only begun to oscillate at 120 us (largest cycle 0.593 V peak to peak). At slow process the least current is now some 30 uA lower than it was, so vc must climb about 0.17 V before the core starts, which at 1.5 mV/us took until about 115 us. The error amplifier's tail went from L = 12 um to L = 6 um, twice the slew.
 
 With it, in CI at commit 51d6b06, the ramp bench reads 0.444 V a side at slow and every row holds. The closed-loop power-ups settle within 2% in 79 to 108 us at the three corners, and at fast process, 0 C the amplitude overshoots by 12% with 1.918 V on the varactor oxide (`make loop-runs` at commit 55c30df). With the passives low at slow and sf process the loop regulates with vc at 0.05 to 0.14 V and the varactor oxide is 1.856 V at most (signoff/crossings.toml in the same CI run).
+
+## The bands' top fell under 2.65 GHz when hot with the capacitance high
+
+With slow transistors at 1.62 V and 100 C and the passives high, band 0 peaked at 2.6463 GHz at vtune 0.2 V, under the range's 2.65 GHz (row cover_high_slow_hot of signoff/crossings.toml at commit 695d120). Each process sits some 40 MHz lower at 100 C than at 0 C (2.646 against 2.684 GHz at the slow process), and the bands had been placed on the sign-off's three corners, where the tune bench alone ran. At that commit the tune bench at the coverage crossings of `make crossings` and at sf process, 1.62 V, 0 C with the passives low (thirteen corners of a scratch configuration with the same settings as sweeps/crossings.toml) put the top at 2.6426 to 2.6526 GHz at 100 C with the passives high for every process (fs at 1.62 V the lowest), and the bottom at 2.2887 GHz at most (sf, 1.98 V, 0 C, passives low).
+
+Fix: the fixed capacitors are 5.2 um square in place of 5.6 um, 10 fF less a side, which lifts every band by about 0.6%. Over the same crossings at commit ead37e7 (the same scratch configuration) the top is 2.6587 GHz at worst, 2.6625 GHz at slow process run hot, and the bottom 2.2972 GHz at most.
