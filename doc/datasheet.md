@@ -75,11 +75,11 @@ Over 0.5 to 1.4 V the bands cover 2.35 to 2.65 GHz at every corner with overlap 
 
 | Corner | Range over 0.5 to 1.4 V (GHz) | Least overlap (MHz) | Flattest Kvco (MHz/V) | Steepest Kvco (MHz/V) |
 |---|---|---|---|---|
-| typical | 2.217 to 2.694 | 115.5 | -81 (band 3, 1.35 to 1.40 V) | -357 (band 0, 0.85 to 0.90 V) |
-| slow | 2.168 to 2.679 | 103.8 | -108 (band 3, 0.50 to 0.55 V) | -361 (band 0, 0.90 to 0.95 V) |
-| fast | 2.259 to 2.666 | 99.7 | -49 (band 3, 1.35 to 1.40 V) | -329 (band 0, 0.65 to 0.70 V) |
+| typical | 2.226 to 2.709 | 116.8 | -83 (band 3, 1.35 to 1.40 V) | -361 (band 0, 0.85 to 0.90 V) |
+| slow | 2.177 to 2.695 | 105.7 | -109 (band 3, 1.35 to 1.40 V) | -367 (band 0, 0.90 to 0.95 V) |
+| fast | 2.267 to 2.679 | 100.7 | -50 (band 3, 1.35 to 1.40 V) | -332 (band 0, 0.65 to 0.70 V) |
 
-Kvco is the slope between neighbouring 0.05 V points. The loop must be stable for Kvco from -49 to -361 MHz/V. These figures come from `make tune-sweep` on the extracted blocks at commit 5d1afb9 (doc/sweeps.md). The sign-off holds the lock range's top, the bands' overlap over it and the sign of Kvco at its floor (rows lock_high, lock_overlap and lock_kvco).
+Kvco is the slope between neighbouring 0.05 V points. The loop must be stable for Kvco from -50 to -367 MHz/V. These figures come from `make tune-sweep` on the extracted blocks at commit f23738e (doc/sweeps.md). The sign-off holds the lock range's top, the bands' overlap over it and the sign of Kvco at its floor (rows lock_high, lock_overlap and lock_kvco).
 
 ![Frequency against vtune](plot_tuning.png)
 
@@ -142,7 +142,7 @@ At the typical corner, from the same sign-off run (vco at vtune 0.8 V, tune at 0
 
 ### Buffer output
 
-At typical, band 1 and vtune 0.8 V (buffer_wave bench of the datasheet's sweeps, not a sign-off row), the VCO runs at 2.505 GHz with 0.492 V a side on the tank, and each output gives about 0.94 Vpp into its 50 fF load about a 1.1 V common mode, and 1.67 Vpp differential (`make plots` at commit 2348126).
+At typical, band 1 and vtune 0.8 V (buffer_wave bench of the datasheet's sweeps, not a sign-off row), the VCO runs at 2.517 GHz with 0.494 V a side on the tank, and each output gives about 0.94 Vpp into its 50 fF load about a 1.1 V common mode, and 1.67 Vpp differential (`make plots` at commit f23738e).
 
 ![Buffer output](plot_buffer.png)
 
@@ -165,31 +165,31 @@ model/kowhai_vco.sv is a real-number SystemVerilog model for the PLL's simulatio
 
 Its ports are enable, b1 and b0, vtune and vdd as reals, out_p and out_n as edges at f, and freq as a real in Hz. Outside vtune 0.2 to 1.4 V or vdd 1.62 to 1.98 V, or with an X or Z on enable, b1 or b0, it prints a message and drives X on the edges and NaN on freq. Below vtune 0.5 V it prints one warning for each excursion and runs on. Start-up and bias settling are not modelled.
 
-The parameters of each corner are fitted by the model bench to transistor runs at vtune 0.2, 0.35, 0.8 and 1.4 V in every band, and at 1.62 and 1.98 V in the band nearest 2.5 GHz at vtune 0.8 V. `make model-params` writes them to model/params/CORNER.svh, which the model includes through the KOWHAI_VCO_PARAMS define. From `make model-params` at commit e0f7678:
+The parameters of each corner are fitted by the model bench to transistor runs at vtune 0.2, 0.35, 0.8 and 1.4 V in every band, and at 1.62 and 1.98 V in the band nearest 2.5 GHz at vtune 0.8 V. `make model-params` writes them to model/params/CORNER.svh, which the model includes through the KOWHAI_VCO_PARAMS define. From `make model-params` at commit ead37e7:
 
 | Parameter | Band | Typical | Slow | Fast |
 |---|---|---|---|---|
-| F0 (GHz) | 0 | 2.5997 | 2.6020 | 2.5666 |
-|  | 1 | 2.5009 | 2.4873 | 2.4846 |
-|  | 2 | 2.4099 | 2.3836 | 2.4079 |
-|  | 3 | 2.3320 | 2.2958 | 2.3416 |
-| K1 (MHz/V) | 0 | -344.9 | -312.7 | -333.5 |
-|  | 1 | -308.9 | -274.1 | -306.3 |
-|  | 2 | -277.1 | -241.3 | -281.1 |
-|  | 3 | -251.3 | -215.3 | -259.9 |
-| K2 (MHz/V^2) | 0 | -46.7 | -126.0 | 78.4 |
-|  | 1 | -46.5 | -116.5 | 69.6 |
-|  | 2 | -45.8 | -107.2 | 61.6 |
-|  | 3 | -44.6 | -99.1 | 55.1 |
-| K3 (MHz/V^3) | 0 | 340.8 | 279.0 | 322.7 |
-|  | 1 | 299.1 | 235.5 | 296.1 |
-|  | 2 | 262.9 | 200.2 | 271.1 |
-|  | 3 | 234.3 | 173.6 | 250.0 |
-| KP (MHz/V) | all | 11.49 | 18.26 | 1.24 |
+| F0 (GHz) | 0 | 2.6136 | 2.6177 | 2.5784 |
+|  | 1 | 2.5133 | 2.5012 | 2.4954 |
+|  | 2 | 2.4210 | 2.3958 | 2.4177 |
+|  | 3 | 2.3421 | 2.3069 | 2.3506 |
+| K1 (MHz/V) | 0 | -349.1 | -317.3 | -336.8 |
+|  | 1 | -312.6 | -277.9 | -309.2 |
+|  | 2 | -280.2 | -244.3 | -283.6 |
+|  | 3 | -254.0 | -217.8 | -262.2 |
+| K2 (MHz/V^2) | 0 | -46.9 | -127.2 | 79.1 |
+|  | 1 | -46.9 | -117.6 | 70.2 |
+|  | 2 | -46.2 | -108.2 | 62.0 |
+|  | 3 | -45.0 | -100.0 | 55.5 |
+| K3 (MHz/V^3) | 0 | 344.9 | 283.7 | 325.3 |
+|  | 1 | 302.5 | 239.1 | 298.3 |
+|  | 2 | 265.7 | 202.8 | 273.0 |
+|  | 3 | 236.8 | 175.6 | 251.7 |
+| KP (MHz/V) | all | 11.79 | 18.84 | 1.46 |
 
-F0 is referred to 1.8 V through KP, so at the slow corner's 1.62 V the frequency at vtune 0.8 V is F0 less 3.3 MHz.
+F0 is referred to 1.8 V through KP, so at the slow corner's 1.62 V the frequency at vtune 0.8 V is F0 less 3.4 MHz.
 
-The bench checks the model in Icarus against transistor runs at vtune 0.5 and 1.1 V in every band and at one supply point. The worst error is 0.228% at typical, 0.544% at slow and 0.508% at fast, each at vtune 1.1 V (sign-off in CI at commit 51d6b06). Over the 0.05 V sweep of `make tune-sweep` it stays within 0.47% everywhere. Its slope between 1.35 and 1.40 V is wrong at the fast corner, +52 to +77 MHz/V against the transistors' -49 to -61 MHz/V, so a loop simulated with it at the fast corner sees the wrong sign of gain at the top of the range. That stands open in signoff/pending.
+The bench checks the model in Icarus against transistor runs at vtune 0.5 and 1.1 V in every band and at one supply point. The worst error is 0.228% at typical, 0.544% at slow and 0.508% at fast, each at vtune 1.1 V (sign-off in CI at commit 51d6b06). Over the 0.05 V sweep of `make tune-sweep` it stays within 0.46% everywhere. Its slope between 1.35 and 1.40 V is wrong at the fast corner, +51 to +77 MHz/V against the transistors' -50 to -62 MHz/V, so a loop simulated with it at the fast corner sees the wrong sign of gain at the top of the range. That stands open in signoff/pending.
 
 ## Phase noise and jitter
 
