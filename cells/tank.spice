@@ -1,15 +1,17 @@
 .subckt tank d_p d_n vtune b0 b1 vdd vss
 * FIXED CAPACITANCE
-* About 58 fF a side to vss, not across the tank, so the common mode resonates
+* About 60 fF a side to vss, not across the tank, so the common mode resonates
 * with the differential mode and not near its second harmonic. The wider pair,
 * the drawn blocks' wiring and the shorter varactors' larger minimum
 * capacitance took the rest of the fixed capacitance.
-* 5.2 um square: at 5.6 um band 0 peaked at 2.643 to 2.653 GHz at 100 C with
-* the MIM capacitance high, under the range's 2.65 GHz. The 10 fF less lifts
-* every band by about 0.7%, and the bottom of the range, at 2.29 GHz or less
-* when cold with the capacitance low, has room for it.
-XCFP d_p vss sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
-XCFN d_n vss sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+* 5.3 um square: at 5.6 um band 0 peaked at 2.643 to 2.653 GHz at 100 C with
+* the MIM capacitance high, under the range's 2.65 GHz. The 8 fF less lifts
+* every band by about 0.45%, and the bottom of the range, at 2.29 GHz or less
+* when cold with the capacitance low, has room for it. 5.2 um lifted them
+* 0.6%, but raised the loop's highest amplitude by more than a tenth of the
+* window budget's spare at the top.
+XCFP d_p vss sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
+XCFN d_n vss sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
 
 * VARACTORS
 * gate on the tank, channel and well on vtune; 40 fingers of 4 um a side give

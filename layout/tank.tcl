@@ -151,10 +151,10 @@ rect m4 4.2 -49.0 11.665 -14.8
 rect m4 5.05 -14.8 9.05 $plate_high
 
 # FIXED CAPACITORS
-# centred 6.73 um off the axis, so that the inner edge of each bottom plate
+# centred 6.78 um off the axis, so that the inner edge of each bottom plate
 # stays on the vss strip below
-place XCFP cap_mim_m3_1 -6.73 -19.8 0 centre w 5.2 l 5.2
-place XCFN cap_mim_m3_1 6.73 -19.8 1 centre w 5.2 l 5.2
+place XCFP cap_mim_m3_1 -6.78 -19.8 0 centre w 5.3 l 5.3
+place XCFN cap_mim_m3_1 6.78 -19.8 1 centre w 5.3 l 5.3
 
 # bottom plates to the vss spine
 rect m3 -3.2 -22.2 3.2 -17.4
