@@ -402,5 +402,5 @@ Later findings
      - signoff/crossings.toml rows, 1.856 V at worst.
    * - Slow process, 1.62 V, 100 C, passives high: bands' top 2.6463 GHz, under 2.65 GHz.
      - low
-     - Fixed capacitors 5.2 um square, bands 0.6% higher.
-     - signoff/crossings.toml cover_high_slow_hot, 2.6625 GHz.
+     - Fixed capacitors 5.3 um square, bands 0.45% higher.
+     - signoff/crossings.toml cover_high_slow_hot, 2.6585 GHz.

@@ -165,27 +165,27 @@ model/kowhai_vco.sv is a real-number SystemVerilog model for the PLL's simulatio
 
 Its ports are enable, b1 and b0, vtune and vdd as reals, out_p and out_n as edges at f, and freq as a real in Hz. Outside vtune 0.2 to 1.4 V or vdd 1.62 to 1.98 V, or with an X or Z on enable, b1 or b0, it prints a message and drives X on the edges and NaN on freq. Below vtune 0.5 V it prints one warning for each excursion and runs on. Start-up and bias settling are not modelled.
 
-The parameters of each corner are fitted by the model bench to transistor runs at vtune 0.2, 0.35, 0.8 and 1.4 V in every band, and at 1.62 and 1.98 V in the band nearest 2.5 GHz at vtune 0.8 V. `make model-params` writes them to model/params/CORNER.svh, which the model includes through the KOWHAI_VCO_PARAMS define. From `make model-params` at commit ead37e7:
+The parameters of each corner are fitted by the model bench to transistor runs at vtune 0.2, 0.35, 0.8 and 1.4 V in every band, and at 1.62 and 1.98 V in the band nearest 2.5 GHz at vtune 0.8 V. `make model-params` writes them to model/params/CORNER.svh, which the model includes through the KOWHAI_VCO_PARAMS define. From `make model-params` at commit b446a9f:
 
 | Parameter | Band | Typical | Slow | Fast |
 |---|---|---|---|---|
-| F0 (GHz) | 0 | 2.6136 | 2.6177 | 2.5784 |
-|  | 1 | 2.5133 | 2.5012 | 2.4954 |
-|  | 2 | 2.4210 | 2.3958 | 2.4177 |
-|  | 3 | 2.3421 | 2.3069 | 2.3506 |
-| K1 (MHz/V) | 0 | -349.1 | -317.3 | -336.8 |
-|  | 1 | -312.6 | -277.9 | -309.2 |
-|  | 2 | -280.2 | -244.3 | -283.6 |
-|  | 3 | -254.0 | -217.8 | -262.2 |
-| K2 (MHz/V^2) | 0 | -46.9 | -127.2 | 79.1 |
-|  | 1 | -46.9 | -117.6 | 70.2 |
-|  | 2 | -46.2 | -108.2 | 62.0 |
-|  | 3 | -45.0 | -100.0 | 55.5 |
-| K3 (MHz/V^3) | 0 | 344.9 | 283.7 | 325.3 |
-|  | 1 | 302.5 | 239.1 | 298.3 |
-|  | 2 | 265.7 | 202.8 | 273.0 |
-|  | 3 | 236.8 | 175.6 | 251.7 |
-| KP (MHz/V) | all | 11.79 | 18.84 | 1.46 |
+| F0 (GHz) | 0 | 2.6102 | 2.6139 | 2.5755 |
+|  | 1 | 2.5103 | 2.4978 | 2.4928 |
+|  | 2 | 2.4183 | 2.3928 | 2.4154 |
+|  | 3 | 2.3396 | 2.3042 | 2.3484 |
+| K1 (MHz/V) | 0 | -347.9 | -316.1 | -335.9 |
+|  | 1 | -311.6 | -276.9 | -308.3 |
+|  | 2 | -279.4 | -243.5 | -282.9 |
+|  | 3 | -253.3 | -217.2 | -261.5 |
+| K2 (MHz/V^2) | 0 | -46.8 | -126.8 | 78.9 |
+|  | 1 | -46.8 | -117.2 | 69.9 |
+|  | 2 | -46.1 | -107.9 | 61.8 |
+|  | 3 | -44.9 | -99.7 | 55.3 |
+| K3 (MHz/V^3) | 0 | 343.6 | 282.5 | 324.4 |
+|  | 1 | 301.5 | 238.1 | 297.5 |
+|  | 2 | 264.8 | 202.1 | 272.3 |
+|  | 3 | 236.1 | 175.1 | 251.0 |
+| KP (MHz/V) | all | 11.75 | 18.73 | 1.42 |
 
 F0 is referred to 1.8 V through KP, so at the slow corner's 1.62 V the frequency at vtune 0.8 V is F0 less 3.4 MHz.
 

@@ -199,4 +199,6 @@ With it, in CI at commit 51d6b06, the ramp bench reads 0.444 V a side at slow an
 
 With slow transistors at 1.62 V and 100 C and the passives high, band 0 peaked at 2.6463 GHz at vtune 0.2 V, under the range's 2.65 GHz (row cover_high_slow_hot of signoff/crossings.toml at commit 695d120). Each process sits some 40 MHz lower at 100 C than at 0 C (2.646 against 2.684 GHz at the slow process), and the bands had been placed on the sign-off's three corners, where the tune bench alone ran. At that commit the tune bench at the coverage crossings of `make crossings` and at sf process, 1.62 V, 0 C with the passives low (thirteen corners of a scratch configuration with the same settings as sweeps/crossings.toml) put the top at 2.6426 to 2.6526 GHz at 100 C with the passives high for every process (fs at 1.62 V the lowest), and the bottom at 2.2887 GHz at most (sf, 1.98 V, 0 C, passives low).
 
-Fix: the fixed capacitors are 5.2 um square in place of 5.6 um, 10 fF less a side, which lifts every band by about 0.6%. Over the same crossings at commit ead37e7 (the same scratch configuration) the top is 2.6587 GHz at worst, 2.6625 GHz at slow process run hot, and the bottom 2.2972 GHz at most.
+The first repair made the fixed capacitors 5.2 um square in place of 5.6 um, 10 fF less a side, which lifted every band by about 0.6%: the top was 2.6587 GHz at worst over the same crossings (commit ead37e7, the same scratch configuration). But the loop's highest amplitude over the swing grid (slow, band 3, vtune 0.8 V) rose with the frequency from 0.4988 to 0.4996 V (CI at commit b8823cd), which took the window budget's spare at the top from 1.13% to 1.00%. That is 12% of the spare of a listed miss (amplitude_budget), so that attempt was left out.
+
+Fix: the fixed capacitors are 5.3 um square, 8 fF less a side than at 5.6 um, which lifts every band by about 0.45% and the same amplitude to 0.4994 V, a spare of 1.03%. The top is then 2.6548 GHz at worst over the coverage crossings and 2.6585 GHz at slow process run hot, and the bottom 2.2951 GHz at most (make crossings at commit b446a9f).
