@@ -274,7 +274,7 @@ The plan of the losses and the closed amplitude loop was reviewed before the wor
      - A reference of 100 uA times a res_high_po spreads 1.41 to 1 between the two crossings, more than the window's 1.375.
      - high
      - The loop is designed to the window budget below. Its reference is a copy of iref through a setpoint resistor of the same res_high_po units over which the chip makes iref from a fixed voltage, so their product does not follow the resistors. The datasheet states this as a requirement on iref.
-     - The budget below. Rows amplitude_window (0.453 to 0.499 V a side over the swing grid), amplitude_slow_hot (0.453 V), amplitude_fast_cold (0.449 V) and their ten-sample rows (0.427 and 0.438 V at worst), all met in the sign-off at commit 51d6b06.
+     - The budget below. Rows amplitude_window (0.453 to 0.499 V a side over the swing grid), amplitude_slow_hot (0.453 V), amplitude_fast_cold (0.449 V) and their ten-sample rows (0.427 and 0.438 V at worst), all met in the sign-off at commit b667e1c.
    * - 22
      - A loop that starts from a railed integrator winds the tail to its top, which at fast, 1.98 V, 0 C puts about 2.35 V on the varactor oxide.
      - high
@@ -284,7 +284,7 @@ The plan of the losses and the closed amplitude loop was reviewed before the wor
      - A loop slow enough for the phase noise takes tens of microseconds to settle, too long for a sign-off run, while a fast loop passes the reference's noise at 1 MHz.
      - high
      - The loop crosses over at 6 to 11 kHz. In the sign-off its stability is a gain and phase margin composed from short runs (loop_gain), and every kick run starts with the integrator preset at its regulated value by a short search in the same deck. The closed-loop transients are make targets whose results are recorded.
-     - Rows loop_gain_margin and loop_phase_margin at the three corners (crossover 6.0 to 7.3 kHz, phase margin 72.8 to 77.0 degrees, gain margin 38.7 to 40.3 dB) and at fast process, 1.98 V, 0 C (10.4 kHz, 70.9 degrees, 36.8 dB), all met in the sign-off at commit 51d6b06. The loop's own noise term (pn_loop_dbc) is printed at every pnoise point.
+     - Rows loop_gain_margin and loop_phase_margin at the three corners (crossover 6.1 to 7.3 kHz, phase margin 72.8 to 76.9 degrees, gain margin 38.7 to 40.3 dB) and at fast process, 1.98 V, 0 C (10.3 kHz, 70.9 degrees, 36.8 dB), all met in the sign-off at commit b667e1c. The loop's own noise term (pn_loop_dbc) is printed at every pnoise point.
    * - 24
      - A step of iref moves the setpoint and the actuator together and shows nothing of the loop's margin.
      - medium
@@ -316,8 +316,8 @@ The window is 0.40 to 0.55 V a side, a ratio of 1.375. The parts below are from 
      - 0.4242 to 0.4349 V, +-1.3%
      - loop_det (block alone, antiphase sinusoids on the drains) at commit 0604323
    * - Detector: its error and its change over amplitude, process, temperature, band and vtune, on the drawn tank
-     - regulated amplitude 0.453 to 0.499 V a side over the swing grid, 0.449 to 0.465 V at fast, 0 C and 0.453 to 0.461 V at slow, 100 C, +-4.9% in all (this includes the reference's spread)
-     - swing in the sign-off of ``.ci/run`` at commit 51d6b06, loop preset at regulation
+     - regulated amplitude 0.453 to 0.499 V a side over the swing grid, 0.449 to 0.465 V at fast, 0 C and 0.453 to 0.462 V at slow, 100 C, +-4.9% in all (this includes the reference's spread)
+     - swing in the sign-off of ``.ci/run`` at commit b667e1c, loop preset at regulation
    * - Offset under mismatch, 3 sigma
      - sigma 13.7 mV (typical), 15.0 mV (slow) and 14.2 mV (fast) of regulated amplitude, +-9.6% at 3 sigma, of which the error amplifier's input offset is sigma 5 mV
      - loop_det with the sign-off's 10 fixed-seed samples at each corner, at commit 0604323
@@ -331,11 +331,11 @@ The window is 0.40 to 0.55 V a side, a ratio of 1.375. The parts below are from 
      - 0.408 to 0.544 V a side, a ratio of 1.33 against 1.375: the swing grid's 0.453 V less 3 sigma and its 0.499 V plus 3 sigma. At fast process and 0 C the systematic offset lifts 0.465 V to 0.467 V, and 0.512 V at 3 sigma
      -
 
-The budget closes at 3 sigma with 2.0% to spare at the bottom and 1.1% at the top, so the chip's reference voltage must hold within about +-1.1% of its value over process, supply and temperature for the product to stay inside the window. That leaves little margin for an untrimmed reference, and stands open in signoff/pending. The largest part is the detector's own spread with the waveform over band and vtune, and the next the mismatch of the followers, replica and setpoint copies.
+The budget closes at 3 sigma with 2.0% to spare at the bottom and 1.0% at the top, so the chip's reference voltage must hold within about +-1.0% of its value over process, supply and temperature for the product to stay inside the window. That leaves little margin for an untrimmed reference, and stands open in signoff/pending. The largest part is the detector's own spread with the waveform over band and vtune, and the next the mismatch of the followers, replica and setpoint copies.
 
 The kick runs preset the loop where the detector's error is zero, which leaves out the error amplifier's input offset and its systematic offset at low vc. The ten-sample rows therefore carry the detector's, replica's and setpoint's mismatch and not those offsets, which the budget above counts.
 
-Loop dynamics and noise: at band 3, vtune 1.4 V the loop crosses over at 6.0 (slow) to 7.3 kHz (typical) over the three corners, with a phase margin of 72.8 to 77.0 degrees and a gain margin of 38.7 to 40.3 dB (loop_gain in the sign-off at commit 51d6b06). At fast process, 1.98 V and 0 C, where the loop regulates with vc lowest and its gain is highest, it crosses over at 10.4 kHz with 70.9 degrees and 36.8 dB, and two rows hold that point. The error amplifier's tail at L = 6 um sets these, twice the slew and gain of L = 12 um, which gave 3.4 to 4.5 kHz with the present actuator (loop_gain with the loop's schematic at commit ca7b976). The loop's devices add 0.37 nV/rtHz to the tail gate at 1 MHz, a term of -136.3 dBc/Hz at typical, band 0, vtune 1.4 V, against -124.6 for the rest of the tail gate (pnoise in the sign-off at commit 51d6b06).
+Loop dynamics and noise: at band 3, vtune 1.4 V the loop crosses over at 6.1 (slow) to 7.3 kHz (typical) over the three corners, with a phase margin of 72.8 to 76.9 degrees and a gain margin of 38.7 to 40.3 dB (loop_gain in the sign-off at commit b667e1c). At fast process, 1.98 V and 0 C, where the loop regulates with vc lowest and its gain is highest, it crosses over at 10.3 kHz with 70.9 degrees and 36.8 dB, and two rows hold that point. The error amplifier's tail at L = 6 um sets these, twice the slew and gain of L = 12 um, which gave 3.4 to 4.5 kHz with the present actuator (loop_gain with the loop's schematic at commit ca7b976). The loop's devices add 0.37 nV/rtHz to the tail gate at 1 MHz, a term of -136.2 dBc/Hz at typical, band 0, vtune 1.4 V, against -124.4 for the rest of the tail gate (pnoise in the sign-off at commit b667e1c).
 
 Review of the amplitude-loop change
 -----------------------------------

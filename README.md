@@ -49,24 +49,24 @@ The window budget, the loop's dynamics and the reviews of the loop are in doc/de
 
 ## Results
 
-The figures are from `.ci/run` in a clean clone at commit 51d6b06, whose `signoff run signoff/kowhai_tank.toml` simulated pair, tail, tank, buffer and amp_loop from their extractions and gate_bias from its schematic, at the three corners of the locked limits: typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 100 C, low R and C). It ended SIGNOFF PASS. The worst value over each row's grid is given. signoff marks every row 'met on the schematic', since gate_bias is not drawn.
+The figures are from `.ci/run` in a clean clone at commit b667e1c, whose `signoff run signoff/kowhai_tank.toml` simulated pair, tail, tank, buffer and amp_loop from their extractions and gate_bias from its schematic, at the three corners of the locked limits: typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 100 C, low R and C). It ended SIGNOFF PASS. The worst value over each row's grid is given. signoff marks every row 'met on the schematic', since gate_bias is not drawn.
 
 | Row | Worst | Limit | Bench | Where |
 |---|---|---|---|---|
-| Frequency at vtune 0.8 V, band nearest 2.5 GHz | 2.486 GHz (2.486 to 2.505) | 2.35 to 2.65 GHz | vco | slow (typical 2.505, band 1) |
-| Lowest frequency of all bands | 2.262 GHz | at most 2.35 GHz | tune | fast |
-| Highest frequency of all bands | 2.684 GHz | at least 2.65 GHz | tune | slow |
-| Least overlap of adjacent bands | 104.6 MHz | at least 0 | tune | slow |
-| Start-up to 90% after a 10 mV kick | 8.68 ns | at most 150 ns | startup | slow, band 3, vtune 1.4 V |
-| Buffer output | 1253 mVpp | at least 600 mVpp | swing | fast, band 0, vtune 0.2 V |
+| Frequency at vtune 0.8 V, band nearest 2.5 GHz | 2.514 GHz (2.497 to 2.514) | 2.35 to 2.65 GHz | vco | typical, band 1 (slow 2.497, fast 2.497) |
+| Lowest frequency of all bands | 2.269 GHz | at most 2.35 GHz | tune | fast |
+| Highest frequency of all bands | 2.697 GHz | at least 2.65 GHz | tune | slow |
+| Least overlap of adjacent bands | 105.6 MHz | at least 0 | tune | slow |
+| Start-up to 90% after a 10 mV kick | 8.62 ns | at most 150 ns | startup | slow, band 3, vtune 1.4 V |
+| Buffer output | 1250 mVpp | at least 600 mVpp | swing | fast, band 0, vtune 0.2 V |
 | Gate oxide, pair and varactors | 1.861 V | at most 1.98 V | swing | slow, band 0, vtune 1.4 V |
 | Gate oxide, 10 mismatch samples | 1.871 V | at most 1.98 V | swing | fast, band 0, vtune 1.4 V |
-| Pushing over 1.62 to 1.98 V | 12.7 MHz/V | at most 40 MHz/V | vco | slow |
+| Pushing over 1.62 to 1.98 V | 12.9 MHz/V | at most 40 MHz/V | vco | slow |
 | Core, buffer and loop power | 4.65 mW | at most 14 mW | vco | typical (band 3) |
-| Phase noise at 1 MHz, estimate | -114.29 dBc/Hz | at most -108 dBc/Hz | pnoise | fast, band 0, vtune 0.2 V |
-| Phase noise at 1 MHz, typical, estimate | -114.59 dBc/Hz | at most -114 dBc/Hz (stretch) | pnoise | typical, band 0, vtune 0.2 V |
-| Drain-source and junction peak of the pair | 1.753 V | reported only | swing | slow, band 3, vtune 1.4 V |
-| Model against transistors | 0.544% | at most 1% | model | slow |
+| Phase noise at 1 MHz, estimate | -114.22 dBc/Hz | at most -108 dBc/Hz | pnoise | fast, band 0, vtune 0.2 V |
+| Phase noise at 1 MHz, typical, estimate | -114.52 dBc/Hz | at most -114 dBc/Hz (stretch) | pnoise | typical, band 0, vtune 0.2 V |
+| Drain-source and junction peak of the pair | 1.752 V | reported only | swing | slow, band 3, vtune 1.4 V |
+| Model against transistors | 0.547% | at most 1% | model | slow |
 
 The project's own rows in the same run:
 
@@ -74,12 +74,12 @@ The project's own rows in the same run:
 |---|---|---|---|
 | Least amplitude a side, four bands at vtune 0.8 V | 0.481 V | at least 0.40 V | fast |
 | Amplitude a side held by the loop, swing grid of the three corners | 0.453 to 0.499 V | 0.40 to 0.55 V | slow, band 3, vtune 0.8 V (top) |
-| Same at slow process, 1.62 V and 100 C, bands 0 and 3, vtune 0.2 and 1.4 V | 0.453 to 0.461 V | 0.40 to 0.55 V | band 0, vtune 1.4 V |
+| Same at slow process, 1.62 V and 100 C, bands 0 and 3, vtune 0.2 and 1.4 V | 0.453 to 0.462 V | 0.40 to 0.55 V | band 0, vtune 0.2 V |
 | Same, 10 mismatch samples, band 0, vtune 1.4 V | 0.427 to 0.472 V | 0.40 to 0.55 V | sample 6 |
 | Same at fast process, 1.98 V and 0 C | 0.449 to 0.465 V | 0.40 to 0.55 V | band 0, vtune 0.2 V |
 | Same, 10 mismatch samples, band 3, vtune 1.4 V | 0.438 to 0.482 V | 0.40 to 0.55 V | sample 6 |
-| Buffer output at slow process, 1.62 V and 100 C | 1285 mVpp | at least 600 mVpp | band 0, vtune 0.2 V |
-| Same, 10 mismatch samples | 1278 mVpp | at least 600 mVpp | band 0, vtune 1.4 V |
+| Buffer output at slow process, 1.62 V and 100 C | 1280 mVpp | at least 600 mVpp | band 0, vtune 0.2 V |
+| Same, 10 mismatch samples | 1275 mVpp | at least 600 mVpp | band 0, vtune 1.4 V |
 | Varactor oxide at fast process, 1.98 V and 0 C | 1.859 V | at most 1.98 V | band 0, vtune 1.4 V |
 | Same, 10 mismatch samples | 1.874 V | at most 1.98 V | band 3, vtune 1.4 V |
 | Every gate oxide over 1 us after the supply steps from 1.62 to 1.98 V in 1 ns | 1.863 V | at most 1.98 V | fast, 0 C, band 3, vtune 1.4 V |
@@ -88,22 +88,22 @@ The project's own rows in the same run:
 | Same two at fast process, 1.98 V and 0 C | 36.8 dB, 70.9 degrees | at least 10 dB, 45 degrees | band 3, vtune 1.4 V |
 | Bank switch oxide | 1.829 V | at most 1.98 V | fast, band 3, vtune 0.8 V |
 | Buffer oxide | 1.325 V | at most 1.98 V | fast, band 3, vtune 1.4 V |
-| Pair margin to triode | 0.365 V | at least 0.1 V | fast, band 3, vtune 0.8 V |
-| Same, 10 mismatch samples | 0.381 V | at least 0.1 V | fast, band 3, vtune 0.2 V |
-| Start-up, 10 mismatch samples | 9.15 ns | at most 150 ns | slow, band 3, vtune 1.4 V |
-| Common-mode growth after a common-mode kick | -650/us | negative | fast, band 3, vtune 1.4 V |
-| Same, 10 mismatch samples | -810/us | negative | typical, band 3, vtune 1.4 V |
-| Settled common mode after a one-sided kick | 0.042 | at most 0.1 of the differential amplitude | slow, band 3, vtune 0.2 V |
-| Same, 10 mismatch samples | 0.040 | at most 0.1 | typical, band 3, vtune 0.2 V |
+| Pair margin to triode | 0.364 V | at least 0.1 V | fast, band 3, vtune 0.8 V |
+| Same, 10 mismatch samples | 0.380 V | at least 0.1 V | fast, band 3, vtune 0.2 V |
+| Start-up, 10 mismatch samples | 9.10 ns | at most 150 ns | slow, band 3, vtune 1.4 V |
+| Common-mode growth after a common-mode kick | -645/us | negative | fast, band 3, vtune 1.4 V |
+| Same, 10 mismatch samples | -792/us | negative | typical, band 3, vtune 1.4 V |
+| Settled common mode after a one-sided kick | 0.044 | at most 0.1 of the differential amplitude | slow, band 3, vtune 0.2 V |
+| Same, 10 mismatch samples | 0.041 | at most 0.1 | typical, band 3, vtune 0.2 V |
 | Amplitude 120 us after a 1 us supply ramp, no kick | 0.444 V | at least 0.3 V | slow, band 1, vtune 0.8 V |
 | Open-loop peaks between 1.5 and 4.5 GHz | exactly 1 | exactly 1 | every band and vtune |
 | Secondary resonance | 4.571 GHz | at least 4.5 GHz | slow, band 3, vtune 0.2 V |
-| Highest frequency at vtune 0.5 V, the lock range's floor | 2.665 GHz | at least 2.65 GHz | fast |
-| Least overlap of adjacent bands over vtune 0.5 to 1.4 V | 98.3 MHz | at least 0 | fast |
-| Greatest Kvco at vtune 0.5 V | -75.2 MHz/V | at most 0 | slow |
+| Highest frequency at vtune 0.5 V, the lock range's floor | 2.675 GHz | at least 2.65 GHz | fast |
+| Least overlap of adjacent bands over vtune 0.5 to 1.4 V | 99.0 MHz | at least 0 | fast |
+| Greatest Kvco at vtune 0.5 V | -75.8 MHz/V | at most 0 | slow |
 | Pair and varactor devices with the intrinsic input resistance on | 4 | exactly 4 | every bench |
 
-The loop's window rows at slow, 100 C and fast, 0 C are the specification's crossings where the tank's loss is highest and lowest. The supply ramp's row reads the amplitude 120 us after the ramp. The core starts there from the ramp alone, once the loop has raised the current far enough, and 120 us after the ramp the amplitude is 4 to 10% short of the 0.481 to 0.494 V that the swing bench reads there with the loop preset at regulation (slow the most). The recorded runs from the ramp to regulation are below.
+The loop's window rows at slow, 100 C and fast, 0 C are the specification's crossings where the tank's loss is highest and lowest. The supply ramp's row reads the amplitude 120 us after the ramp. The core starts there from the ramp alone, once the loop has raised the current far enough, and 120 us after the ramp the amplitude is 4 to 10% short of the 0.481 to 0.495 V that the swing bench reads there with the loop preset at regulation (slow the most). The recorded runs from the ramp to regulation are below.
 
 The planted circuit faults are both caught in that run. The secondary wound in phase with the primary (tests/faults/secondary_polarity.patch) fails the amplitude row. Bank bit 1 built from bit 0's MIM unit in schematic and layout alike (tests/faults/bank_bit1_unit.patch, rebuilt by `make extract` in the copy) fails cover_low. The project's own open items, listed in signoff/pending, are not rows of the run.
 
@@ -113,7 +113,7 @@ The drawn blocks are signed off on their own in the same way (`signoff run signo
 |---|---|---|---|---|
 | pair | differential gm at 0.6 mA a device | 6.63 mS (fast) | at least 6 mS | 948 um2 |
 | tail | tail current over half the reference for each finger on | 98.97 to 101.53% (slow, band 0) | 90 to 110% | 25516 um2 |
-| tank | capacitance ratio over vtune, bands 0 and 3 | 1.327 (slow, band 3) | at least 1.22 | 3821 um2 |
+| tank | capacitance ratio over vtune, bands 0 and 3 | 1.331 (slow, band 3) | at least 1.22 | 3821 um2 |
 | buffer | output into 50 fF a side | 992 mVpp (fast) | at least 900 mVpp | 1361 um2 |
 | amp_loop | sink current into im over iref with vc at the supply | 2.538 to 2.580 (fast) | 2.375 to 2.625 | 22449 um2 |
 
@@ -125,12 +125,12 @@ At the typical corner, from the same run (vco at vtune 0.8 V with the loop prese
 
 | Band | f at 0.8 V (GHz) | Range over vtune (GHz) | Amplitude a side (V) | Power (mW) | R_diff at 0.2 / 1.4 V (Ohm) | Q_L at 0.2 / 1.4 V |
 |---|---|---|---|---|---|---|
-| 0 | 2.604 | 2.457 to 2.719 | 0.493 | 4.60 | 1002 / 1041 | 6.7 / 7.7 |
-| 1 | 2.505 | 2.370 to 2.607 | 0.494 | 4.57 | 987 / 998 | 6.9 / 7.7 |
-| 2 | 2.414 | 2.290 to 2.505 | 0.495 | 4.64 | 962 / 953 | 6.9 / 7.5 |
-| 3 | 2.335 | 2.221 to 2.418 | 0.497 | 4.65 | 936 / 914 | 7.0 / 7.5 |
+| 0 | 2.615 | 2.466 to 2.731 | 0.493 | 4.60 | 1001 / 1044 | 6.7 / 7.7 |
+| 1 | 2.514 | 2.378 to 2.618 | 0.494 | 4.57 | 987 / 1001 | 6.8 / 7.7 |
+| 2 | 2.422 | 2.297 to 2.514 | 0.496 | 4.63 | 963 / 956 | 6.9 / 7.5 |
+| 3 | 2.343 | 2.228 to 2.426 | 0.497 | 4.65 | 937 / 917 | 7.0 / 7.5 |
 
-Over the three corners, bands 0 to 3 and vtune 0.2 and 1.4 V, R_diff lies between 840 and 1041 Ohm and Q_L between 6.5 and 7.7, against 1130 to 1360 Ohm and 8.7 to 9.5 before the losses were simulated. The loss is largest near vtune 0.8 V, where the varactors cross their threshold (870 Ohm and Q_L 6.0 at typical, band 0).
+Over the three corners, bands 0 to 3 and vtune 0.2 and 1.4 V, R_diff lies between 843 and 1044 Ohm and Q_L between 6.5 and 7.7, against 1130 to 1360 Ohm and 8.7 to 9.5 before the losses were simulated. The loss is largest near vtune 0.8 V, where the varactors cross their threshold (870 Ohm and Q_L 6.0 at typical, band 0).
 
 ### Phase noise
 
@@ -145,16 +145,16 @@ The step runs hold the loop's integrator at its preset, as it is at 1 MHz. The e
 
 | Term (dBc/Hz) | vtune 0.2 V | vtune 0.8 V | vtune 1.4 V |
 |---|---|---|---|
-| Leeson | -115.4 | -116.8 | -117.3 |
-| Tail gate | -131.7 | -128.0 | -124.6 |
-| Reference input | -152.0 | -148.4 | -144.8 |
-| Centre tap | -127.6 | -128.4 | -129.5 |
-| Buffer gates | -125.7 | -126.8 | -126.8 |
-| Amplitude loop | -143.6 | -140.1 | -136.3 |
-| Tail drain noise | -130.1 | -126.8 | -123.4 |
-| Sum | -114.6 | -115.5 | -115.2 |
+| Leeson | -115.4 | -116.7 | -117.3 |
+| Tail gate | -131.5 | -127.8 | -124.4 |
+| Reference input | -151.8 | -148.2 | -144.7 |
+| Centre tap | -127.5 | -128.3 | -129.4 |
+| Buffer gates | -125.6 | -126.7 | -126.7 |
+| Amplitude loop | -143.4 | -140.0 | -136.2 |
+| Tail drain noise | -130.0 | -126.7 | -123.3 |
+| Sum | -114.5 | -115.4 | -115.2 |
 
-Leeson's term sets the estimate, with a loaded Q of 6 to 8 against 9 to 10 before the losses were simulated. The worst point is now at vtune 0.2 V, where the amplitude a side is held near 0.45 V and Q_L is lowest, and meets the -114 dBc/Hz stretch at typical by 0.59 dB. At vtune 1.4 V the frequency moves by -592 MHz/V of tail gate voltage, which makes the tail terms the next largest. The loop's own devices add 0.37 nV/rtHz to the tail gate's 1.44 nV/rtHz at 1 MHz. Over the 36 points of the three corners the estimate lies between -117.6 and -114.29 dBc/Hz (the CI run at commit 51d6b06).
+Leeson's term sets the estimate, with a loaded Q of 6 to 8 against 9 to 10 before the losses were simulated. The worst point is now at vtune 0.2 V, where the amplitude a side is held near 0.45 V and Q_L is lowest, and meets the -114 dBc/Hz stretch at typical by 0.52 dB. At vtune 1.4 V the frequency moves by -587 MHz/V of tail gate voltage, which makes the tail terms the next largest. The loop's own devices add 0.37 nV/rtHz to the tail gate's 1.44 nV/rtHz at 1 MHz. Over the 36 points of the three corners the estimate lies between -117.5 and -114.22 dBc/Hz (the CI run at commit b667e1c).
 
 ### Model
 
@@ -168,11 +168,11 @@ The model bench (benches/model.tcl) simulates the transistors at each corner at 
 
 | Corner | Worst check | Lock range top | Least overlap over 0.5 to 1.4 V | Greatest Kvco at 0.5 V |
 |---|---|---|---|---|
-| typical | 0.228% | 2.694 GHz | 116.0 MHz | -129 MHz/V |
-| slow | 0.544% | 2.678 GHz | 106.3 MHz | -75 MHz/V |
-| fast | 0.508% | 2.665 GHz | 98.3 MHz | -214 MHz/V |
+| typical | 0.229% | 2.705 GHz | 117.0 MHz | -130 MHz/V |
+| slow | 0.547% | 2.691 GHz | 107.3 MHz | -76 MHz/V |
+| fast | 0.514% | 2.675 GHz | 99.0 MHz | -216 MHz/V |
 
-These are from the CI run at 51d6b06, and the parameter files from `make model-params` at commit e0f7678, which ran the same bench on a circuit whose bands lie within 1 MHz of the present one's. The last three columns are the project's rows lock_high, lock_overlap and lock_kvco. Below about 0.26 V (typical) and 0.35 V (slow) the tuning curve rises with vtune, so the datasheet holds vtune between 0.5 and 1.4 V while the loop runs, and the rows check that the bands still cover the window there. Kvco at the floor is the slope between runs at 0.45 and 0.5 V. At the fast corner the model's slope between 1.35 and 1.40 V has the wrong sign (doc/sweeps.md), which stands in signoff/pending.
+These are from the CI run at b667e1c, and the parameter files from `make model-params` at commit b446a9f, on the same circuit. The last three columns are the project's rows lock_high, lock_overlap and lock_kvco. Below about 0.26 V (typical) and 0.35 V (slow) the tuning curve rises with vtune, so the datasheet holds vtune between 0.5 and 1.4 V while the loop runs, and the rows check that the bands still cover the window there. Kvco at the floor is the slope between runs at 0.45 and 0.5 V. At the fast corner the model's slope between 1.35 and 1.40 V has the wrong sign (doc/sweeps.md), which stands in signoff/pending.
 
 ### Closed-loop runs
 
@@ -227,7 +227,7 @@ doc/crossings.md holds one `make crossings` at commit 55c30df. The crossings tha
 
 The project needs `signoff`, its sign-off command, besides ngspice, Magic, netgen, KLayout (with its Python module for the layout plots), Icarus Verilog, the sky130A kit under `$PDK_ROOT`, Tcl 8.6, make and patch. The datasheet's plots also need gnuplot (Debian's gnuplot-nox), which CI does not use. The last line of a `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. While rows or parts stand in `signoff/pending`, a run ends SIGNOFF OPEN at best.
 
-`.ci/run` in a clean clone at commit 7d1288a, with an empty HOME, took 47 minutes of wall time and 237 CPU-minutes on 8 cores (`/usr/bin/time`), and ended with every configuration SIGNOFF PASS and the same figures as at commit 51d6b06. That is over both the 30 minutes of wall time that CI aims at and the project's bound of 150 CPU-minutes. The supply-ramp bench is the largest part: at typical and slow it simulates some 90 us of oscillation while the loop raises the current, since the core now starts 25 to 35 us after the ramp, and its three runs took 28 to 31 minutes each, the last 10 minutes of the sign-off after every other bench had ended. That stands in signoff/pending, with what was tried.
+`.ci/run` in a clean clone at commit b667e1c, with an empty HOME, took 54 minutes of wall time and 242 CPU-minutes on 8 cores (`/usr/bin/time`), and ended with every configuration SIGNOFF PASS. For the whole of it `make tune-sweep` ran beside it on two cores, and for its first minutes the coverage runs of `make crossings` on four more. At commit 7d1288a, alone on the machine, it took 47 minutes and 237 CPU-minutes. That is over both the 30 minutes of wall time that CI aims at and the project's bound of 150 CPU-minutes. The supply-ramp bench is the largest part: at typical and slow it simulates some 90 us of oscillation while the loop raises the current, since the core now starts 25 to 35 us after the ramp, and its three runs took 28 to 31 minutes each at commit 7d1288a (31 to 35 minutes at b667e1c, beside the sweep), the last 10 minutes of the sign-off after every other bench had ended. That stands in signoff/pending, with what was tried.
 
 ## Layout of the repository
 

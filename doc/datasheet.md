@@ -45,7 +45,7 @@ Subcircuit `kowhai_vco vdd vss iref vtune b0 b1 out_p out_n` (cells/kowhai_vco.s
 | Reference voltage error, over process, supply and temperature | -0.6 | | +0.6 | % |
 | Load on out_p, out_n | | 50 | | fF |
 
-The amplitude loop's setpoint is a copy of iref through a resistor of res_high_po units (50 kOhm each, 0.35 um by 49.2 um). iref must therefore be made as a fixed voltage over a res_high_po of the same units, so that the product of current and resistance does not follow the resistor's corner or temperature. The benches hold 0.25 V over twenty units in parallel. A reference that is constant in current would move the setpoint by +-14% over the corners and temperatures. The reference voltage's own error moves the amplitude one for one, and the window budget leaves it about +-0.6% (doc/design_review.rst, window budget).
+The amplitude loop's setpoint is a copy of iref through a resistor of res_high_po units (50 kOhm each, 0.35 um by 49.2 um). iref must therefore be made as a fixed voltage over a res_high_po of the same units, so that the product of current and resistance does not follow the resistor's corner or temperature. The benches hold 0.25 V over twenty units in parallel. A reference that is constant in current would move the setpoint by +-14% over the corners and temperatures. The reference voltage's own error moves the amplitude one for one, and the window budget leaves it about +-1.0% (doc/design_review.rst, window budget).
 
 ## Power-up and band changes
 
@@ -59,7 +59,7 @@ At power-up the loop's integrator starts at 0 V, the least current, and rises at
 | fast | about 25 us | 83 us | no overshoot | 1.852 V |
 | slow process, 1.62 V, 100 C, band 0 | about 75 us, estimated | about 200 us, estimated | not run | not run |
 
-A PLL must therefore allow 120 us after power-up before it reads the frequency, and 200 us at slow process, high temperature and low supply. The last row is an estimate from vc's slew of 2.6 mV/us over the first 40 us (`make loop-slow-hot` at commit 55c30df), the vc of about 0.21 V at which the core starts there with the integrator held (loop_range) and the 0.50 V at which it regulates (swing), and the whole power-up there was not simulated. In band 1 at vtune 0.8 V, 120 us after the ramp, the amplitude is 0.444 V a side at slow, the least of the three corners (the sign-off's supply-ramp row, CI at commit 51d6b06).
+A PLL must therefore allow 120 us after power-up before it reads the frequency, and 200 us at slow process, high temperature and low supply. The last row is an estimate from vc's slew of 2.6 mV/us over the first 40 us (`make loop-slow-hot` at commit 55c30df), the vc of about 0.21 V at which the core starts there with the integrator held (loop_range) and the 0.50 V at which it regulates (swing), and the whole power-up there was not simulated. In band 1 at vtune 0.8 V, 120 us after the ramp, the amplitude is 0.444 V a side at slow, the least of the three corners (the sign-off's supply-ramp row, CI at commit b667e1c).
 
 The tail gate filter (200 kOhm and 29 pF) and the loop both act after a band change. The integrator starts from the old band's value, so at fast process and 0 C a change from band 0 to band 3 starts 20% above the setpoint and recovers over 15 to 20 us. A band-select loop must wait for the amplitude to settle before it reads the frequency, and should change bands with vtune near the middle of its range.
 
@@ -75,11 +75,11 @@ Over 0.5 to 1.4 V the bands cover 2.35 to 2.65 GHz at every corner with overlap 
 
 | Corner | Range over 0.5 to 1.4 V (GHz) | Least overlap (MHz) | Flattest Kvco (MHz/V) | Steepest Kvco (MHz/V) |
 |---|---|---|---|---|
-| typical | 2.226 to 2.709 | 116.8 | -83 (band 3, 1.35 to 1.40 V) | -361 (band 0, 0.85 to 0.90 V) |
-| slow | 2.177 to 2.695 | 105.7 | -109 (band 3, 1.35 to 1.40 V) | -367 (band 0, 0.90 to 0.95 V) |
-| fast | 2.267 to 2.679 | 100.7 | -50 (band 3, 1.35 to 1.40 V) | -332 (band 0, 0.65 to 0.70 V) |
+| typical | 2.224 to 2.705 | 116.4 | -82 (band 3, 1.35 to 1.40 V) | -360 (band 0, 0.85 to 0.90 V) |
+| slow | 2.175 to 2.691 | 105.4 | -109 (band 3, 1.35 to 1.40 V) | -365 (band 0, 0.90 to 0.95 V) |
+| fast | 2.265 to 2.676 | 100.4 | -49 (band 3, 1.35 to 1.40 V) | -331 (band 0, 0.65 to 0.70 V) |
 
-Kvco is the slope between neighbouring 0.05 V points. The loop must be stable for Kvco from -50 to -367 MHz/V. These figures come from `make tune-sweep` on the extracted blocks at commit f23738e (doc/sweeps.md). The sign-off holds the lock range's top, the bands' overlap over it and the sign of Kvco at its floor (rows lock_high, lock_overlap and lock_kvco).
+Kvco is the slope between neighbouring 0.05 V points. The loop must be stable for Kvco from -49 to -365 MHz/V. These figures come from `make tune-sweep` on the extracted blocks at commit b667e1c (doc/sweeps.md). The sign-off holds the lock range's top, the bands' overlap over it and the sign of Kvco at its floor (rows lock_high, lock_overlap and lock_kvco).
 
 ![Frequency against vtune](plot_tuning.png)
 
@@ -96,28 +96,28 @@ No gate oxide may see more than 1.98 V. The varactor oxide is vtune plus the tan
 
 ## Results
 
-The figures below are from the sign-off in CI at commit 51d6b06 (`.ci/run` in a clean clone, `signoff run signoff/kowhai_tank.toml`, which ended SIGNOFF PASS) at the three corners of the locked limits: typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 100 C, low R and C). Pair, tail, tank, buffer and amp_loop are simulated from their extracted netlists and gate_bias from its schematic, so signoff marks the rows 'met on the schematic'. The worst value over each row's grid is given.
+The figures below are from the sign-off in CI at commit b667e1c (`.ci/run` in a clean clone, `signoff run signoff/kowhai_tank.toml`, which ended SIGNOFF PASS) at the three corners of the locked limits: typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 100 C, low R and C). Pair, tail, tank, buffer and amp_loop are simulated from their extracted netlists and gate_bias from its schematic, so signoff marks the rows 'met on the schematic'. The worst value over each row's grid is given.
 
 | Parameter | Worst | Limit | Bench | Corner and point |
 |---|---|---|---|---|
-| Frequency at vtune 0.8 V, band nearest 2.5 GHz | 2.486 GHz (2.486 to 2.505) | 2.35 to 2.65 GHz | vco | slow |
-| Lowest frequency of all bands | 2.262 GHz | at most 2.35 GHz | tune | fast, band 3, vtune 1.4 V |
-| Highest frequency of all bands | 2.684 GHz | at least 2.65 GHz | tune | slow, band 0, vtune 0.2 V |
-| Least overlap of adjacent bands | 104.6 MHz | at least 0 | tune | slow |
-| Highest frequency at vtune 0.5 V | 2.665 GHz | at least 2.65 GHz | model | fast, band 0 |
-| Least overlap over vtune 0.5 to 1.4 V | 98.3 MHz | at least 0 | model | fast |
-| Greatest Kvco at vtune 0.5 V | -75.2 MHz/V | at most 0 | model | slow |
-| Start-up to 90% after a 10 mV kick | 8.68 ns | at most 150 ns | startup | slow, band 3, vtune 1.4 V |
-| Buffer output | 1253 mVpp | at least 600 mVpp | swing | fast, band 0, vtune 0.2 V |
+| Frequency at vtune 0.8 V, band nearest 2.5 GHz | 2.514 GHz (2.497 to 2.514) | 2.35 to 2.65 GHz | vco | typical, band 1 |
+| Lowest frequency of all bands | 2.269 GHz | at most 2.35 GHz | tune | fast, band 3, vtune 1.4 V |
+| Highest frequency of all bands | 2.697 GHz | at least 2.65 GHz | tune | slow, band 0, vtune 0.2 V |
+| Least overlap of adjacent bands | 105.6 MHz | at least 0 | tune | slow |
+| Highest frequency at vtune 0.5 V | 2.675 GHz | at least 2.65 GHz | model | fast, band 0 |
+| Least overlap over vtune 0.5 to 1.4 V | 99.0 MHz | at least 0 | model | fast |
+| Greatest Kvco at vtune 0.5 V | -75.8 MHz/V | at most 0 | model | slow |
+| Start-up to 90% after a 10 mV kick | 8.62 ns | at most 150 ns | startup | slow, band 3, vtune 1.4 V |
+| Buffer output | 1250 mVpp | at least 600 mVpp | swing | fast, band 0, vtune 0.2 V |
 | Gate oxide, pair and varactors | 1.861 V | at most 1.98 V | swing | slow, band 0, vtune 1.4 V |
 | Gate oxide, 10 mismatch samples | 1.871 V | at most 1.98 V | swing | fast, band 0, vtune 1.4 V |
-| Pushing over 1.62 to 1.98 V | 12.7 MHz/V | at most 40 MHz/V | vco | slow |
+| Pushing over 1.62 to 1.98 V | 12.9 MHz/V | at most 40 MHz/V | vco | slow |
 | Core, buffer and loop power | 4.65 mW | at most 14 mW | vco | typical, band 3 |
-| Phase noise at 1 MHz, estimate | -114.29 dBc/Hz | at most -108 dBc/Hz | pnoise | fast, band 0, vtune 0.2 V |
-| Phase noise at 1 MHz, typical, estimate (stretch) | -114.59 dBc/Hz | at most -114 dBc/Hz | pnoise | typical, band 0, vtune 0.2 V |
-| Model against transistors | 0.544% | at most 1% | model | slow |
+| Phase noise at 1 MHz, estimate | -114.22 dBc/Hz | at most -108 dBc/Hz | pnoise | fast, band 0, vtune 0.2 V |
+| Phase noise at 1 MHz, typical, estimate (stretch) | -114.52 dBc/Hz | at most -114 dBc/Hz | pnoise | typical, band 0, vtune 0.2 V |
+| Model against transistors | 0.547% | at most 1% | model | slow |
 
-The amplitude held by the loop lies between 0.453 and 0.499 V a side over the swing grid of the three corners, 0.453 to 0.461 V at slow process, 1.62 V, 100 C and 0.449 to 0.465 V at fast process, 1.98 V, 0 C, and 0.427 to 0.482 V under ten mismatch samples at those two points. With the passives low at slow and sf process, 1.62 V, 0 C it is 0.442 to 0.469 V, and with fast transistors at 1.98 V, 100 C and the passives high 0.427 to 0.445 V (signoff/crossings.toml in the same CI run). The varactor oxide at fast process, 1.98 V and 0 C is 1.859 V, and 1.874 V under mismatch. A supply step from 1.62 to 1.98 V in 1 ns there puts at most 1.863 V on any gate oxide over the following microsecond. The project's other rows are in the README with the same run.
+The amplitude held by the loop lies between 0.453 and 0.499 V a side over the swing grid of the three corners, 0.453 to 0.462 V at slow process, 1.62 V, 100 C and 0.449 to 0.465 V at fast process, 1.98 V, 0 C, and 0.427 to 0.482 V under ten mismatch samples at those two points. With the passives low at slow and sf process, 1.62 V, 0 C it is 0.442 to 0.469 V, and with fast transistors at 1.98 V, 100 C and the passives high 0.425 to 0.446 V (signoff/crossings.toml in the same CI run). The varactor oxide at fast process, 1.98 V and 0 C is 1.859 V, and 1.874 V under mismatch. A supply step from 1.62 to 1.98 V in 1 ns there puts at most 1.863 V on any gate oxide over the following microsecond. The project's other rows are in the README with the same run.
 
 Pushing was also measured at the tuning ends (`make pushing-ends` at commit 3ddb34f). It is largest in band 0 and at vtune 0.2 V:
 
@@ -135,14 +135,14 @@ At the typical corner, from the same sign-off run (vco at vtune 0.8 V, tune at 0
 
 | Band | b1 b0 | f at 0.8 V (GHz) | Range over vtune 0.2 to 1.4 V (GHz) | Amplitude a side (V) | Power (mW) | R_diff (Ohm) | Q_L |
 |---|---|---|---|---|---|---|---|
-| 0 | 00 | 2.604 | 2.457 to 2.719 | 0.493 | 4.60 | 1002 / 1041 | 6.7 / 7.7 |
-| 1 | 01 | 2.505 | 2.370 to 2.607 | 0.494 | 4.57 | 987 / 998 | 6.9 / 7.7 |
-| 2 | 10 | 2.414 | 2.290 to 2.505 | 0.495 | 4.64 | 962 / 953 | 6.9 / 7.5 |
-| 3 | 11 | 2.335 | 2.221 to 2.418 | 0.497 | 4.65 | 936 / 914 | 7.0 / 7.5 |
+| 0 | 00 | 2.615 | 2.466 to 2.731 | 0.493 | 4.60 | 1001 / 1044 | 6.7 / 7.7 |
+| 1 | 01 | 2.514 | 2.378 to 2.618 | 0.494 | 4.57 | 987 / 1001 | 6.8 / 7.7 |
+| 2 | 10 | 2.422 | 2.297 to 2.514 | 0.496 | 4.63 | 963 / 956 | 6.9 / 7.5 |
+| 3 | 11 | 2.343 | 2.228 to 2.426 | 0.497 | 4.65 | 937 / 917 | 7.0 / 7.5 |
 
 ### Buffer output
 
-At typical, band 1 and vtune 0.8 V (buffer_wave bench of the datasheet's sweeps, not a sign-off row), the VCO runs at 2.517 GHz with 0.494 V a side on the tank, and each output gives about 0.94 Vpp into its 50 fF load about a 1.1 V common mode, and 1.67 Vpp differential (`make plots` at commit f23738e).
+At typical, band 1 and vtune 0.8 V (buffer_wave bench of the datasheet's sweeps, not a sign-off row), the VCO runs at 2.514 GHz with 0.494 V a side on the tank, and each output gives about 0.94 Vpp into its 50 fF load about a 1.1 V common mode, and 1.67 Vpp differential (`make plots` at commit b667e1c).
 
 ![Buffer output](plot_buffer.png)
 
@@ -189,11 +189,11 @@ The parameters of each corner are fitted by the model bench to transistor runs a
 
 F0 is referred to 1.8 V through KP, so at the slow corner's 1.62 V the frequency at vtune 0.8 V is F0 less 3.4 MHz.
 
-The bench checks the model in Icarus against transistor runs at vtune 0.5 and 1.1 V in every band and at one supply point. The worst error is 0.228% at typical, 0.544% at slow and 0.508% at fast, each at vtune 1.1 V (sign-off in CI at commit 51d6b06). Over the 0.05 V sweep of `make tune-sweep` it stays within 0.46% everywhere. Its slope between 1.35 and 1.40 V is wrong at the fast corner, +51 to +77 MHz/V against the transistors' -50 to -62 MHz/V, so a loop simulated with it at the fast corner sees the wrong sign of gain at the top of the range. That stands open in signoff/pending.
+The bench checks the model in Icarus against transistor runs at vtune 0.5 and 1.1 V in every band and at one supply point. The worst error is 0.229% at typical, 0.547% at slow and 0.514% at fast, each at vtune 1.1 V (sign-off in CI at commit b667e1c). Over the 0.05 V sweep of `make tune-sweep` it stays within 0.46% everywhere. Its slope between 1.35 and 1.40 V is wrong at the fast corner, +51 to +77 MHz/V against the transistors' -49 to -62 MHz/V, so a loop simulated with it at the fast corner sees the wrong sign of gain at the top of the range. That stands open in signoff/pending.
 
 ## Phase noise and jitter
 
-ngspice has no periodic noise analysis, so the phase noise is an estimate. It is the power sum of Leeson's relation (loaded Q from open-loop AC, the drain noise from .noise and the amplitude from a transient) and the terms of the bias nodes (tail gate, reference input, centre tap, buffer gates), the amplitude loop's devices and the tail's drain noise, each a node's noise density from .noise times the frequency's sensitivity to that node. Over the three corners, four bands and vtune 0.2, 0.8 and 1.4 V it lies between -117.6 and -114.29 dBc/Hz at 1 MHz, worst at fast, band 0, vtune 0.2 V, and -114.59 dBc/Hz at worst at typical (sign-off in CI at commit 51d6b06). The estimate omits flicker upconversion, which the jitter budget sizes separately.
+ngspice has no periodic noise analysis, so the phase noise is an estimate. It is the power sum of Leeson's relation (loaded Q from open-loop AC, the drain noise from .noise and the amplitude from a transient) and the terms of the bias nodes (tail gate, reference input, centre tap, buffer gates), the amplitude loop's devices and the tail's drain noise, each a node's noise density from .noise times the frequency's sensitivity to that node. Over the three corners, four bands and vtune 0.2, 0.8 and 1.4 V it lies between -117.5 and -114.22 dBc/Hz at 1 MHz, worst at fast, band 0, vtune 0.2 V, and -114.52 dBc/Hz at worst at typical (sign-off in CI at commit b667e1c). The estimate omits flicker upconversion, which the jitter budget sizes separately.
 
 ![Phase noise against offset](plot_phase_noise.png)
 
@@ -218,13 +218,13 @@ The budget assumes a PLL bandwidth of 1 MHz, and gives 124 fs from 2 MHz and 83 
 
 ## Layout
 
-Pair, tail, tank, buffer and amp_loop are drawn in Magic from the kit's device generators (layout/*.tcl), with zero DRC errors and an LVS match in each block's own sign-off (each of them SIGNOFF PASS in the CI run at commit 51d6b06). The blocks are not yet assembled into one cell, and the transformer is not drawn.
+Pair, tail, tank, buffer and amp_loop are drawn in Magic from the kit's device generators (layout/*.tcl), with zero DRC errors and an LVS match in each block's own sign-off (each of them SIGNOFF PASS in the CI run at commit b667e1c). The blocks are not yet assembled into one cell, and the transformer is not drawn.
 
 | Block | Area (um2) | Row of the block's own sign-off | Worst |
 |---|---|---|---|
 | pair | 948 | differential gm at 0.6 mA a device, at least 6 mS | 6.63 mS (fast) |
 | tail | 25516 | tail current per finger, 90 to 110% | 98.97 to 101.53% (slow) |
-| tank | 3821 | capacitance ratio over vtune, at least 1.22 | 1.327 (slow, band 3) |
+| tank | 3821 | capacitance ratio over vtune, at least 1.22 | 1.331 (slow, band 3) |
 | buffer | 1361 | output into 50 fF a side, at least 900 mVpp | 992 mVpp (fast) |
 | amp_loop | 22449 | sink current into im with vc at the supply, 2.375 to 2.625 iref | 2.538 to 2.580 iref (fast) |
 

@@ -10,20 +10,20 @@ We ran the tune_point bench in every band at 25 tuning voltages from 0.2 to 1.4 
 
 | Corner | Band | Frequency (GHz) | Peak (V, GHz) | Rising on the grid | Kvco 0.20 to 0.25 V | Kvco 0.50 to 0.55 V | Kvco 1.35 to 1.40 V |
 |---|---|---|---|---|---|---|---|
-| typical | 0 | 2.4586 to 2.7329 | 0.260, 2.7329 | 0.20 to 0.25 V | +25 | -229 | -105 |
-| typical | 1 | 2.3732 to 2.6197 | 0.260, 2.6198 | 0.20 to 0.25 V | +22 | -203 | -96 |
-| typical | 2 | 2.2940 to 2.5161 | 0.259, 2.5161 | 0.20 to 0.25 V | +19 | -181 | -89 |
-| typical | 3 | 2.2258 to 2.4280 | 0.259, 2.4280 | 0.20 to 0.25 V | +17 | -163 | -83 |
-| slow | 0 | 2.4378 to 2.7052 | 0.348, 2.7052 | 0.20 to 0.35 V | +81 | -161 | -142 |
-| slow | 1 | 2.3410 to 2.5770 | 0.348, 2.5770 | 0.20 to 0.35 V | +70 | -140 | -129 |
-| slow | 2 | 2.2527 to 2.4618 | 0.347, 2.4618 | 0.20 to 0.35 V | +61 | -123 | -118 |
-| slow | 3 | 2.1773 to 2.3651 | 0.346, 2.3651 | 0.20 to 0.35 V | +53 | -109 | -109 |
-| fast | 0 | 2.4714 to 2.7389 | 0.200, 2.7389, none rising | none | -112 | -302 | -62 |
-| fast | 1 | 2.3975 to 2.6420 | 0.200, 2.6420, none rising | none | -102 | -274 | -57 |
-| fast | 2 | 2.3278 to 2.5515 | 0.200, 2.5515, none rising | none | -92 | -249 | -53 |
-| fast | 3 | 2.2673 to 2.4738 | 0.200, 2.4738, none rising | none | -84 | -228 | -50 |
+| typical | 0 | 2.4558 to 2.7291 | 0.260, 2.7292 | 0.20 to 0.25 V | +25 | -228 | -104 |
+| typical | 1 | 2.3707 to 2.6164 | 0.260, 2.6164 | 0.20 to 0.25 V | +22 | -203 | -96 |
+| typical | 2 | 2.2917 to 2.5131 | 0.259, 2.5131 | 0.20 to 0.25 V | +19 | -181 | -89 |
+| typical | 3 | 2.2237 to 2.4253 | 0.259, 2.4253 | 0.20 to 0.25 V | +17 | -163 | -82 |
+| slow | 0 | 2.4347 to 2.7010 | 0.348, 2.7010 | 0.20 to 0.35 V | +81 | -160 | -141 |
+| slow | 1 | 2.3382 to 2.5734 | 0.347, 2.5734 | 0.20 to 0.35 V | +70 | -140 | -128 |
+| slow | 2 | 2.2502 to 2.4587 | 0.347, 2.4587 | 0.20 to 0.35 V | +60 | -123 | -118 |
+| slow | 3 | 2.1750 to 2.3623 | 0.346, 2.3623 | 0.20 to 0.35 V | +53 | -109 | -109 |
+| fast | 0 | 2.4689 to 2.7356 | 0.200, 2.7356, none rising | none | -112 | -301 | -62 |
+| fast | 1 | 2.3952 to 2.6390 | 0.200, 2.6390, none rising | none | -101 | -273 | -57 |
+| fast | 2 | 2.3257 to 2.5488 | 0.200, 2.5488, none rising | none | -92 | -248 | -53 |
+| fast | 3 | 2.2654 to 2.4713 | 0.200, 2.4713, none rising | none | -84 | -228 | -49 |
 
-Kvco is in MHz/V. The transistor runs and the table are from `make tune-sweep` at commit f23738e. The runs took 55 min 48 s of wall time and 99 min of CPU, beside other runs.
+Kvco is in MHz/V. The transistor runs and the table are from `make tune-sweep` at commit b667e1c. The runs took 55 min 2 s of wall time and 97 min of CPU, beside CI.
 
 ![Frequency against vtune](plot_tuning.png)
 
@@ -35,32 +35,32 @@ The datasheet gives this as a hazard for the PLL, and holds the lock range at 0.
 
 | Corner | Lowest (GHz) | Highest (GHz) | Least overlap (MHz) | Flattest Kvco (MHz/V) | Steepest Kvco (MHz/V) |
 |---|---|---|---|---|---|
-| typical | 2.2258 | 2.7088 | 116.8 | -83 (band 3, 1.35 to 1.40 V) | -361 (band 0, 0.85 to 0.90 V) |
-| slow | 2.1773 | 2.6953 | 105.7 | -109 (band 3, 1.35 to 1.40 V) | -367 (band 0, 0.90 to 0.95 V) |
-| fast | 2.2673 | 2.6786 | 100.7 | -50 (band 3, 1.35 to 1.40 V) | -332 (band 0, 0.65 to 0.70 V) |
+| typical | 2.2237 | 2.7052 | 116.4 | -82 (band 3, 1.35 to 1.40 V) | -360 (band 0, 0.85 to 0.90 V) |
+| slow | 2.1750 | 2.6912 | 105.4 | -109 (band 3, 1.35 to 1.40 V) | -365 (band 0, 0.90 to 0.95 V) |
+| fast | 2.2654 | 2.6755 | 100.4 | -49 (band 3, 1.35 to 1.40 V) | -331 (band 0, 0.65 to 0.70 V) |
 
-Over the lock range Kvco lies between -50 and -367 MHz/V.
+Over the lock range Kvco lies between -49 and -365 MHz/V.
 
 ### Model against the transistors
 
-The same points ran through model/kowhai_vco.sv with each corner's fitted parameter file (`make model-params` at commit ead37e7), in Icarus with model/model_points.sv as the model bench runs it, and the model's frequency is timed from its edges. The deviation is the model's frequency less the transistors', over the whole sweep.
+The same points ran through model/kowhai_vco.sv with each corner's fitted parameter file (`make model-params` at commit b446a9f), in Icarus with model/model_points.sv as the model bench runs it, and the model's frequency is timed from its edges. The deviation is the model's frequency less the transistors', over the whole sweep.
 
 | Corner | Band | Model's peak (V, GHz) | Model's Kvco 0.50 to 0.55 V | Model's Kvco 1.35 to 1.40 V | Worst deviation |
 |---|---|---|---|---|---|
-| typical | 0 | 0.263, 2.7341 | -245 | -61 | -0.20% at 0.65 V |
-| typical | 1 | 0.263, 2.6208 | -218 | -66 | -0.19% at 0.65 V |
-| typical | 2 | 0.263, 2.5170 | -194 | -70 | -0.18% at 0.65 V |
-| typical | 3 | 0.263, 2.4289 | -175 | -71 | -0.17% at 0.65 V |
-| slow | 0 | 0.321, 2.7059 | -183 | -182 | +0.29% at 1.20 V |
-| slow | 1 | 0.321, 2.5776 | -159 | -176 | +0.25% at 1.20 V |
-| slow | 2 | 0.320, 2.4623 | -139 | -167 | +0.21% at 1.15 V |
-| slow | 3 | 0.320, 2.3656 | -123 | -159 | +0.19% at 1.15 V |
-| fast | 0 | 0.200, 2.7389, none rising | -306 | +77 | -0.45% at 1.20 V |
-| fast | 1 | 0.200, 2.6420, none rising | -280 | +68 | -0.46% at 1.20 V |
-| fast | 2 | 0.200, 2.5515, none rising | -256 | +59 | -0.46% at 1.20 V |
-| fast | 3 | 0.200, 2.4738, none rising | -235 | +51 | -0.45% at 1.20 V |
+| typical | 0 | 0.263, 2.7303 | -244 | -61 | -0.20% at 0.65 V |
+| typical | 1 | 0.263, 2.6175 | -217 | -66 | -0.19% at 0.65 V |
+| typical | 2 | 0.263, 2.5140 | -194 | -70 | -0.18% at 0.65 V |
+| typical | 3 | 0.263, 2.4262 | -175 | -71 | -0.16% at 0.65 V |
+| slow | 0 | 0.321, 2.7018 | -182 | -182 | +0.29% at 1.20 V |
+| slow | 1 | 0.321, 2.5740 | -158 | -175 | +0.24% at 1.20 V |
+| slow | 2 | 0.320, 2.4592 | -138 | -167 | +0.21% at 1.15 V |
+| slow | 3 | 0.320, 2.3627 | -123 | -158 | +0.18% at 1.15 V |
+| fast | 0 | 0.200, 2.7356, none rising | -305 | +77 | -0.45% at 1.20 V |
+| fast | 1 | 0.200, 2.6390, none rising | -279 | +67 | -0.46% at 1.20 V |
+| fast | 2 | 0.200, 2.5488, none rising | -255 | +58 | -0.46% at 1.20 V |
+| fast | 3 | 0.200, 2.4713, none rising | -235 | +51 | -0.45% at 1.20 V |
 
-The model stays within 0.46% of the transistors everywhere, against the specification's 1%. At typical and slow it places the peak within 30 mV of the transistors'. At the fast corner its slope between 1.35 and 1.40 V is positive, +51 to +77 MHz/V, where the transistors fall at -50 to -62 MHz/V, because the cubic through 0.2, 0.35, 0.8 and 1.4 V bends up at the end where the transistors flatten. A PLL simulated with the model at the fast corner near the top of the range sees the wrong sign of gain. This stands open in signoff/pending.
+The model stays within 0.46% of the transistors everywhere, against the specification's 1%. At typical and slow it places the peak within 30 mV of the transistors'. At the fast corner its slope between 1.35 and 1.40 V is positive, +51 to +77 MHz/V, where the transistors fall at -49 to -62 MHz/V, because the cubic through 0.2, 0.35, 0.8 and 1.4 V bends up at the end where the transistors flatten. A PLL simulated with the model at the fast corner near the top of the range sees the wrong sign of gain. This stands open in signoff/pending.
 
 ## Gate oxide under mismatch
 
@@ -98,7 +98,7 @@ The varactor oxide is vtune plus the swing of the drain below ground, so it rise
 
 ## Buffer output and the drawn core
 
-The buffer_wave bench runs the VCO at typical, band 1, vtune 0.8 V for 60 ns after the loop's preset and a kick, and keeps the last 30 ns. The plot shows the last four settled cycles of out_p and out_n, each into its 50 fF divider input. The run gives 2.517 GHz, 944 mVpp on out_p and 936 mVpp on out_n about a 1.1 V common mode, and 1673 mVpp differential.
+The buffer_wave bench runs the VCO at typical, band 1, vtune 0.8 V for 60 ns after the loop's preset and a kick, and keeps the last 30 ns. The plot shows the last four settled cycles of out_p and out_n, each into its 50 fF divider input. The run gives 2.514 GHz, 944 mVpp on out_p and 936 mVpp on out_n about a 1.1 V common mode, and 1673 mVpp differential.
 
 ![Buffer output](plot_buffer.png)
 
@@ -106,7 +106,7 @@ The drawn pair and tank are placed side by side, 10 um apart, from build/layout.
 
 ![Pair and tank](plot_core.png)
 
-The three plots are drawn by `make plots` at commit f23738e. The tuning curves are those of the tune sweep above.
+The three plots are drawn by `make plots` at commit b667e1c. The tuning curves are those of the tune sweep above.
 
 ## Not run
 
