@@ -219,9 +219,9 @@ Draw, extract and merge the blocks, and plot them:
 | `make jitter-runs`, `make jitter` | pnoise at the three corners, noise spectra and pushing at the tuning ends, then the jitter budget and doc/plot_phase_noise.png | doc/jitter.md |
 | `make loop-runs` | the amplitude loop closed from the supply ramp at the three corners and at fast process, 0 C, and a step of the tank's loss, each over 100 to 120 us | build/loop_runs/results.md, quoted above |
 | `make loop-slow-hot` | the first 40 us of power-up at slow process, 1.62 V, 100 C, band 0 | build/loop_slow_hot/results.md, quoted above |
-| `make crossings` | the crossings of the specification's ranges outside the three corners | doc/crossings.md |
+| `make crossings` | the crossings of the specification's ranges outside the three corners, and the tune bench where the bands' ends sit | doc/crossings.md |
 
-doc/crossings.md holds one `make crossings` at commit 55c30df. The crossings that bind hardest hold rows: slow process at 1.62 V, 100 C and fast process at 1.98 V, 0 C in the VCO's sign-off, and the passives' crossings in signoff/crossings.toml.
+doc/crossings.md holds the runs of `make crossings` at commit b446a9f: five crossings on five benches, and the tune bench at twelve crossings where the bands' ends sit. The crossings that bind hardest hold rows: slow process at 1.62 V, 100 C and fast process at 1.98 V, 0 C in the VCO's sign-off, and in signoff/crossings.toml the passives' crossings and the bands' coverage at slow process, 1.62 V, 100 C.
 
 ## Tools
 
