@@ -4,12 +4,11 @@
 * with the differential mode and not near its second harmonic. The wider pair,
 * the drawn blocks' wiring and the shorter varactors' larger minimum
 * capacitance took the rest of the fixed capacitance.
-* 5.3 um square: at 5.6 um band 0 peaked at 2.643 to 2.653 GHz at 100 C with
-* the MIM capacitance high, under the range's 2.65 GHz. The 8 fF less lifts
-* every band by about 0.45%, and the bottom of the range, at 2.29 GHz or less
-* when cold with the capacitance low, has room for it. 5.2 um lifted them
-* 0.6%, but raised the loop's highest amplitude by more than a tenth of the
-* window budget's spare at the top.
+* 5.3 um square sets the bands' top at 2.654 GHz or more at 100 C with the
+* MIM capacitance high, over the range's 2.65 GHz, and their bottom at
+* 2.296 GHz or less at 0 C with it low. Less capacitance raises the bands and,
+* with the frequency, the loop's highest amplitude, against the window
+* budget's spare at the top.
 XCFP d_p vss sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
 XCFN d_n vss sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
 
