@@ -49,7 +49,7 @@ The window budget, the loop's dynamics and the reviews of the loop are in doc/de
 
 ## Results
 
-The figures are from `.ci/run` in a clean clone at commit b667e1c, whose `signoff run signoff/kowhai_tank.toml` simulated pair, tail, tank, buffer and amp_loop from their extractions and gate_bias from its schematic, at the three corners of the locked limits: typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 100 C, low R and C). It ended SIGNOFF PASS. The worst value over each row's grid is given. signoff marks every row 'met on the schematic', since gate_bias is not drawn.
+The figures are from `.ci/run` in a clean clone at commit 676d946, with a copy of shared/ beside it and an empty HOME, took 53 minutes of wall time and 268 CPU-minutes on 8 cores (`/usr/bin/time`), alone on the machine, and ended with every configuration SIGNOFF PASS and the same figures as at commit b667e1c (54 minutes and 242 CPU-minutes, with `make tune-sweep` on two cores beside it). That is over both the 30 minutes of wall time that CI aims at and the project's bound of 150 CPU-minutes. The supply-ramp bench is the largest part: at typical and slow it simulates some 90 us of oscillation while the loop raises the current, since the core now starts 25 to 35 us after the ramp, and its three runs took 31 to 34 minutes each at commit 676d946, the last 10 minutes of the sign-off after every other bench had ended. That stands in signoff/pending, with what was tried.
 
 | Row | Worst | Limit | Bench | Where |
 |---|---|---|---|---|
