@@ -1,6 +1,6 @@
 # kowhai-tank datasheet
 
-kowhai-tank is a 2.5 GHz differential LC VCO, delivered as hard IP on SKY130 (sky130A), for the clock PLL of a 5 Gb/s serial-link transceiver. Four overlapping bands cover 2.35 to 2.65 GHz at every corner, tuned by a single vtune input. The core is an all-PMOS common-source pair with transformer feedback, so the tank idles at 0 V and swings about 0.47 V either side of ground. A PMOS tail with an RC-filtered mirror sets the current, pfet_01v8 varactors and a 2-bit MIM bank tune the tank, and an AC-coupled common-source buffer drives the divider. An amplitude loop holds the swing in its window over process, supply, temperature, band and vtune by steering the tail's mirror current.
+kowhai-tank is a 2.5 GHz differential LC VCO, delivered as hard IP on SKY130 (sky130A), for the clock PLL of a 5 Gb/s serial-link transceiver. Four overlapping bands cover 2.35 to 2.65 GHz over vtune 0.2 to 1.4 V at the three corners of the sign-off and at every crossing run (doc/crossings.md), tuned by a single vtune input. The core is an all-PMOS common-source pair with transformer feedback, so the tank idles at 0 V and swings about 0.47 V either side of ground. A PMOS tail with an RC-filtered mirror sets the current, pfet_01v8 varactors and a 2-bit MIM bank tune the tank, and an AC-coupled common-source buffer drives the divider. An amplitude loop steers the tail's mirror current to hold the swing at 0.45 to 0.50 V a side at the three corners of the sign-off, at slow process, 1.62 V, 100 C and at fast process, 1.98 V, 0 C. The other crossings that were run are under Power-up and band changes.
 
 ```
             vdd
@@ -49,7 +49,9 @@ The amplitude loop's setpoint is a copy of iref through a resistor of res_high_p
 
 ## Power-up and band changes
 
-At power-up the loop's integrator starts at 0 V, the least current, and rises at its slew rate until the core oscillates and the amplitude reaches the setpoint. The loop holds the amplitude at 0.45 to 0.50 V a side once it has settled. Power-up from a supply ramp of 1 us, band 3, vtune 1.4 V, closed-loop runs of 120 us at commit 55c30df (`make loop-runs`):
+At power-up the loop's integrator starts at 0 V, the least current, and rises at its slew rate until the core oscillates and the amplitude reaches the setpoint. With its integrator preset at regulation and without mismatch, the loop holds the amplitude at 0.45 to 0.50 V a side at the three corners of the sign-off and at slow process, 1.62 V, 100 C and fast process, 1.98 V, 0 C. At the five crossings of doc/crossings.md it holds 0.425 to 0.480 V, inside the window of 0.40 to 0.55 V, and at fs process, 1.62 V, 100 C with the passives high it falls under the window (Results). In the closed-loop runs below it holds 0.442 V at slow 120 us after the ramp, 7% under the swing bench's 0.476 V there, and 0.455 to 0.467 V at the others (README, closed-loop runs).
+
+Power-up from a supply ramp of 1 us, band 3, vtune 1.4 V, closed-loop runs of 120 us at commit 55c30df (`make loop-runs`):
 
 | Corner | Core starts after | Settled within 2% | Peak amplitude a side | Peak varactor oxide |
 |---|---|---|---|---|
@@ -71,7 +73,7 @@ Frequency falls as vtune rises over the lock range of 0.5 to 1.4 V. Below a peak
 - hold vtune between 0.5 and 1.4 V whenever the loop runs, with a clamp (see the absolute maximum ratings);
 - choose the band whose lock point lies nearest the middle of the range.
 
-Over 0.5 to 1.4 V the bands cover 2.35 to 2.65 GHz at every corner with overlap to spare.
+Over 0.5 to 1.4 V the bands cover 2.35 to 2.65 GHz at the typical, slow and fast corners of the table, with overlap to spare. At slow process, 1.62 V and 100 C the lock range does not reach 2.65 GHz: band 0 falls with vtune from 0.2 V up and gives 2.614 GHz at 0.5 V (the tune_point bench at the slow corner run at 100 C, vtune 0.2, 0.35, 0.5 and 0.55 V, at commit 01a3105).
 
 | Corner | Range over 0.5 to 1.4 V (GHz) | Least overlap (MHz) | Flattest Kvco (MHz/V) | Steepest Kvco (MHz/V) |
 |---|---|---|---|---|
@@ -117,7 +119,7 @@ The figures below are from the sign-off in CI at commit b667e1c (`.ci/run` in a 
 | Phase noise at 1 MHz, typical, estimate (stretch) | -114.52 dBc/Hz | at most -114 dBc/Hz | pnoise | typical, band 0, vtune 0.2 V |
 | Model against transistors | 0.547% | at most 1% | model | slow |
 
-The amplitude held by the loop lies between 0.453 and 0.499 V a side over the swing grid of the three corners, 0.453 to 0.462 V at slow process, 1.62 V, 100 C and 0.449 to 0.465 V at fast process, 1.98 V, 0 C, and 0.427 to 0.482 V under ten mismatch samples at those two points. With the passives low at slow and sf process, 1.62 V, 0 C it is 0.442 to 0.469 V, and with fast transistors at 1.98 V, 100 C and the passives high 0.425 to 0.446 V (signoff/crossings.toml in the same CI run). The varactor oxide at fast process, 1.98 V and 0 C is 1.859 V, and 1.874 V under mismatch. A supply step from 1.62 to 1.98 V in 1 ns there puts at most 1.863 V on any gate oxide over the following microsecond. The project's other rows are in the README with the same run.
+The amplitude held by the loop lies between 0.453 and 0.499 V a side over the swing grid of the three corners, 0.453 to 0.462 V at slow process, 1.62 V, 100 C and 0.449 to 0.465 V at fast process, 1.98 V, 0 C, and 0.427 to 0.482 V under ten mismatch samples at those two points. With the passives low at slow and sf process, 1.62 V, 0 C it is 0.442 to 0.469 V, and with fast transistors at 1.98 V, 100 C and the passives high 0.425 to 0.446 V (signoff/crossings.toml in the same CI run). With the passives low the loop regulates just above its least current, with vc at 0.05 to 0.14 V (`make crossings` at commit b446a9f). At fs process, 1.62 V, 100 C with the passives high it held 0.394 to 0.431 V, under the window at vtune 1.4 V, in a run with its block from the schematic at commit ca7b976. No other crossing has a recorded run of the loop. The varactor oxide at fast process, 1.98 V and 0 C is 1.859 V, and 1.874 V under mismatch. A supply step from 1.62 to 1.98 V in 1 ns there puts at most 1.863 V on any gate oxide over the following microsecond. The project's other rows are in the README with the same run.
 
 Pushing was also measured at the tuning ends (`make pushing-ends` at commit 3ddb34f). It is largest in band 0 and at vtune 0.2 V:
 
@@ -240,7 +242,9 @@ The following are not met or not covered, and stand in signoff/pending:
 - vtune above 1.45 V overstresses the varactors, so the PLL must clamp it;
 - the model's slope at the top of the range has the wrong sign at the fast corner;
 - a band change leaves the amplitude above the window until the loop recovers, and no row covers it;
-- the amplitude budget leaves about +-0.6% for the chip's reference voltage;
+- the amplitude budget leaves about +-1.0% for the chip's reference voltage;
+- the amplitude at fs process, 1.62 V, 100 C with the passives high, 0.394 V a side at least, is under the window (Results);
+- the lock range's top at slow process, 1.62 V and 100 C is 2.614 GHz, under 2.65 GHz (Tuning);
 - the error amplifier's offset where the loop regulates at its lowest vc (fast process, 0 C);
 - the power-up time at slow process, 1.62 V and 100 C, which was estimated and not simulated whole;
 - there is no power-down mode.

@@ -110,6 +110,6 @@ The three plots are drawn by `make plots` at commit b667e1c. The tuning curves a
 
 ## Not run
 
-- The tuning curve under mismatch and at the crossings, and below 0.2 V. At 0 V only the oxide was run.
+- The tuning curve under mismatch, below 0.2 V, and at the crossings but one: at slow process, 1.62 V and 100 C the tune_point bench ran at vtune 0.2, 0.35, 0.5 and 0.55 V alone (datasheet, Tuning). At 0 V only the oxide was run.
 - The oxide under mismatch above vtune 1.4 V, and the highest safe vtune at the other crossings.
 - Any PLL-level run of the latch below the peak.
