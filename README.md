@@ -229,7 +229,7 @@ doc/crossings.md holds the runs of `make crossings` at commit b446a9f: five cros
 
 The project needs `signoff`, its sign-off command, besides ngspice, Magic, netgen, KLayout (with its Python module for the layout plots), Icarus Verilog, the sky130A kit under `$PDK_ROOT`, Tcl 8.6, make and patch. The datasheet's plots also need gnuplot (Debian's gnuplot-nox), which CI does not use. The last line of a `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. While rows or parts stand in `signoff/pending`, a run ends SIGNOFF OPEN at best.
 
-`.ci/run` in a clean clone at commit b667e1c, with an empty HOME, took 54 minutes of wall time and 242 CPU-minutes on 8 cores (`/usr/bin/time`), and ended with every configuration SIGNOFF PASS. For the whole of it `make tune-sweep` ran beside it on two cores, and for its first minutes the coverage runs of `make crossings` on four more. At commit 7d1288a, alone on the machine, it took 47 minutes and 237 CPU-minutes. That is over both the 30 minutes of wall time that CI aims at and the project's bound of 150 CPU-minutes. The supply-ramp bench is the largest part: at typical and slow it simulates some 90 us of oscillation while the loop raises the current, since the core now starts 25 to 35 us after the ramp, and its three runs took 28 to 31 minutes each at commit 7d1288a (31 to 35 minutes at b667e1c, beside the sweep), the last 10 minutes of the sign-off after every other bench had ended. That stands in signoff/pending, with what was tried.
+The time that `.ci/run` takes is under Results.
 
 ## Layout of the repository
 
