@@ -45,7 +45,7 @@ After power-up the loop starts at its least current and settles within 2% in 58 
 
 cells/amp_loop.spice holds the drain amplitude a side. Two small pfet_01v8 followers with their gates on d_p and d_n hold a node, det, at the troughs, and a replica follower gives the level that det would sit at with no swing. The detector's bias current flows through the setpoint resistor to det, and an NMOS-input error amplifier compares the node above it (sense) with the replica and integrates the difference on 7.2 pF (vc). vc steers up to 2 iref through a PMOS pair against vr, a copy of iref across three setpoint units, and the output mirrors sink the steered part and a base of 0.5 iref from the tail's mirror input (im). The pair's two halves match and vr follows the reference, so the least current, with vc at 0 V, is 0.60 to 0.63 iref at every corner, under the some 0.65 iref that the core needs for the setpoint where the tank's loss is least (slow or sf process, 0 C, passives low). The loop crosses over at 6 to 11 kHz, behind the tail gate filter, so its own noise at 1 MHz is far under the tail's. At power-up vc starts at 0 V, the least current, and rises only while the detector sees less than the setpoint.
 
-With its integrator preset at regulation and without mismatch, the loop holds the amplitude at 0.45 to 0.50 V a side at the three corners of the sign-off and at slow process, 1.62 V, 100 C and fast process, 1.98 V, 0 C (Results). At the five crossings of doc/crossings.md it holds 0.425 to 0.480 V, inside the window of 0.40 to 0.55 V but under 0.45 V at three: 0.442 V at slow and 0.443 V at sf process at 1.62 V, 0 C with the passives low, where vc regulates at 0.05 to 0.14 V, just above the least current, and 0.425 V at fast process, 1.98 V, 100 C with the passives high (`make crossings` at commit b446a9f). At fs process, 1.62 V, 100 C with the passives high it held 0.394 to 0.431 V, under the window at vtune 1.4 V, in a run with its block from the schematic at commit ca7b976, which stands in signoff/pending. No other crossing has a recorded run of the loop. From the supply ramp, the closed loop holds 0.442 V at slow 120 us after it, 7% under the swing bench's 0.476 V there (Closed-loop runs).
+With its integrator preset at regulation and without mismatch, the loop holds the amplitude at 0.449 to 0.499 V a side at the three corners of the sign-off and at slow process, 1.62 V, 100 C and fast process, 1.98 V, 0 C (Results). At the five crossings of doc/crossings.md it holds 0.425 to 0.480 V, inside the window of 0.40 to 0.55 V but under 0.45 V at three: 0.442 V at slow and 0.443 V at sf process at 1.62 V, 0 C with the passives low, where vc regulates at 0.05 to 0.14 V, just above the least current, and 0.425 V at fast process, 1.98 V, 100 C with the passives high (`make crossings` at commit b446a9f). At fs process, 1.62 V, 100 C with the passives high it held 0.394 to 0.431 V, under the window at vtune 1.4 V, in a run with its block from the schematic at commit ca7b976, which stands in signoff/pending. No other crossing has a recorded run of the loop. From the supply ramp, the closed loop holds 0.442 V at slow 120 us after it, 7% under the swing bench's 0.476 V there (Closed-loop runs).
 
 The window budget, the loop's dynamics and the reviews of the loop are in doc/design_review.rst.
 

@@ -49,7 +49,7 @@ The amplitude loop's setpoint is a copy of iref through a resistor of res_high_p
 
 ## Power-up and band changes
 
-At power-up the loop's integrator starts at 0 V, the least current, and rises at its slew rate until the core oscillates and the amplitude reaches the setpoint. With its integrator preset at regulation and without mismatch, the loop holds the amplitude at 0.45 to 0.50 V a side at the three corners of the sign-off and at slow process, 1.62 V, 100 C and fast process, 1.98 V, 0 C. At the five crossings of doc/crossings.md it holds 0.425 to 0.480 V, inside the window of 0.40 to 0.55 V, and at fs process, 1.62 V, 100 C with the passives high it falls under the window (Results). In the closed-loop runs below it holds 0.442 V at slow 120 us after the ramp, 7% under the swing bench's 0.476 V there, and 0.455 to 0.467 V at the others (README, closed-loop runs).
+At power-up the loop's integrator starts at 0 V, the least current, and rises at its slew rate until the core oscillates and the amplitude reaches the setpoint. With its integrator preset at regulation and without mismatch, the loop holds the amplitude at 0.449 to 0.499 V a side at the three corners of the sign-off and at slow process, 1.62 V, 100 C and fast process, 1.98 V, 0 C. At the five crossings of doc/crossings.md it holds 0.425 to 0.480 V, inside the window of 0.40 to 0.55 V, and at fs process, 1.62 V, 100 C with the passives high it falls under the window (Results). In the closed-loop runs below it holds 0.442 V at slow 120 us after the ramp, 7% under the swing bench's 0.476 V there, and 0.455 to 0.467 V at the others (README, closed-loop runs).
 
 Power-up from a supply ramp of 1 us, band 3, vtune 1.4 V, closed-loop runs of 120 us at commit 55c30df (`make loop-runs`):
 
