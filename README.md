@@ -51,7 +51,7 @@ The window budget, the loop's dynamics and the reviews of the loop are in doc/de
 
 ## Results
 
-The figures are from `.ci/run` in a clean clone at commit 676d946, with a copy of shared/ beside it and an empty HOME, took 53 minutes of wall time and 268 CPU-minutes on 8 cores (`/usr/bin/time`), alone on the machine, and ended with every configuration SIGNOFF PASS and the same figures as at commit b667e1c (54 minutes and 242 CPU-minutes, with `make tune-sweep` on two cores beside it). That is over both the 30 minutes of wall time that CI aims at and the project's bound of 150 CPU-minutes. The supply-ramp bench is the largest part: at typical and slow it simulates some 90 us of oscillation while the loop raises the current, since the core now starts 25 to 35 us after the ramp, and its three runs took 31 to 34 minutes each at commit 676d946, the last 10 minutes of the sign-off after every other bench had ended. That stands in signoff/pending, with what was tried.
+The figures are from `.ci/run` in a clean clone at commit 29d4abe, with a copy of shared/ beside it and an empty HOME. It took 49 minutes of wall time and 249 CPU-minutes on 8 cores (`/usr/bin/time`), alone on the machine. It ended with every configuration SIGNOFF PASS, and every figure of the VCO's and the crossings' sign-off equal to the CI at commit b667e1c, which the tables name. That is over both the 30 minutes of wall time that CI aims at and the project's bound of 150 CPU-minutes. The supply-ramp bench is the largest part: at typical and slow it simulates some 90 us of oscillation while the loop raises the current, since the core now starts 25 to 35 us after the ramp. Its three runs took 28 to 31 minutes each at commit 29d4abe. That stands in signoff/pending, with what was tried.
 
 | Row | Worst | Limit | Bench | Where |
 |---|---|---|---|---|
