@@ -53,7 +53,7 @@ The window budget, the loop's dynamics and the reviews of the loop are in doc/de
 
 The figures are from the CI run at commit b667e1c (`.ci/run` in a clean clone), whose `signoff run signoff/kowhai_tank.toml` simulated pair, tail, tank, buffer and amp_loop from their extractions and gate_bias from its schematic, at the three corners of the locked limits: typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 100 C, low R and C). It ended SIGNOFF PASS. The worst value over each row's grid is given. signoff marks every row 'met on the schematic', since gate_bias is not drawn.
 
-`.ci/run` in a clean clone at commit 29d4abe, with a copy of shared/ beside it and an empty HOME, alone on the machine, took 49 minutes of wall time and 249 CPU-minutes on 8 cores (`/usr/bin/time`). It ended with every configuration SIGNOFF PASS and every figure of the VCO's and the crossings' sign-off equal to those at b667e1c. That is over both the 30 minutes of wall time that CI aims at and the project's bound of 150 CPU-minutes. The supply-ramp bench is the largest part: at typical and slow it simulates some 90 us of oscillation while the loop raises the current, since the core now starts 25 to 35 us after the ramp. Its three runs took 28 to 31 minutes each at commit 29d4abe. That stands in signoff/pending, with what was tried.
+`.ci/run` in a clean clone at commit e4f1010, with a copy of shared/ beside it and an empty HOME, alone on the machine, took 44 minutes of wall time and 218 CPU-minutes on 8 cores (`/usr/bin/time`; 49 minutes and 249 CPU-minutes at 29d4abe). It ended with every configuration SIGNOFF PASS and every figure of the VCO's and the crossings' sign-off equal to those at b667e1c. That is over both the 30 minutes of wall time that CI aims at and the project's bound of 150 CPU-minutes. The supply-ramp bench is the largest part: at typical and slow it simulates some 90 us of oscillation while the loop raises the current, since the core now starts 25 to 35 us after the ramp. Its three runs took 26 to 29 minutes each at commit e4f1010. That stands in signoff/pending, with what was tried.
 
 | Row | Worst | Limit | Bench | Where |
 |---|---|---|---|---|
